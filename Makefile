@@ -1,0 +1,47 @@
+KIT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(KIT_MAGICRC)
+CELLS := pair_n_in pair_p_in
+TILES := $(wildcard tiles/agora/*.tcl)
+SYMBOLS := $(wildcard tiles/xschem/*)
+
+# xschem wants a HOME with a .xschem folder and the kit's PDK name
+XSCHEM_HOME := $(CURDIR)/build/home
+XSCHEM := HOME=$(XSCHEM_HOME) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile tiles/xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+LAYOUTS := $(CELLS:%=build/cells/%.mag)
+NETLISTS := $(CELLS:%=build/schematic/%.spice)
+AGREE := $(CELLS:%=build/cells/%.agree)
+
+.PHONY: all layouts netlists unit test clean
+.SECONDEXPANSION:
+.DELETE_ON_ERROR:
+
+all: layouts netlists $(AGREE)
+
+layouts: $(LAYOUTS)
+
+netlists: $(NETLISTS)
+
+build/cells/%.mag: cells/%/layout.tcl cells/$$*/$$*.sch $(TILES) tiles/run_layout.tcl
+	@mkdir -p build/cells build/tiles
+	AGORA_LAYOUT=$< $(MAGIC) tiles/run_layout.tcl > build/cells/$*.log 2>&1 || { tail -20 build/cells/$*.log; exit 1; }
+
+build/schematic/%.spice: cells/$$*/$$*.sch $(SYMBOLS)
+	@mkdir -p build/schematic $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/schematic -N $*.xschem $< < /dev/null
+	tclsh tiles/xschem/expand.tcl build/schematic/$*.xschem $@
+
+# the drawn variants must hold the devices that the schematic asks for
+build/cells/%.agree: build/schematic/%.spice build/cells/%.mag tiles/compare_views.tcl
+	tclsh tiles/compare_views.tcl $< build/cells/$*.variants build/tiles > $@
+
+unit:
+	bash tests/run.sh
+
+test: all unit
+	@status=0; signoff run signoff/refdrv.toml -v || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,212 @@
+Design review
+=============
+
+Before any design work, the plan in *agora-tiles and the SG13G2 reference
+driver* went through one review. The reviewers had no part in the plan and
+were given only the requirements and the plan, with the locked limits, the
+pending list and the sign-off documentation that these refer to. Every finding
+came with a failing case. We worked findings DR-1 to DR-12 into the plan, and
+no requirement was eased. Where a covering test belongs to a later part of the
+work, it is given with its row key in the locked pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - With Cd alone between the outputs, the common mode sees only about
+       1 pF. Probed at the VREFT sense pin, the loop crosses 0 dB three times
+       (10 MHz at 126 degrees, 27 MHz, and 88 MHz at 25 degrees), and a 1 mV
+       common-mode step overshoots by 70 %. A margin read at the first
+       crossing alone would still pass pm_vreft.
+     - A grounded Cg is placed from each output to VSS, and each buffer must
+       be stable from its common-mode load to its differential load. The loop
+       bench probes both modes and reads the margin at every 0 dB crossing.
+     - Loop bench (``bench:refdrv:loop``) at the three corners, rows
+       ``refdrv:spec:pm_cm``, ``refdrv:spec:pm_dm``,
+       ``refdrv:spec:pm_all_vreft`` and ``refdrv:spec:pm_all_vrefb``.
+   * - DR-2
+     - high
+     - The MSB kick is differential, so each output sees 2Cd and not Cd. At
+       Cd = 40 pF and a 10 MHz loop the time constant is 32 ns, which leaves
+       1.26 mV at 40 ns (1.47 mV with second-order ringing) against the
+       0.88 mV limit.
+     - The load on each output is taken as 2Cd + Cg, with a time constant of
+       about 1.7 (2Cd + Cg) / gm_out. Cd starts at 10 pF and is chosen by a
+       sweep of the 40 ns error at fixed current. The CDAC unit is 1.6 um
+       square, which gives an MSB charge of 0.24 pC.
+     - Sweep table of the sizing script (``views:refdrv:sizing_script``) and
+       the MSB bench (``bench:refdrv:msb``) at ss_hot, rows
+       ``refdrv:spec:settle_vreft`` and ``refdrv:spec:settle_vrefb``.
+   * - DR-3
+     - high
+     - 140 uA per buffer cannot buy the output transconductance. At ss and
+       135 C the gm/ID is about 17.5 /V for the NMOS and 11.2 /V for the PMOS,
+       so the original 40 pF load needed 181 uA to 279 uA in each output stage
+       alone.
+     - The current is split anew as 120 uA in each output stage, 35 uA in each
+       first stage with its class-AB control and 20 uA of bias, 330 uA in all
+       at tt. The budget carries a gm_out line, and the sizing script must
+       show a point that fits before any schematic is drawn.
+     - Sizing script against the schematic simulation at tt
+       (``agree:refdrv:sizing_vs_sim``), and the quiescent row
+       ``refdrv:spec:quiescent``.
+   * - DR-4
+     - high
+     - A constant-gm bias with rppd rises 1.45 to 1.8 times at 135 C with bcs
+       rppd. A design drawing 300 uA at tt then draws 435 uA to 545 uA at a
+       crossing that the locked corners never visit.
+     - The bias is set by the 0.9 V between REF_TOP and REF_BOT across an rppd
+       resistor, which spreads 10 % and drifts 170 ppm/K. If the crossing run
+       finds a miss, that case becomes a project corner (ss_hot_bcs).
+     - Crossing run ``crossing:refdrv:passives_vs_mos`` with the DC bench at
+       ss, 135 C, 3.1 V and bcs passives, against ``refdrv:spec:quiescent``.
+   * - DR-5
+     - high
+     - The tool documentation gives 2 to 3 minutes of extraction per 256 MIM
+       units, so one CDAC extraction takes 9 to 13 minutes, and every fault
+       that touches the CDAC repeats it. The original CI came to 44 to 57
+       minutes on 8 cores and 82 to 117 minutes on 2.
+     - CI is planned for 45 minutes on 2 cores. The CDAC extraction is
+       measured on 2 cores in the CDAC work, before the driver depends on it.
+       A remedy may cut repeated extractions or shrink the dummy ring, but it
+       never drops a corner, row or fault.
+     - The CI time record, measured at every landing on 8 cores and on 2
+       cores (taskset). The CDAC extraction time belongs to row
+       ``cell:refdrv:cdac``.
+   * - DR-6
+     - medium
+     - With a 10 MHz loop the loop gain at 100 kHz is 40 dB, so psrr_100k
+       (46 dB) needs an open-loop supply gain below -6 dB with no margin. The
+       NMOS-input and PMOS-input buffers differ, and their supply gains need
+       not cancel in the difference.
+     - The budget asks for 42 dB of loop gain at 100 kHz and an open-loop
+       supply gain of -12 dB or lower for each buffer. The gate of the output
+       PMOS is driven from a node referenced to VDD. Each output has a PSRR
+       row of its own.
+     - PSRR bench (``bench:refdrv:psrr``), rows
+       ``refdrv:spec:psrr_vreft_100k`` and ``refdrv:spec:psrr_vrefb_100k``.
+   * - DR-7
+     - medium
+     - With ideal PWL gate controls and an ideal VCM, the MSB bench never
+       moves the common mode. In the real circuit the feedthrough of a large
+       switch gate, about 20 fC to 35 fC per edge, lands on about 1 pF.
+     - The switch drivers (inverter chains) are placed inside cdac on the
+       shared VDD. The bench drives logic inputs with 100 ps edges and feeds
+       VDD through a package model.
+     - MSB bench (``bench:refdrv:msb``) with ``cell:refdrv:cdac``, settle rows
+       ``refdrv:spec:settle_vreft`` and ``refdrv:spec:settle_vrefb`` and
+       ripple rows ``stretch:refdrv:ripple_vreft`` and
+       ``stretch:refdrv:ripple_vrefb`` on both outputs.
+   * - DR-8
+     - medium
+     - The locked pending list broke CI in two ways with signoff 1.6c. A
+       pending faults row with no [[fault]] entry fails the run because
+       nothing fails under it. A driver with only a schematic is judged under
+       ROW/schematic rows, which the lock did not list.
+     - The project's copy of the pending list drops every row under which
+       nothing fails. The lock now lists ROW/schematic for every binding row
+       and own row.
+     - CI itself. The first landing runs ``signoff run signoff/refdrv.toml``,
+       which ends SIGNOFF OPEN with the project's pending list.
+   * - DR-9
+     - medium
+     - With exponential recovery a halved output stage leaves an error of
+       about sqrt(K E), where K is the kick and E the design error at 40 ns.
+       The fault is caught only while E exceeds 0.78 mV² / K. At Cd = 120 pF
+       a design at 0.45 mV passes with the fault planted.
+     - The sizing script prints the halved-output error at each corner. With
+       Cd at 10 pF the catch window runs from 0.08 mV to 0.88 mV. The design
+       is not weakened to catch the fault, and a fault that cannot be caught
+       stays a listed miss.
+     - Faults ``fault:refdrv:halve_output_vreft`` and
+       ``fault:refdrv:halve_output_vrefb`` in CI, and the printout of
+       ``views:refdrv:sizing_script``.
+   * - DR-10
+     - medium
+     - Phase margin was to be matched with overshoot only between 1 % and
+       40 %. A loop above about 71 degrees overshoots by less than 1 %, so the
+       check had nothing to compare at tt or ff_cold.
+     - The step is compared with the step predicted from the measured loop
+       gain (overshoot and peak time). This works at any margin and is done
+       for the single loop and for the common and differential modes.
+     - Rows ``refdrv:spec:step_overshoot_agree`` and
+       ``refdrv:spec:step_peak_agree`` of the agreement check
+       ``agree:refdrv:pm_vs_overshoot``.
+   * - DR-11
+     - medium
+     - One 40 pF cap_cmim covers 26,700 um², while MIM.g allows 5,625 um² for
+       one MIM device, so the driver would fail DRC.
+     - Cd and Cg are mimarray arrays of repeated unit instances, each at most
+       75 um x 75 um, with no m=.
+     - DRC of refdrv in ``signoff run`` (``cell:refdrv:refdrv``), with the
+       arrays drawn by ``tiles:generator:mim_array``.
+   * - DR-12
+     - low
+     - The 2 mV ripple stretch rows need a differential load of about 120 pF.
+       That load needs about 2.4 times the output current to settle, which
+       the quiescent row does not allow.
+     - No circuit fix. The sizing script records the trade between ripple and
+       quiescent current, and the ripple rows stay printed as unmet unless a
+       point meets both.
+     - Trade table of ``views:refdrv:sizing_script`` and the stretch rows
+       ``stretch:refdrv:ripple_vreft`` and ``stretch:refdrv:ripple_vrefb`` of
+       the MSB bench (``bench:refdrv:msb``).
+
+The first review did not work through the following cases for lack of time.
+They are left to the design work.
+
+- Headroom of the HV input pair and its tail on the kit's models at ss and
+  -40 C.
+- The systematic offset behind dc_error.
+- Start-up from EN with the floating capacitor.
+- Flicker noise of the HV devices.
+- The full mismatch split.
+- Run times of the msb and startup benches on the extracted CDAC.
+
+The first three are covered by the slow-cold crossing
+(``crossing:refdrv:slow_cold``), the dc_error row at every corner
+(``refdrv:spec:dc_error``) and the startup bench (``bench:refdrv:startup``,
+row ``refdrv:spec:startup``).
+
+Second review
+-------------
+
+A later review of the plan was made by reading it, with nothing simulated. It
+has found one case so far. The fix replaces the arrangement of views given
+under Generator library in *agora-tiles and the SG13G2 reference driver*,
+where the build included each variant's own subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - LVS compares the layout with sizes written by the generator that drew
+       it. Each generator writes a SPICE subcircuit with the sizes it drew. If
+       the build used that subcircuit as the LVS reference, a sizing or
+       finger-count bug would be drawn and netlisted alike, and LVS would
+       pass.
+     - The LVS reference of every cell is the netlist that xschem writes from
+       the schematic, with each agora instance turned into kit device lines
+       from its attributes alone by tiles/xschem/expand.tcl, independent of
+       the drawing code. The layout script of a
+       cell takes its generator parameters from the instance attributes of the
+       same schematic. The build fails when a generator's own subcircuit, its
+       record of what it drew, differs from the schematic netlist in device
+       count, W, L or fingers.
+     - LVS of pair_n_in and pair_p_in in ``signoff run``, and the unit test
+       tests/test_views.tcl, which plants a wrong finger count and expects the
+       build comparison to fail.

@@ -1,0 +1,136 @@
+# Fails when a drawn variant's own subcircuit differs from the devices that
+# the schematic instance asks for: model, W, L and finger count per device.
+
+namespace eval compare {}
+
+proc compare::value {text} {
+    if {![regexp {^([0-9.eE+-]+)u$} $text -> number] || ![string is double -strict $number]} {
+        error "cannot read the size '$text'"
+    }
+    return [expr {double($number)}]
+}
+
+# Device lines: X<name> nets... model w=.. l=.. ng=..
+proc compare::device {line} {
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] < 5} {
+        error "cannot read the device line '$line'"
+    }
+    set sizes {}
+    foreach word [lrange $words end-2 end] {
+        if {![regexp {^(w|l|ng)=(\S+)$} $word -> key value]} {
+            error "cannot read '$word' in '$line'"
+        }
+        dict set sizes $key $value
+    }
+    if {[dict size $sizes] != 3} {
+        error "the device line '$line' lacks w, l or ng"
+    }
+    if {![string is integer -strict [dict get $sizes ng]]} {
+        error "cannot read ng in '$line'"
+    }
+    return [dict create name [string range [lindex $words 0] 1 end] \
+        model [lindex $words end-3] \
+        w [value [dict get $sizes w]] l [value [dict get $sizes l]] ng [dict get $sizes ng]]
+}
+
+proc compare::devices {text} {
+    set result {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match {[Xx]*} $line]} {
+            set parsed [device $line]
+            dict set result [dict get $parsed name] $parsed
+        } elseif {$line ne "" && ![string match {[*.]*} $line]} {
+            error "cannot read the line '$line'"
+        }
+    }
+    return $result
+}
+
+proc compare::slurp {path} {
+    if {![file readable $path]} {
+        error "missing file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# schematic: the expanded netlist text; variants: dict instance -> variant;
+# subcircuits: dict variant -> its subcircuit text. Returns a list of differences.
+proc compare::views {schematic variants subcircuits} {
+    set wanted [devices $schematic]
+    set problems {}
+    set seen {}
+    dict for {instance variant} $variants {
+        if {![dict exists $subcircuits $variant]} {
+            error "no subcircuit for $variant"
+        }
+        set drawn [devices [dict get $subcircuits $variant]]
+        dict for {name device} $drawn {
+            set key ${instance}_$name
+            lappend seen $key
+            if {![dict exists $wanted $key]} {
+                lappend problems "$instance: $variant draws $name, which the schematic lacks"
+                continue
+            }
+            set other [dict get $wanted $key]
+            foreach field {model ng} {
+                if {[dict get $device $field] ne [dict get $other $field]} {
+                    lappend problems "$instance $name: $field is [dict get $device $field] drawn, [dict get $other $field] in the schematic"
+                }
+            }
+            foreach field {w l} {
+                if {abs([dict get $device $field] - [dict get $other $field]) > 1e-6} {
+                    lappend problems "$instance $name: $field is [dict get $device $field]u drawn, [dict get $other $field]u in the schematic"
+                }
+            }
+        }
+    }
+    foreach key [dict keys $wanted] {
+        if {$key ni $seen} {
+            lappend problems "$key is in the schematic but no variant draws it"
+        }
+    }
+    return $problems
+}
+
+proc compare::main {schematic_path variants_path folder} {
+    set variants {}
+    foreach line [split [slurp $variants_path] \n] {
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line} count] || $count != 2} {
+            error "cannot read the line '$line' of $variants_path"
+        }
+        dict set variants {*}$line
+    }
+    if {[dict size $variants] == 0} {
+        error "$variants_path names no variant"
+    }
+    set subcircuits {}
+    foreach variant [dict values $variants] {
+        dict set subcircuits $variant [slurp [file join $folder $variant.spice]]
+    }
+    return [views [slurp $schematic_path] $variants $subcircuits]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "compare_views.tcl"} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh compare_views.tcl SCHEMATIC.spice CELL.variants TILE_FOLDER"
+        exit 2
+    }
+    if {[catch {compare::main {*}$argv} problems]} {
+        puts stderr "compare_views: $problems"
+        exit 1
+    }
+    if {[llength $problems]} {
+        puts stderr "compare_views: [lindex $argv 0] and its drawn variants differ:"
+        foreach problem $problems {
+            puts stderr "  $problem"
+        }
+        exit 1
+    }
+    puts "views agree: [lindex $argv 0]"
+}
