@@ -25,6 +25,9 @@ proc agora::device_name {prefix params} {
     append name "_w[name_number [dict get $params w]]"
     append name "_l[name_number [dict get $params l]]"
     append name "_nf[dict get $params nf]"
+    if {[dict get $params sensitive]} {
+        append name "_sensitive"
+    }
     return $name
 }
 

@@ -27,6 +27,17 @@ namespace eval agora::rule {
     variable bus_pitch 560
     variable bus_start 600            ;# above the top of the active
     variable nwell_enclosure 620      ;# NW.c1
+    variable m1_least_length 400      ;# M1.d over a 260 nm strap
+    variable m2_least_length 500      ;# M2.d over a 300 nm bus
+}
+
+# Widens x1..x2 about its centre to at least the given length, on the grid.
+proc agora::least_span {x1 x2 length} {
+    if {$x2 - $x1 >= $length} {
+        return [list $x1 $x2]
+    }
+    set grow [expr {(($length - ($x2 - $x1)) / 2 + 4) / 5 * 5}]
+    return [list [expr {$x1 - $grow}] [expr {$x2 + $grow}]]
 }
 
 # PAINT PRIMITIVES
@@ -167,6 +178,7 @@ proc agora::row {type wf l fingers strips buses} {
         lassign [lindex $contacts 0] net gc cy1 cy2
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - $contact / 2 - $m1enc}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $contact / 2 + $m1enc}]
+        lassign [least_span $x1 $x2 $::agora::rule::m1_least_length] x1 x2
         rect metal1 $x1 [expr {$cy1 - $m1enc}] $x2 [expr {$cy2 + $m1enc}]
         pin $net metal1 $x1 [expr {$cy1 - $m1enc}] $x2 [expr {$cy2 + $m1enc}]
     }
@@ -191,6 +203,7 @@ proc agora::row {type wf l fingers strips buses} {
         set xs [dict get $reach $net]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - $via / 2 - 50}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $via / 2 + 50}]
+        lassign [least_span $x1 $x2 $::agora::rule::m2_least_length] x1 x2
         rect metal2 $x1 $by $x2 [expr {$by + $bus}]
         pin $net metal2 $x1 $by $x2 [expr {$by + $bus}]
     }

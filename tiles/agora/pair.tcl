@@ -16,8 +16,7 @@ proc agora::pair {given} {
     if {$nf % 2} {
         fail pair "parameter 'nf' = $nf must be even, because fingers pair up around a drain"
     }
-    set name [device_name agora_pair $params]
-    append name "_d[dict get $params dummies]"
+    set name "[device_name agora_pair $params]_d[dict get $params dummies]"
     if {![open_cell $name]} {
         return $name
     }

@@ -57,7 +57,7 @@ proc agora::check_value {generator key kind value} {
             }
         }
         length {
-            if {![string is double -strict $value]} {
+            if {![decimal $value]} {
                 fail $generator "parameter '$key' must be a length in um, not '$value'"
             }
             if {$value <= 0} {
@@ -67,7 +67,7 @@ proc agora::check_value {generator key kind value} {
         }
         count* {
             set least [lindex [split $kind :] 1]
-            if {![string is integer -strict $value]} {
+            if {![regexp {^-?[0-9]+$} $value]} {
                 fail $generator "parameter '$key' must be a whole number, not '$value'"
             }
             if {$value < $least} {
@@ -85,7 +85,7 @@ proc agora::check_value {generator key kind value} {
                 fail $generator "parameter '$key' must be {x1 y1 x2 y2} in um, not '$value'"
             }
             foreach coordinate $value {
-                if {![string is double -strict $coordinate]} {
+                if {![decimal $coordinate]} {
                     fail $generator "parameter '$key' holds '$coordinate', which is not a number"
                 }
                 to_nm $generator $key $coordinate
@@ -116,6 +116,11 @@ proc agora::check_value {generator key kind value} {
         }
     }
     return $value
+}
+
+# Plain decimal numbers only: Tcl would also take inf, NaN and 0x10.
+proc agora::decimal {text} {
+    return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)$} $text]
 }
 
 # Converts um to whole nm on the 5 nm grid, or fails naming the parameter.

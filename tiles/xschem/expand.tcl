@@ -12,10 +12,10 @@ proc agora::netlist {kind name nets params} {
     set models {nmos sg13_hv_nmos pmos sg13_hv_pmos}
     foreach key [dict keys $params] {
         set value [dict get $params $key]
-        if {$key in {w l width} && ![string is double -strict $value]} {
+        if {$key in {w l width} && ![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]} {
             error "agora::netlist: $name has $key = '$value', not a number"
         }
-        if {$key in {nf dummies} && ![string is integer -strict $value]} {
+        if {$key in {nf dummies} && ![regexp {^[0-9]+$} $value]} {
             error "agora::netlist: $name has $key = '$value', not a whole number"
         }
         if {$key eq "type" && ![dict exists $models $value]} {

@@ -1,0 +1,62 @@
+#!/usr/bin/env bash
+cd "$(dirname "$0")/.." && [ -f tiles/agora/pkgIndex.tcl ] || {
+    echo "run.sh: cannot find the repository root"
+    echo "0 passed, 1 failed"
+    exit 1
+}
+
+kit_magicrc=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+rm -rf build/test
+mkdir -p build/test
+
+passed=0
+failed=0
+
+# A file that ends without totals, or fails with no failed test, counts as
+# one failed test. A skipped test counts as failed too.
+run_file() {
+    local name=$1
+    shift
+    local log=build/test/$name.log
+    local status=0
+    "$@" > "$log" 2>&1 < /dev/null || status=$?
+    local totals
+    totals=$(grep -E "^$name\.tcl:[[:space:]]+Total" "$log" | tail -n 1)
+    if [ -z "$totals" ]; then
+        tail -n 20 "$log"
+        echo "$name: could not run (exit $status), see $log"
+        failed=$((failed + 1))
+        return
+    fi
+    local pass skip fail
+    read -r _ _ _ _ pass _ skip _ fail <<< "$totals"
+    if [ "$fail" -gt 0 ] || [ "$skip" -gt 0 ]; then
+        sed -n '/^====/,$p' "$log"
+    else
+        echo "$totals"
+    fi
+    passed=$((passed + pass))
+    failed=$((failed + fail + skip))
+    if [ "$status" -ne 0 ] && [ "$fail" -eq 0 ]; then
+        echo "$name: exit $status with no failed test, see $log"
+        failed=$((failed + 1))
+    fi
+}
+
+# PLAIN TCL
+for name in test_params test_expand test_compare; do
+    run_file "$name" tclsh "tests/$name.tcl"
+done
+
+# INSIDE MAGIC
+for name in test_generators test_views; do
+    if [ -f "$kit_magicrc" ]; then
+        run_file "$name" magic -dnull -noconsole -rcfile "$kit_magicrc" "tests/$name.tcl"
+    else
+        echo "$name: could not run, no kit magicrc at $kit_magicrc"
+        failed=$((failed + 1))
+    fi
+done
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,161 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root tiles compare_views.tcl]
+source $script
+
+set folder [file join $root build test compare.[pid]]
+file delete -force $folder
+file mkdir $folder
+configure -tmpdir $folder
+
+# VIEWS OF ONE PAIR
+set schematic [join {
+    {.subckt pair_n_in INP INN DP DN TAIL VSS}
+    {*agora pair x1 DA=?1 DP  DB=?1 DN  GA=?1 INP  GB=?1 INN  S=?1 TAIL  B=?1 VSS  | type=nmos w=8 l=1 nf=4}
+    {Xx1_A DP INP TAIL VSS sg13_hv_nmos w=8u l=1u ng=4}
+    {Xx1_B DN INN TAIL VSS sg13_hv_nmos w=8u l=1u ng=4}
+    {Xx1_DUM TAIL TAIL TAIL VSS sg13_hv_nmos w=4u l=1u ng=2}
+    {* x2 substrate ring on VSS}
+    {.ends}
+} \n]
+
+set drawn [join {
+    {.subckt agora_pair DA DB GA GB S B}
+    {XA DA GA S B sg13_hv_nmos w=8u l=1u ng=4}
+    {XB DB GB S B sg13_hv_nmos w=8u l=1u ng=4}
+    {XDUM S S S B sg13_hv_nmos w=4u l=1u ng=2}
+    {.ends agora_pair}
+} \n]
+
+set schematic_b {Xx1_B DN INN TAIL VSS sg13_hv_nmos w=8u l=1u ng=4}
+set drawn_b {XB DB GB S B sg13_hv_nmos w=8u l=1u ng=4}
+
+# views with whole lines replaced
+proc compare_with {schematic_map drawn_map} {
+    compare::views [string map $schematic_map $::schematic] {x1 agora_pair} \
+        [dict create agora_pair [string map $drawn_map $::drawn]]
+}
+
+# exit code of the command
+proc exit_code {args} {
+    if {[catch {exec [info nameofexecutable] $::script {*}$args 2>@1} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $message
+        }
+        return [lindex $code 2]
+    }
+    return 0
+}
+
+# AGREEMENT
+test compare-equal {equal views give no problem} -body {
+    compare_with {} {}
+} -result {}
+
+test compare-width-same-value {8u and 8.000u are the same width} -body {
+    compare_with {} [list $drawn_b {XB DB GB S B sg13_hv_nmos w=8.000u l=1.0u ng=4}]
+} -result {}
+
+# DIFFERENCES
+test compare-width-drawn-larger {W one grid step larger in the layout} -body {
+    compare_with {} [list $drawn_b {XB DB GB S B sg13_hv_nmos w=8.005u l=1u ng=4}]
+} -result {{x1 B: w is 8.005u drawn, 8.0u in the schematic}}
+
+test compare-width-schematic-larger {W one grid step larger in the schematic} -body {
+    compare_with [list $schematic_b {Xx1_B DN INN TAIL VSS sg13_hv_nmos w=8.005u l=1u ng=4}] {}
+} -result {{x1 B: w is 8.0u drawn, 8.005u in the schematic}}
+
+test compare-length-drawn-larger {L one grid step larger in the layout} -body {
+    compare_with {} [list $drawn_b {XB DB GB S B sg13_hv_nmos w=8u l=1.005u ng=4}]
+} -result {{x1 B: l is 1.005u drawn, 1.0u in the schematic}}
+
+test compare-fingers-drawn-larger {one finger more in the layout} -body {
+    compare_with {} [list $drawn_b {XB DB GB S B sg13_hv_nmos w=8u l=1u ng=5}]
+} -result {{x1 B: ng is 5 drawn, 4 in the schematic}}
+
+test compare-fingers-schematic-larger {one finger more in the schematic} -body {
+    compare_with [list $schematic_b {Xx1_B DN INN TAIL VSS sg13_hv_nmos w=8u l=1u ng=5}] {}
+} -result {{x1 B: ng is 4 drawn, 5 in the schematic}}
+
+test compare-model-differs {a pmos drawn for an nmos} -body {
+    compare_with {} [list $drawn_b {XB DB GB S B sg13_hv_pmos w=8u l=1u ng=4}]
+} -result {{x1 B: model is sg13_hv_pmos drawn, sg13_hv_nmos in the schematic}}
+
+test compare-device-missing-drawn {a schematic device that no variant draws} -body {
+    compare_with {} [list "\nXDUM S S S B sg13_hv_nmos w=4u l=1u ng=2" ""]
+} -result {{x1_DUM is in the schematic but no variant draws it}}
+
+test compare-device-missing-schematic {a drawn device that the schematic lacks} -body {
+    compare_with [list "\nXx1_DUM TAIL TAIL TAIL VSS sg13_hv_nmos w=4u l=1u ng=2" ""] {}
+} -result {{x1: agora_pair draws DUM, which the schematic lacks}}
+
+# UNREADABLE VIEWS
+test compare-line-unparsed {a device line that does not end in w, l and ng} -body {
+    compare_with {} [list $drawn_b {XB DB GB S B sg13_hv_nmos w=8u l=1u nf=4}]
+} -returnCodes error -result {cannot read 'nf=4' in 'XB DB GB S B sg13_hv_nmos w=8u l=1u nf=4'}
+
+test compare-line-short {a device line with too few words} -body {
+    compare_with [list $schematic_b {Xx1_B DN w=8u}] {}
+} -returnCodes error -result {cannot read the device line 'Xx1_B DN w=8u'}
+
+test compare-line-unknown {a line that is no device, comment or dot line} -body {
+    compare_with {} [list $drawn_b {R1 DB GB 1k}]
+} -returnCodes error -result {cannot read the line 'R1 DB GB 1k'}
+
+test compare-size-unit-missing {a size without the "u" unit} -body {
+    compare_with {} [list $drawn_b {XB DB GB S B sg13_hv_nmos w=8 l=1u ng=4}]
+} -returnCodes error -result {cannot read the size '8'}
+
+test compare-subcircuit-missing {a variant without a subcircuit} -body {
+    compare::views $schematic {x1 agora_other} [dict create agora_pair $drawn]
+} -returnCodes error -result {no subcircuit for agora_other}
+
+# FILES
+set spice_file [makeFile $schematic pair_n_in.spice]
+set variants_file [makeFile "x1 agora_pair\nx2 agora_ring" pair_n_in.variants]
+set tiles [makeDirectory tiles]
+makeFile $drawn agora_pair.spice $tiles
+makeFile ".subckt agora_ring VSS\n.ends agora_ring" agora_ring.spice $tiles
+
+test compare-files-agree {the files of agreeing views} -body {
+    compare::main $spice_file $variants_file $tiles
+} -result {}
+
+test compare-file-missing {a missing schematic file fails} -body {
+    compare::main [file join $folder none.spice] $variants_file $tiles
+} -returnCodes error -match glob -result {missing file *none.spice}
+
+test compare-variant-file-missing {a variant without its .spice fails} -body {
+    set variants [makeFile "x1 agora_pair\nx2 agora_gone" gone.variants]
+    compare::main $spice_file $variants $tiles
+} -returnCodes error -match glob -result {missing file *agora_gone.spice}
+
+test compare-variants-empty {an empty variants file fails} -body {
+    compare::main $spice_file [makeFile "" empty.variants] $tiles
+} -returnCodes error -match glob -result {*empty.variants names no variant}
+
+test compare-variants-unreadable {a variants line of three words fails} -body {
+    compare::main $spice_file [makeFile "x1 agora_pair extra" extra.variants] $tiles
+} -returnCodes error -match glob -result {cannot read the line 'x1 agora_pair extra'*}
+
+# COMMAND
+test compare-command-agree {the command exits 0 when the views agree} -body {
+    exit_code $spice_file $variants_file $tiles
+} -result 0
+
+test compare-command-differ {the command exits 1 when the views differ} -body {
+    set wider [makeFile [string map [list $schematic_b {Xx1_B DN INN TAIL VSS sg13_hv_nmos w=8.005u l=1u ng=4}] $schematic] wider.spice]
+    exit_code $wider $variants_file $tiles
+} -result 1
+
+test compare-command-empty {the command exits 1 on an empty variants file} -body {
+    exit_code $spice_file [makeFile "" empty.variants] $tiles
+} -result 1
+
+# TOTALS
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

@@ -1,0 +1,401 @@
+# tcltest reads argv, which holds Magic's own options
+set argv {}
+
+# Magic carries on after a script error, so any error ends in exit 1 here.
+if {[catch {
+    package require tcltest
+    namespace import tcltest::*
+
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    lappend auto_path [file join $root tiles]
+    package require agora
+
+    set run [file join $root build test generators.[pid]]
+    set cells [file join $run cells]
+    set refused [file join $run refused]
+    file delete -force $run
+    file mkdir $cells $refused
+    set agora::outdir $cells
+    drc on
+
+    # HELPERS
+
+    # refused call, own folder
+    proc refusal {generator params} {
+        set agora::outdir $::refused
+        set failed [catch {agora::$generator $params} message]
+        set agora::outdir $::cells
+        set files [glob -nocomplain -directory $::refused *.mag *.spice *.manifest]
+        file delete {*}$files
+        if {!$failed} {
+            return "accepted as $message"
+        }
+        return "[llength $files] files: $message"
+    }
+
+    # accepted call, views written
+    proc drawn {generator params} {
+        set name [agora::$generator $params]
+        llength [glob -nocomplain -directory $::cells $name.mag $name.spice $name.manifest]
+    }
+
+    # ports and devices written
+    proc subcircuit {name} {
+        set channel [open [file join $::cells $name.spice]]
+        set lines [split [read $channel] \n]
+        close $channel
+        set ports {}
+        set devices {}
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            if {[lindex $words 0] eq ".subckt"} {
+                set ports [lrange $words 2 end]
+            } elseif {[string match X* [lindex $words 0]]} {
+                lassign [lrange $words end-3 end] model w l ng
+                if {![regexp {^w=([0-9.]+)u$} $w -> w] || ![regexp {^l=([0-9.]+)u$} $l -> l]
+                        || ![regexp {^ng=([0-9]+)$} $ng -> ng]} {
+                    error "cannot read the sizes of '$line'"
+                }
+                lappend devices [list [string range [lindex $words 0] 1 end] $model \
+                    [lrange $words 1 end-4] [format %g $w] [format %g $l] $ng]
+            }
+        }
+        return [list $ports $devices]
+    }
+
+    proc manifest {name} {
+        set manifest [agora::read_manifest [file join $::cells $name.manifest]]
+        set devices [lmap device [dict get $manifest devices] {
+            list [dict get $device name] [dict get $device model] [dict get $device pins] \
+                [format %g [dict get $device w]] [format %g [dict get $device l]] \
+                [dict get $device ng] [dict get $device tags]
+        }]
+        return [list [dict get $manifest generator] [dict get $manifest params] \
+            [dict get $manifest ports] $devices]
+    }
+
+    # DRC count and rules broken
+    proc drc_errors {name} {
+        load $name -silent
+        select top cell
+        drc check
+        drc catchup
+        set count [drc list count total]
+        if {$count == 0} {
+            return 0
+        }
+        return [list $count [dict keys [drc listall why]]]
+    }
+
+    test tech-name {Magic has loaded the kit the generators draw for} -body {
+        agora::check_tech [tech name]
+    } -result {}
+
+    # DEVICE LIMITS
+    test device-length-below-nmos {nmos L below 0.45 um} -body {
+        refusal device {type nmos w 2 l 0.445 nf 1}
+    } -match glob -result {0 files: agora::device: parameter 'l' = 0.445 um is below*}
+
+    test device-length-at-nmos {nmos L of 0.45 um} -body {
+        drawn device {type nmos w 2 l 0.45 nf 1}
+    } -result 3
+
+    test device-length-below-pmos {pmos L below 0.4 um} -body {
+        refusal device {type pmos w 2 l 0.395 nf 1}
+    } -match glob -result {0 files: agora::device: parameter 'l' = 0.395 um is below*}
+
+    test device-length-at-pmos {pmos L of 0.4 um} -body {
+        drawn device {type pmos w 2 l 0.4 nf 1}
+    } -result 3
+
+    test device-finger-narrow {a finger of 0.295 um has no room for a contact} -body {
+        refusal device {type nmos w 0.59 l 1 nf 2}
+    } -match glob -result {0 files: agora::device: parameter 'w' gives 0.295 um a finger*}
+
+    test device-finger-at-contact {a finger of 0.3 um} -body {
+        drawn device {type nmos w 0.6 l 1 nf 2}
+    } -result 3
+
+    test device-fingers-zero {nf of 0} -body {
+        refusal device {type nmos w 2 l 1 nf 0}
+    } -match glob -result {0 files: agora::device: parameter 'nf' must be at least 1*}
+
+    test device-fingers-one {nf of 1} -body {
+        drawn device {type nmos w 2 l 1 nf 1}
+    } -result 3
+
+    test device-width-off-grid {W off the 5 nm grid} -body {
+        refusal device {type nmos w 8.002 l 1 nf 1}
+    } -match glob -result {0 files: agora::device: parameter 'w' = 8.002 um is off the 5 nm grid}
+
+    test device-width-on-grid {W on the 5 nm grid} -body {
+        drawn device {type nmos w 8.005 l 1 nf 1}
+    } -result 3
+
+    test device-finger-off-grid {W on the grid whose fingers are not} -body {
+        refusal device {type nmos w 8.005 l 1 nf 2}
+    } -match glob -result {0 files: agora::device: parameter 'w' = 8.005 um does not split into 2 fingers*}
+
+    # DEVICE GARBLED PARAMETERS
+    test device-key-unknown {an unknown key} -body {
+        refusal device {type nmos w 2 l 1 width 2}
+    } -match glob -result {0 files: agora::device: unknown parameter 'width'*}
+
+    test device-width-missing {no w} -body {
+        refusal device {type nmos l 1}
+    } -result {0 files: agora::device: missing parameter 'w'}
+
+    test device-width-text {w that is not a number} -body {
+        refusal device {type nmos w abc l 1}
+    } -match glob -result {0 files: agora::device: parameter 'w' must be a length*}
+
+    test device-width-negative {a negative w} -body {
+        refusal device {type nmos w -2 l 1}
+    } -match glob -result {0 files: agora::device: parameter 'w' must be positive*}
+
+    test device-type-unknown {a type that is not nmos or pmos} -body {
+        refusal device {type nokit w 2 l 1}
+    } -match glob -result {0 files: agora::device: parameter 'type' must be nmos or pmos*}
+
+    test device-params-not-dict {parameters that are not a dict} -body {
+        refusal device {type nmos w}
+    } -match glob -result {0 files: agora::device: parameters are not a dict*}
+
+    # PAIR LIMITS
+    test pair-length-below-nmos {nmos L below 0.45 um} -body {
+        refusal pair {type nmos w 8 l 0.445 nf 4}
+    } -match glob -result {0 files: agora::pair: parameter 'l' = 0.445 um is below*}
+
+    test pair-length-at-nmos {nmos L of 0.45 um} -body {
+        drawn pair {type nmos w 8 l 0.45 nf 4}
+    } -result 3
+
+    test pair-length-below-pmos {pmos L below 0.4 um} -body {
+        refusal pair {type pmos w 8 l 0.395 nf 4}
+    } -match glob -result {0 files: agora::pair: parameter 'l' = 0.395 um is below*}
+
+    test pair-length-at-pmos {pmos L of 0.4 um} -body {
+        drawn pair {type pmos w 8 l 0.4 nf 4}
+    } -result 3
+
+    test pair-finger-narrow {a finger of 0.295 um has no room for a contact} -body {
+        refusal pair {type nmos w 0.59 l 1 nf 2}
+    } -match glob -result {0 files: agora::pair: parameter 'w' gives 0.295 um a finger*}
+
+    test pair-finger-at-contact {a finger of 0.3 um} -body {
+        drawn pair {type nmos w 0.6 l 1 nf 2}
+    } -result 3
+
+    test pair-fingers-one {nf of 1} -body {
+        refusal pair {type nmos w 6 l 1 nf 1}
+    } -match glob -result {0 files: agora::pair: parameter 'nf' must be at least 2*}
+
+    test pair-fingers-two {nf of 2} -body {
+        drawn pair {type nmos w 6 l 1 nf 2}
+    } -result 3
+
+    test pair-fingers-odd {an odd nf} -body {
+        refusal pair {type nmos w 6 l 1 nf 3}
+    } -match glob -result {0 files: agora::pair: parameter 'nf' = 3 must be even*}
+
+    test pair-fingers-even {an even nf above 2} -body {
+        drawn pair {type nmos w 6 l 1 nf 6}
+    } -result 3
+
+    test pair-width-off-grid {W off the 5 nm grid} -body {
+        refusal pair {type nmos w 8.002 l 1 nf 2}
+    } -match glob -result {0 files: agora::pair: parameter 'w' = 8.002 um is off the 5 nm grid}
+
+    test pair-width-on-grid {W on the 5 nm grid} -body {
+        drawn pair {type nmos w 8.01 l 1 nf 2}
+    } -result 3
+
+    test pair-dummies-negative {a negative dummy count} -body {
+        refusal pair {type nmos w 8 l 1 nf 4 dummies -1}
+    } -match glob -result {0 files: agora::pair: parameter 'dummies' must be at least 0*}
+
+    test pair-dummies-zero {no dummies} -body {
+        drawn pair {type nmos w 8 l 1 nf 4 dummies 0}
+    } -result 3
+
+    # PAIR GARBLED PARAMETERS
+    test pair-key-unknown {an unknown key} -body {
+        refusal pair {type nmos w 8 l 1 nf 4 dummy 1}
+    } -match glob -result {0 files: agora::pair: unknown parameter 'dummy'*}
+
+    test pair-width-missing {no w} -body {
+        refusal pair {type nmos l 1 nf 4}
+    } -result {0 files: agora::pair: missing parameter 'w'}
+
+    test pair-width-text {w that is not a number} -body {
+        refusal pair {type nmos w abc l 1 nf 4}
+    } -match glob -result {0 files: agora::pair: parameter 'w' must be a length*}
+
+    test pair-width-negative {a negative w} -body {
+        refusal pair {type nmos w -8 l 1 nf 4}
+    } -match glob -result {0 files: agora::pair: parameter 'w' must be positive*}
+
+    test pair-type-unknown {a type that is not nmos or pmos} -body {
+        refusal pair {type nokit w 8 l 1 nf 4}
+    } -match glob -result {0 files: agora::pair: parameter 'type' must be nmos or pmos*}
+
+    test pair-pattern-unknown {a pattern the pair does not draw} -body {
+        refusal pair {type nmos w 8 l 1 nf 4 pattern centroid}
+    } -match glob -result {0 files: agora::pair: parameter 'pattern' must be one of interdigitated*}
+
+    test pair-params-not-dict {parameters that are not a dict} -body {
+        refusal pair {type nmos w}
+    } -match glob -result {0 files: agora::pair: parameters are not a dict*}
+
+    # RING LIMITS
+    test ring-width-narrow {a ring of 0.295 um has no room for a contact} -body {
+        refusal ring {kind substrate box {0 0 10 5} width 0.295}
+    } -match glob -result {0 files: agora::ring: parameter 'width' = 0.295 um is below*}
+
+    test ring-width-at-contact {a ring of 0.3 um} -body {
+        drawn ring {kind substrate box {0 0 10 5} width 0.3}
+    } -result 3
+
+    test ring-width-off-grid {a ring width off the 5 nm grid} -body {
+        refusal ring {kind substrate box {0 0 10 5} width 0.502}
+    } -match glob -result {0 files: agora::ring: parameter 'width' = 0.502 um is off the 5 nm grid}
+
+    test ring-width-on-grid {a ring width on the 5 nm grid} -body {
+        drawn ring {kind substrate box {0 0 10 5} width 0.505}
+    } -result 3
+
+    test ring-box-reversed {a box with x2 < x1} -body {
+        refusal ring {kind substrate box {10 0 0 5}}
+    } -match glob -result {0 files: agora::ring: parameter 'box' must have x2 > x1*}
+
+    test ring-box-off-grid {a box corner off the 5 nm grid} -body {
+        refusal ring {kind substrate box {0 0 10.002 5}}
+    } -match glob -result {0 files: agora::ring: parameter 'box' = 10.002 um is off the 5 nm grid}
+
+    # RING GARBLED PARAMETERS
+    test ring-key-unknown {an unknown key} -body {
+        refusal ring {kind substrate box {0 0 10 5} wide 0.5}
+    } -match glob -result {0 files: agora::ring: unknown parameter 'wide'*}
+
+    test ring-box-missing {no box} -body {
+        refusal ring {kind substrate}
+    } -result {0 files: agora::ring: missing parameter 'box'}
+
+    test ring-width-text {a width that is not a number} -body {
+        refusal ring {kind substrate box {0 0 10 5} width abc}
+    } -match glob -result {0 files: agora::ring: parameter 'width' must be a length*}
+
+    test ring-width-negative {a negative width} -body {
+        refusal ring {kind substrate box {0 0 10 5} width -0.5}
+    } -match glob -result {0 files: agora::ring: parameter 'width' must be positive*}
+
+    test ring-kind-unknown {a kind that is not substrate or nwell} -body {
+        refusal ring {kind nokit box {0 0 10 5}}
+    } -match glob -result {0 files: agora::ring: parameter 'kind' must be one of substrate, nwell*}
+
+    test ring-net-bad {a net name that starts with a digit} -body {
+        refusal ring {kind substrate box {0 0 10 5} net 0VSS}
+    } -match glob -result {0 files: agora::ring: parameter 'net' must be a net name*}
+
+    test ring-params-not-dict {parameters that are not a dict} -body {
+        refusal ring {kind substrate box}
+    } -match glob -result {0 files: agora::ring: parameters are not a dict*}
+
+    # DEVICE VIEWS
+    # W, L and W/nf differ, so a swap of any two shows. nmos is sensitive, pmos is not.
+    foreach {type sensitive tags} {nmos 1 sensitive pmos 0 {}} {
+        foreach nf {1 4} {
+            set params [list type $type w 6 l 2 nf $nf sensitive $sensitive]
+            set device [list M sg13_hv_$type {D G S B} 6 2 $nf]
+
+            test device-spice-$type-nf$nf {the subcircuit holds the device asked for} -body {
+                subcircuit [agora::device $params]
+            } -result [list {D G S B} [list $device]]
+
+            test device-manifest-$type-nf$nf {the manifest records params, ports and devices} -body {
+                manifest [agora::device $params]
+            } -result [list device $params {D G S B} [list [list {*}$device $tags]]]
+        }
+    }
+
+    test device-spice-length-fraction {an L of 0.5 um is written as 0.5u} -body {
+        subcircuit [agora::device {type nmos w 6 l 0.5 nf 2}]
+    } -result {{D G S B} {{M sg13_hv_nmos {D G S B} 6 0.5 2}}}
+
+    test device-sensitive-own-variant {a variant that differs only in sensitive keeps its own tag} -body {
+        agora::device {type nmos w 4 l 1 nf 2 sensitive 0}
+        set name [agora::device {type nmos w 4 l 1 nf 2 sensitive 1}]
+        lindex [manifest $name] 3 0 6
+    } -result sensitive
+
+    # PAIR VIEWS
+    foreach {type sensitive tags} {nmos 1 sensitive pmos 0 {}} {
+        foreach dummies {0 1 2} {
+            set params [list type $type w 6 l 2 nf 4 dummies $dummies sensitive $sensitive]
+            set model sg13_hv_$type
+            set devices [list [list A $model {DA GA S B} 6 2 4] [list B $model {DB GB S B} 6 2 4]]
+            set recorded [list [list {*}[lindex $devices 0] $tags] [list {*}[lindex $devices 1] $tags]]
+            if {$dummies > 0} {
+                set dummy [list DUM $model {S S S B} [expr {3 * $dummies}] 2 [expr {2 * $dummies}]]
+                lappend devices $dummy
+                lappend recorded [list {*}$dummy dummy]
+            }
+
+            test pair-spice-$type-dummies$dummies {the subcircuit holds A, B and the dummies} -body {
+                subcircuit [agora::pair $params]
+            } -result [list {DA DB GA GB S B} $devices]
+
+            test pair-manifest-$type-dummies$dummies {the manifest records params, ports and devices} -body {
+                manifest [agora::pair $params]
+            } -result [list pair [list type $type w 6 l 2 nf 4 pattern interdigitated \
+                dummies $dummies sensitive $sensitive] {DA DB GA GB S B} $recorded]
+        }
+    }
+
+    test pair-spice-width-fraction {a dummy W of 3.5 um and an L of 0.5 um} -body {
+        lindex [subcircuit [agora::pair {type pmos w 7 l 0.5 nf 4 dummies 1}]] 1 2
+    } -result {DUM sg13_hv_pmos {S S S B} 3.5 0.5 2}
+
+    # DRC
+    test drc-finds-errors {the check sees a Metal1 square below the minimum area} -body {
+        load agora_test_scratch -silent
+        box values 0 0 0.2 0.2
+        paint metal1
+        select top cell
+        drc check
+        drc catchup
+        expr {[drc list count total] > 0}
+    } -result 1
+
+    test drc-device-nmos-single {device nmos w 2 l 0.45 nf 1} -body {
+        drc_errors [agora::device {type nmos w 2 l 0.45 nf 1}]
+    } -result 0
+
+    test drc-device-pmos-fingers {device pmos w 8 l 1 nf 4} -body {
+        drc_errors [agora::device {type pmos w 8 l 1 nf 4}]
+    } -result 0
+
+    test drc-pair-nmos {pair nmos w 8 l 1 nf 4 dummies 1} -body {
+        drc_errors [agora::pair {type nmos w 8 l 1 nf 4 dummies 1}]
+    } -result 0
+
+    test drc-pair-pmos {pair pmos w 8 l 1 nf 4 dummies 1} -body {
+        drc_errors [agora::pair {type pmos w 8 l 1 nf 4 dummies 1}]
+    } -result 0
+
+    test drc-ring-substrate {substrate ring around 10 x 5 um} -body {
+        drc_errors [agora::ring {kind substrate box {0 0 10 5}}]
+    } -result 0
+
+    test drc-ring-nwell {n-well ring around 10 x 5 um} -body {
+        drc_errors [agora::ring {kind nwell box {0 0 10 5}}]
+    } -result 0
+
+    # TOTALS
+    set failed $tcltest::numTests(Failed)
+    cleanupTests
+} message]} {
+    puts stderr "test_generators.tcl: $message"
+    exit 1
+}
+exit [expr {$failed > 0}]
