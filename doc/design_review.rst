@@ -207,6 +207,8 @@ where the build included each variant's own subcircuit.
        same schematic. The build fails when a generator's own subcircuit, its
        record of what it drew, differs from the schematic netlist in device
        count, W, L or fingers.
-     - LVS of pair_n_in and pair_p_in in ``signoff run``, and the unit test
-       tests/test_views.tcl, which plants a wrong finger count and expects the
-       build comparison to fail.
+     - LVS of pair_n_in and pair_p_in in ``signoff run``. The fault
+       drop_pair_finger in signoff/refdrv.toml draws device B of each input
+       pair with two fingers too few, and LVS must fail on pair_n_in. The unit test
+       tests/test_views.tcl plants the same kind of bug and expects the build
+       comparison to report it.
