@@ -11,7 +11,6 @@ namespace eval agora {
 
 namespace eval agora::rule {
     variable contact 160
-    variable contact_space 180
     variable diff_enclosure 70        ;# Cnt.c
     variable contact_gate 110         ;# Cnt.f
     variable end_strip 340
