@@ -38,17 +38,7 @@ proc compare_with {schematic_map drawn_map} {
         [dict create agora_pair [string map $drawn_map $::drawn]]
 }
 
-# exit code of the command
-proc exit_code {args} {
-    if {[catch {exec [info nameofexecutable] $::script {*}$args 2>@1} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $message
-        }
-        return [lindex $code 2]
-    }
-    return 0
-}
+source [file join $root tests exit_code.tcl]
 
 # AGREEMENT
 test compare-equal {equal views give no problem} -body {

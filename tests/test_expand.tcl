@@ -17,17 +17,7 @@ proc pair_line {params} {
     return "*agora pair x1 $::pins| $params"
 }
 
-# exit code of the command
-proc exit_code {args} {
-    if {[catch {exec [info nameofexecutable] $::script {*}$args 2>@1} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $message
-        }
-        return [lindex $code 2]
-    }
-    return 0
-}
+source [file join $root tests exit_code.tcl]
 
 # PAIR
 test expand-pair {a pair gives A, B and the dummies} -body {

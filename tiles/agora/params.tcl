@@ -139,6 +139,10 @@ proc agora::um {nm} {
 
 # Plain decimal text for a cell name: 8 -> 8, 0.45 -> 0p45, -1.5 -> m1p5.
 proc agora::name_number {value} {
-    set text [string trimright [string trimright [format %.3f $value] 0] .]
-    return [string map {. p - m} $text]
+    return [string map {. p - m} [plain_number $value]]
+}
+
+# Decimal text with no trailing zeros: 8.000 -> 8, 0.450 -> 0.45.
+proc agora::plain_number {value} {
+    return [string trimright [string trimright [format %.3f $value] 0] .]
 }

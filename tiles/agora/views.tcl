@@ -4,7 +4,7 @@
 # device, so it records what the layout holds rather than what was asked for.
 
 proc agora::spice_number {nm} {
-    return "[string trimright [string trimright [format %.3f [expr {$nm / 1000.0}]] 0] .]u"
+    return "[plain_number [expr {$nm / 1000.0}]]u"
 }
 
 # devices: list of {name model d g s b tags}, the terminals each device is meant to have.
