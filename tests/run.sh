@@ -12,6 +12,25 @@ mkdir -p build/test
 passed=0
 failed=0
 
+# Names on the command line pick test files, as the fault entries do.
+plain=(test_params test_expand test_compare)
+in_magic=(test_generators test_views test_matching)
+wanted=("$@")
+for name in "${wanted[@]}"; do
+    case " ${plain[*]} ${in_magic[*]} " in
+        *" $name "*) ;;
+        *) echo "run.sh: no test file $name"; echo "0 passed, 1 failed"; exit 1 ;;
+    esac
+done
+picked() {
+    [ ${#wanted[@]} -eq 0 ] && return 0
+    local name
+    for name in "${wanted[@]}"; do
+        [ "$name" = "$1" ] && return 0
+    done
+    return 1
+}
+
 # A file that ends without totals, or fails with no failed test, counts as
 # one failed test. A skipped test counts as failed too.
 run_file() {
@@ -44,12 +63,14 @@ run_file() {
 }
 
 # PLAIN TCL
-for name in test_params test_expand test_compare; do
+for name in "${plain[@]}"; do
+    picked "$name" || continue
     run_file "$name" tclsh "tests/$name.tcl"
 done
 
 # INSIDE MAGIC
-for name in test_generators test_views; do
+for name in "${in_magic[@]}"; do
+    picked "$name" || continue
     if [ -f "$kit_magicrc" ]; then
         run_file "$name" magic -dnull -noconsole -rcfile "$kit_magicrc" "tests/$name.tcl"
     else

@@ -4,6 +4,7 @@ namespace eval agora {
         pmos {diff hvpdiff fet hvpmos contact hvpdc well nwell}
     }
     variable fingers {}   ;# what the current cell holds, finger by finger
+    variable rows {}      ;# finger order and strip nets of each painted row
     variable pins {}      ;# name layer x1 y1 x2 y2, in nm
 }
 
@@ -19,15 +20,20 @@ namespace eval agora::rule {
     variable poly_enclosure 70        ;# Cnt.d
     variable poly_contact_activ 250   ;# Cnt.e with room for the Metal1 rows
     variable row_pitch 440
-    variable m1_column 260
-    variable m1_enclosure 50          ;# M1.c1
+    variable metal1_column 260
+    variable metal1_enclosure 50      ;# M1.c1
     variable via 200                  ;# Magic's via1 with its Metal2 rim
     variable bus 300
     variable bus_pitch 560
     variable bus_start 600            ;# above the top of the active
     variable nwell_enclosure 620      ;# NW.c1
-    variable m1_least_length 400      ;# M1.d over a 260 nm strap
-    variable m2_least_length 500      ;# M2.d over a 300 nm bus
+    variable activ_space 210          ;# Act.b, also across a ring's hole
+    variable activ_hole_area 150000   ;# Act.e, nm2
+    variable psd_hole_area 250000     ;# pSD.l, nm2
+    variable psd_over_tap 30          ;# pSD that Magic writes around a p+ tap
+    variable psd_closing 370          ;# pSD gaps that Magic's GDS output fills
+    variable metal1_least_length 400  ;# M1.d over a 260 nm strap
+    variable metal2_least_length 500  ;# M2.d over a 300 nm bus
 }
 
 # Widens x1..x2 about its centre to at least the given length, on the grid.
@@ -61,8 +67,10 @@ proc agora::pin {name layer x1 y1 x2 y2} {
 # because its name fixes every parameter.
 proc agora::open_cell {name} {
     variable fingers
+    variable rows
     variable pins
     set fingers {}
+    set rows {}
     set pins {}
     if {$name in [cellname list allcells]} {
         return 0
@@ -90,15 +98,18 @@ proc agora::close_cell {name} {
 # gate is strapped to its neighbour strips above the active. strips: the net of
 # each diffusion strip, one more than the fingers. buses: nets strapped on Metal2
 # above the row, nearest first.
-proc agora::row {type wf l fingers strips buses} {
+proc agora::row {type finger_width l fingers strips buses} {
     variable layers
+    variable rows
     upvar #0 ::agora::fingers drawn
     namespace upvar ::agora::rule \
-        contact contact diff_enclosure enc contact_gate cg end_strip end \
-        inner_strip inner gate_extension gext poly_enclosure penc \
-        poly_contact_activ pca row_pitch row_pitch m1_column m1col \
-        m1_enclosure m1enc via via bus bus bus_pitch bus_pitch \
-        bus_start bus_start nwell_enclosure nwenc
+        contact contact diff_enclosure diff_enclosure contact_gate contact_gate \
+        end_strip end_strip inner_strip inner_strip gate_extension gate_extension \
+        poly_enclosure poly_enclosure poly_contact_activ poly_contact_activ \
+        row_pitch row_pitch metal1_column metal1_column metal1_enclosure metal1_enclosure \
+        metal1_least_length metal1_least_length metal2_least_length metal2_least_length \
+        via via bus bus bus_pitch bus_pitch bus_start bus_start \
+        nwell_enclosure nwell_enclosure
     set layer [dict get $layers $type]
 
     if {[llength $strips] != [llength $fingers] + 1} {
@@ -112,14 +123,14 @@ proc agora::row {type wf l fingers strips buses} {
     set last [llength $fingers]
     for {set i 0} {$i <= $last} {incr i} {
         if {$i == 0} {
-            lappend centres [expr {$x + $enc + $contact / 2}]
-            set width $end
+            lappend centres [expr {$x + $diff_enclosure + $contact / 2}]
+            set width $end_strip
         } elseif {$i == $last} {
-            lappend centres [expr {$x + $cg + $contact / 2}]
-            set width $end
+            lappend centres [expr {$x + $contact_gate + $contact / 2}]
+            set width $end_strip
         } else {
-            lappend centres [expr {$x + $inner / 2}]
-            set width $inner
+            lappend centres [expr {$x + $inner_strip / 2}]
+            set width $inner_strip
         }
         incr x $width
         if {$i < $last} {
@@ -127,90 +138,99 @@ proc agora::row {type wf l fingers strips buses} {
             incr x $l
         }
     }
-    set xend $x
+    set row_end $x
 
     # diffusion, gates and contacts
-    rect [dict get $layer diff] 0 0 $xend $wf
+    rect [dict get $layer diff] 0 0 $row_end $finger_width
     set bus_of {}
     set index 0
     foreach net $buses {
         dict set bus_of $net $index
         incr index
     }
-    set rows {}
+    set gate_rows {}
+    set recorded {}
     set i 0
-    foreach finger $fingers gx $gates {
+    foreach finger $fingers gate_left $gates {
         lassign $finger device gate row
-        set gc [expr {$gx + $l / 2}]
-        set half [expr {max($l / 2, $contact / 2 + $penc)}]
+        set gate_right [expr {$gate_left + $l}]
+        set centre [expr {$gate_left + $l / 2}]
+        set half [expr {max($l / 2, $contact / 2 + $poly_enclosure)}]
         if {$row eq "top"} {
-            set cy1 [expr {$wf + $pca}]
-            set cy2 [expr {$cy1 + $contact}]
-            rect poly $gx [expr {-$gext}] [expr {$gx + $l}] [expr {$cy2 + $penc}]
-            rect poly [expr {$gc - $half}] [expr {$cy1 - $penc}] [expr {$gc + $half}] [expr {$cy2 + $penc}]
-            rect pc [expr {$gc - $contact / 2}] $cy1 [expr {$gc + $contact / 2}] $cy2
+            set bottom [expr {$finger_width + $poly_contact_activ}]
+            set top [expr {$bottom + $contact}]
+            rect poly $gate_left [expr {-$gate_extension}] $gate_right [expr {$top + $poly_enclosure}]
+            rect poly [expr {$centre - $half}] [expr {$bottom - $poly_enclosure}] \
+                [expr {$centre + $half}] [expr {$top + $poly_enclosure}]
+            rect pc [expr {$centre - $contact / 2}] $bottom [expr {$centre + $contact / 2}] $top
             set left [lindex $centres $i]
             set right [lindex $centres [expr {$i + 1}]]
-            rect metal1 [expr {$left - $m1col / 2}] [expr {$cy1 - $m1enc}] \
-                [expr {$right + $m1col / 2}] [expr {$cy2 + $m1enc}]
+            rect metal1 [expr {$left - $metal1_column / 2}] [expr {$bottom - $metal1_enclosure}] \
+                [expr {$right + $metal1_column / 2}] [expr {$top + $metal1_enclosure}]
         } else {
-            set cy2 [expr {-$pca - $row * $row_pitch}]
-            set cy1 [expr {$cy2 - $contact}]
-            rect poly $gx [expr {$cy1 - $penc}] [expr {$gx + $l}] [expr {$wf + $gext}]
-            rect poly [expr {$gc - $half}] [expr {$cy1 - $penc}] [expr {$gc + $half}] [expr {$cy2 + $penc}]
-            rect pc [expr {$gc - $contact / 2}] $cy1 [expr {$gc + $contact / 2}] $cy2
-            dict lappend rows $row [list $gate $gc $cy1 $cy2]
+            set top [expr {-$poly_contact_activ - $row * $row_pitch}]
+            set bottom [expr {$top - $contact}]
+            rect poly $gate_left [expr {$bottom - $poly_enclosure}] $gate_right \
+                [expr {$finger_width + $gate_extension}]
+            rect poly [expr {$centre - $half}] [expr {$bottom - $poly_enclosure}] \
+                [expr {$centre + $half}] [expr {$top + $poly_enclosure}]
+            rect pc [expr {$centre - $contact / 2}] $bottom [expr {$centre + $contact / 2}] $top
+            dict lappend gate_rows $row [list $gate $centre $bottom $top]
         }
-        rect [dict get $layer fet] $gx 0 [expr {$gx + $l}] $wf
-        lappend drawn [list $device $gate [lindex $strips $i] [lindex $strips [expr {$i + 1}]] $wf $l]
+        rect [dict get $layer fet] $gate_left 0 $gate_right $finger_width
+        set left_strip [lindex $strips $i]
+        set right_strip [lindex $strips [expr {$i + 1}]]
+        lappend drawn [list $device $gate $left_strip $right_strip $finger_width $l]
+        lappend recorded [list $device $gate $left_strip $right_strip]
         incr i
     }
+    lappend rows [dict create fingers $recorded strips $strips]
 
     # gate straps, one Metal1 row per gate net
-    foreach row [lsort -integer [dict keys $rows]] {
-        set contacts [dict get $rows $row]
+    foreach row [lsort -integer [dict keys $gate_rows]] {
+        set contacts [dict get $gate_rows $row]
         set nets [lsort -unique [lmap item $contacts {lindex $item 0}]]
         if {[llength $nets] != 1} {
             error "agora: gate row $row joins nets $nets"
         }
         set xs [lmap item $contacts {lindex $item 1}]
-        lassign [lindex $contacts 0] net gc cy1 cy2
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $contact / 2 - $m1enc}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $contact / 2 + $m1enc}]
-        lassign [least_span $x1 $x2 $::agora::rule::m1_least_length] x1 x2
-        rect metal1 $x1 [expr {$cy1 - $m1enc}] $x2 [expr {$cy2 + $m1enc}]
-        pin $net metal1 $x1 [expr {$cy1 - $m1enc}] $x2 [expr {$cy2 + $m1enc}]
+        lassign [lindex $contacts 0] net centre bottom top
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $contact / 2 - $metal1_enclosure}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $contact / 2 + $metal1_enclosure}]
+        lassign [least_span $x1 $x2 $metal1_least_length] x1 x2
+        rect metal1 $x1 [expr {$bottom - $metal1_enclosure}] $x2 [expr {$top + $metal1_enclosure}]
+        pin $net metal1 $x1 [expr {$bottom - $metal1_enclosure}] $x2 [expr {$top + $metal1_enclosure}]
     }
 
     # diffusion contacts, columns and Metal2 buses
     set reach {}
-    foreach net $strips cx $centres {
-        rect [dict get $layer contact] [expr {$cx - $contact / 2}] $enc \
-            [expr {$cx + $contact / 2}] [expr {$wf - $enc}]
+    foreach net $strips centre $centres {
+        rect [dict get $layer contact] [expr {$centre - $contact / 2}] $diff_enclosure \
+            [expr {$centre + $contact / 2}] [expr {$finger_width - $diff_enclosure}]
         if {![dict exists $bus_of $net]} {
             error "agora: strip net $net has no bus"
         }
-        set by [expr {$wf + $bus_start + [dict get $bus_of $net] * $bus_pitch}]
-        rect metal1 [expr {$cx - $m1col / 2}] [expr {$enc - $m1enc}] \
-            [expr {$cx + $m1col / 2}] [expr {$by + $bus}]
-        set vy [expr {$by + ($bus - $via) / 2}]
-        rect via1 [expr {$cx - $via / 2}] $vy [expr {$cx + $via / 2}] [expr {$vy + $via}]
-        dict lappend reach $net $cx
+        set bus_bottom [expr {$finger_width + $bus_start + [dict get $bus_of $net] * $bus_pitch}]
+        rect metal1 [expr {$centre - $metal1_column / 2}] [expr {$diff_enclosure - $metal1_enclosure}] \
+            [expr {$centre + $metal1_column / 2}] [expr {$bus_bottom + $bus}]
+        set via_bottom [expr {$bus_bottom + ($bus - $via) / 2}]
+        rect via1 [expr {$centre - $via / 2}] $via_bottom [expr {$centre + $via / 2}] [expr {$via_bottom + $via}]
+        dict lappend reach $net $centre
     }
     foreach net $buses {
-        set by [expr {$wf + $bus_start + [dict get $bus_of $net] * $bus_pitch}]
+        set bus_bottom [expr {$finger_width + $bus_start + [dict get $bus_of $net] * $bus_pitch}]
         set xs [dict get $reach $net]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - $via / 2 - 50}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $via / 2 + 50}]
-        lassign [least_span $x1 $x2 $::agora::rule::m2_least_length] x1 x2
-        rect metal2 $x1 $by $x2 [expr {$by + $bus}]
-        pin $net metal2 $x1 $by $x2 [expr {$by + $bus}]
+        lassign [least_span $x1 $x2 $metal2_least_length] x1 x2
+        rect metal2 $x1 $bus_bottom $x2 [expr {$bus_bottom + $bus}]
+        pin $net metal2 $x1 $bus_bottom $x2 [expr {$bus_bottom + $bus}]
     }
 
     # n-well of a PMOS row
     if {[dict get $layer well] ne ""} {
-        set bottom [expr {-$pca - [llength [dict keys $rows]] * $row_pitch}]
-        rect nwell [expr {-$nwenc}] [expr {min($bottom, -$nwenc)}] \
-            [expr {$xend + $nwenc}] [expr {$wf + $bus_start + [llength $buses] * $bus_pitch}]
+        set bottom [expr {-$poly_contact_activ - [llength [dict keys $gate_rows]] * $row_pitch}]
+        rect nwell [expr {-$nwell_enclosure}] [expr {min($bottom, -$nwell_enclosure)}] \
+            [expr {$row_end + $nwell_enclosure}] [expr {$finger_width + $bus_start + [llength $buses] * $bus_pitch}]
     }
 }

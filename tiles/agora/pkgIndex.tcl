@@ -1,6 +1,7 @@
 package ifneeded agora 0.1 [list apply {{dir} {
     source [file join $dir params.tcl]
     source [file join $dir views.tcl]
+    source [file join $dir matching.tcl]
     source [file join $dir paint.tcl]
     source [file join $dir device.tcl]
     source [file join $dir pair.tcl]

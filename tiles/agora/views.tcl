@@ -59,6 +59,7 @@ proc agora::spice_text {name ports devices} {
 proc agora::write_views {name generator params ports devices bbox} {
     variable outdir
     variable pins
+    variable rows
     set channel [open [file join $outdir $name.spice] w]
     puts -nonewline $channel [spice_text $name $ports $devices]
     close $channel
@@ -73,7 +74,8 @@ proc agora::write_views {name generator params ports devices bbox} {
             dict create name [dict get $device name] model [dict get $device model] \
                 pins [dict get $device pins] w [um [dict get $device w]] \
                 l [um [dict get $device l]] ng [dict get $device ng] tags [dict get $device tags]
-        }]]
+        }] \
+        rows $rows]
     set channel [open [file join $outdir $name.manifest] w]
     dict for {key value} $manifest {
         puts $channel [list $key $value]
@@ -83,11 +85,18 @@ proc agora::write_views {name generator params ports devices bbox} {
 }
 
 proc agora::read_manifest {path} {
-    set channel [open $path]
+    if {[catch {open $path} channel]} {
+        error "agora: cannot read the manifest $path"
+    }
     set text [read $channel]
     close $channel
     if {[catch {dict size $text}]} {
         error "agora: $path is not a manifest"
+    }
+    foreach key {cell generator params ports bbox pins devices rows} {
+        if {![dict exists $text $key]} {
+            error "agora: $path has no $key"
+        }
     }
     return $text
 }
