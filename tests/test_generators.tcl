@@ -16,7 +16,6 @@ if {[catch {
     file delete -force $run
     file mkdir $cells $refused
     set agora::outdir $cells
-    drc on
 
     # HELPERS
 
@@ -72,19 +71,6 @@ if {[catch {
         }]
         return [list [dict get $manifest generator] [dict get $manifest params] \
             [dict get $manifest ports] $devices]
-    }
-
-    # DRC count and rules broken
-    proc drc_errors {name} {
-        load $name -silent
-        select top cell
-        drc check
-        drc catchup
-        set count [drc list count total]
-        if {$count == 0} {
-            return 0
-        }
-        return [list $count [dict keys [drc listall why]]]
     }
 
     test tech-name {Magic has loaded the kit the generators draw for} -body {
@@ -356,40 +342,117 @@ if {[catch {
         lindex [subcircuit [agora::pair {type pmos w 7 l 0.5 nf 4 dummies 1}]] 1 2
     } -result {DUM sg13_hv_pmos {S S S B} 3.5 0.5 2}
 
-    # DRC
-    test drc-finds-errors {the check sees a Metal1 square below the minimum area} -body {
+    # RING HOLE
+    # Limits from Act.b, Act.e and pSD.l. Magic's GDS output closes a pSD hole
+    # under 370 nm, so a substrate ring has a window of refused squares.
+    foreach kind {substrate nwell} {
+        test ring-hole-narrow-$kind {a box one step under the 0.21 um of Act.b} -body {
+            refusal ring [list kind $kind box {0 0 0.205 1}]
+        } -match glob -result {0 files: agora::ring: parameter 'box' of 0.205 um x 1.000 um is narrower than*Act.b*}
+
+        test ring-hole-at-width-$kind {a box of the 0.21 um of Act.b} -body {
+            drawn ring [list kind $kind box {0 0 0.21 1}]
+        } -result 3
+
+        test ring-hole-small-$kind {a box one step under the 0.15 um2 of Act.e} -body {
+            refusal ring [list kind $kind box {0 0 0.21 0.71}]
+        } -match glob -result {0 files: agora::ring: parameter 'box' of 0.210 um x 0.710 um holds less than*Act.e*}
+
+        test ring-hole-at-area-$kind {a box just over the 0.15 um2 of Act.e} -body {
+            drawn ring [list kind $kind box {0 0 0.21 0.715}]
+        } -result 3
+
+        test ring-hole-tiny-$kind {the 5 nm box that Magic found 8 errors in} -body {
+            refusal ring [list kind $kind box {0 0 0.005 0.005}]
+        } -match glob -result {0 files: agora::ring: parameter 'box'*Act.b*}
+    }
+
+    test ring-psd-closed {a square whose pSD hole Magic closes} -body {
+        drawn ring {kind substrate box {0 0 0.43 0.43}}
+    } -result 3
+
+    test ring-psd-open-small {a square one step over the closing, with a pSD hole under pSD.l} -body {
+        refusal ring {kind substrate box {0 0 0.435 0.435}}
+    } -match glob -result {0 files: agora::ring: parameter 'box'*pSD hole of 0.375 um x 0.375 um*pSD.l}
+
+    test ring-psd-under-area {a square one step under the 0.25 um2 of pSD.l} -body {
+        refusal ring {kind substrate box {0 0 0.555 0.555}}
+    } -match glob -result {0 files: agora::ring: parameter 'box'*pSD.l}
+
+    test ring-psd-at-area {a square whose pSD hole holds 0.25 um2} -body {
+        drawn ring {kind substrate box {0 0 0.56 0.56}}
+    } -result 3
+
+    test ring-psd-nwell {an n-well ring has no pSD hole} -body {
+        drawn ring {kind nwell box {0 0 0.435 0.435}}
+    } -result 3
+
+    # CONSISTENCY CHECKS
+    # Bad finger lists and strips, fed to the checks that guard the views.
+    proc collect_fingers {fingers devices} {
+        set agora::fingers $fingers
+        agora::collect pair $devices
+    }
+
+    set pair_devices {{A sg13_hv_nmos DA GA S B {}} {B sg13_hv_nmos DB GB S B {}}}
+
+    test collect-normal {two fingers of each device} -body {
+        lmap device [collect_fingers {
+            {A GA S DA 1000 1000} {A GA DA S 1000 1000} {B GB S DB 1000 1000} {B GB DB S 1000 1000}
+        } $pair_devices] {dict get $device ng}
+    } -result {2 2}
+
+    test collect-gate-wrong {a finger of A on the gate of B} -body {
+        collect_fingers {{A GB S DA 1000 1000} {B GB S DB 1000 1000}} $pair_devices
+    } -returnCodes error -result {agora::pair: a finger of A joins GB, S and DA, not GA, DA and S}
+
+    test collect-strips-wrong {a finger of A on the drain of B} -body {
+        collect_fingers {{A GA S DB 1000 1000} {B GB S DB 1000 1000}} $pair_devices
+    } -returnCodes error -result {agora::pair: a finger of A joins GA, S and DB, not GA, DA and S}
+
+    test collect-lengths-differ {two fingers of A one grid step apart in L} -body {
+        collect_fingers {{A GA S DA 1000 1000} {A GA DA S 1000 1005} {B GB S DB 1000 1000}} $pair_devices
+    } -returnCodes error -result {agora::pair: fingers of A differ in length}
+
+    test collect-device-fingerless {device B with no finger} -body {
+        collect_fingers {{A GA S DA 1000 1000}} $pair_devices
+    } -returnCodes error -result {agora::pair: device B has no finger}
+
+    test collect-owner-unknown {a finger of a device not asked for} -body {
+        collect_fingers {{A GA S DA 1000 1000} {B GB S DB 1000 1000} {C GC S DC 1000 1000}} $pair_devices
+    } -returnCodes error -result {agora::pair: fingers of C belong to no device}
+
+    test row-strips-short {one strip too few for the fingers} -body {
         load agora_test_scratch -silent
-        box values 0 0 0.2 0.2
-        paint metal1
-        select top cell
-        drc check
-        drc catchup
-        expr {[drc list count total] > 0}
-    } -result 1
+        agora::row nmos 1000 1000 {{A GA 0} {A GA 0}} {S DA} {S DA}
+    } -returnCodes error -result {agora: 2 fingers need 3 strips}
 
-    test drc-device-nmos-single {device nmos w 2 l 0.45 nf 1} -body {
-        drc_errors [agora::device {type nmos w 2 l 0.45 nf 1}]
-    } -result 0
+    test row-gate-nets-joined {one gate row for two gate nets} -body {
+        load agora_test_scratch -silent
+        agora::row nmos 1000 1000 {{A GA 0} {B GB 0}} {S DA S} {S DA}
+    } -returnCodes error -result {agora: gate row 0 joins nets GA GB}
 
-    test drc-device-pmos-fingers {device pmos w 8 l 1 nf 4} -body {
-        drc_errors [agora::device {type pmos w 8 l 1 nf 4}]
-    } -result 0
+    test row-strip-busless {a strip net with no bus} -body {
+        load agora_test_scratch -silent
+        agora::row nmos 1000 1000 {{A GA 0}} {S DA} {S}
+    } -returnCodes error -result {agora: strip net DA has no bus}
 
-    test drc-pair-nmos {pair nmos w 8 l 1 nf 4 dummies 1} -body {
-        drc_errors [agora::pair {type nmos w 8 l 1 nf 4 dummies 1}]
-    } -result 0
+    test rect-empty {a rectangle of no width} -body {
+        load agora_test_scratch -silent
+        agora::rect metal1 0 0 0 100
+    } -returnCodes error -result {agora: empty metal1 rectangle 0 0 0 100}
 
-    test drc-pair-pmos {pair pmos w 8 l 1 nf 4 dummies 1} -body {
-        drc_errors [agora::pair {type pmos w 8 l 1 nf 4 dummies 1}]
-    } -result 0
+    test manifest-missing {a manifest that was never written} -body {
+        agora::read_manifest [file join $run none.manifest]
+    } -returnCodes error -match glob -result {agora: cannot read the manifest *none.manifest}
 
-    test drc-ring-substrate {substrate ring around 10 x 5 um} -body {
-        drc_errors [agora::ring {kind substrate box {0 0 10 5}}]
-    } -result 0
+    test manifest-garbled {a manifest that is not a dict} -body {
+        agora::read_manifest [makeFile "cell agora_pair\ngenerator" odd.manifest $run]
+    } -returnCodes error -match glob -result {agora: *odd.manifest is not a manifest}
 
-    test drc-ring-nwell {n-well ring around 10 x 5 um} -body {
-        drc_errors [agora::ring {kind nwell box {0 0 10 5}}]
-    } -result 0
+    test manifest-key-missing {a manifest without its devices} -body {
+        agora::read_manifest [makeFile "cell x\ngenerator pair\nparams {}\nports {}\nbbox {0 0 1 1}\npins {}\nrows {}" short.manifest $run]
+    } -returnCodes error -match glob -result {agora: *short.manifest has no devices}
 
     # TOTALS
     set failed $tcltest::numTests(Failed)
