@@ -1,11 +1,16 @@
-# Exit code of $::script run as a command.
-proc exit_code {args} {
+# Exit code and output of $::script run as a command.
+proc command_result {args} {
     if {[catch {exec [info nameofexecutable] $::script {*}$args 2>@1} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             return -options $options $message
         }
-        return [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $message {} message
+        return [list [lindex $code 2] $message]
     }
-    return 0
+    return [list 0 $message]
+}
+
+proc exit_code {args} {
+    return [lindex [command_result {*}$args] 0]
 }

@@ -17,6 +17,7 @@ set schematic [join {
     {Xx1_A DP INP TAIL VSS sg13_hv_nmos w=8u l=1u ng=4}
     {Xx1_B DN INN TAIL VSS sg13_hv_nmos w=8u l=1u ng=4}
     {Xx1_DUM TAIL TAIL TAIL VSS sg13_hv_nmos w=4u l=1u ng=2}
+    {*agora ring x2 TIE=?1 VSS  | kind=substrate width=0.5}
     {* x2 substrate ring on VSS}
     {.ends}
 } \n]
@@ -30,6 +31,20 @@ set drawn [join {
 } \n]
 
 set schematic_b {Xx1_B DN INN TAIL VSS sg13_hv_nmos w=8u l=1u ng=4}
+
+# Kit devices and a subcell around the agora instances, as xschem writes them
+set mixed [string map [list \
+    {.subckt pair_n_in INP INN DP DN TAIL VSS} \
+    ".subckt pair_n_in INP INN DP DN TAIL VSS VREFT\nXbuf INP INN out buffer" \
+    {Xx1_DUM TAIL TAIL TAIL VSS sg13_hv_nmos w=4u l=1u ng=2} \
+    [join {
+        {Xx1_DUM TAIL TAIL TAIL VSS sg13_hv_nmos w=4u l=1u ng=2}
+        {XR1 TAIL VSS rppd w=0.5e-6 l=10e-6 m=1}
+        {XC1 VREFT VSS cap_cmim w=5.0e-6 l=5.0e-6 m=1}
+        {XM5 DP INP TAIL VSS sg13_hv_nmos w=2u l=1u ng=1}
+    } \n] \
+    {* x2 substrate ring on VSS} \
+    "* x2 substrate ring on VSS\nR2 DP DN 1k"] $schematic]
 set drawn_b {XB DB GB S B sg13_hv_nmos w=8u l=1u ng=4}
 
 # views with whole lines replaced
@@ -91,7 +106,7 @@ test compare-line-short {a device line with too few words} -body {
     compare_with [list $schematic_b {Xx1_B DN w=8u}] {}
 } -returnCodes error -result {cannot read the device line 'Xx1_B DN w=8u'}
 
-test compare-line-unknown {a line that is no device, comment or dot line} -body {
+test compare-line-unknown {a drawn line that is no device, comment or dot line} -body {
     compare_with {} [list $drawn_b {R1 DB GB 1k}]
 } -returnCodes error -result {cannot read the line 'R1 DB GB 1k'}
 
@@ -99,9 +114,42 @@ test compare-size-unit-missing {a size without the "u" unit} -body {
     compare_with {} [list $drawn_b {XB DB GB S B sg13_hv_nmos w=8 l=1u ng=4}]
 } -returnCodes error -result {cannot read the size '8'}
 
+test compare-block-line-garbled {a line of an agora instance in kit form fails} -body {
+    compare_with [list $schematic_b {Xx1_B DN INN TAIL VSS sg13_hv_nmos w=8u l=1u m=1}] {}
+} -returnCodes error -result {cannot read 'm=1' in 'Xx1_B DN INN TAIL VSS sg13_hv_nmos w=8u l=1u m=1'}
+
+test compare-block-device-twice {a device twice in an agora instance fails} -body {
+    compare_with [list $schematic_b "$schematic_b\n$schematic_b"] {}
+} -returnCodes error -result "the device B appears twice, the second time in '$schematic_b'"
+
+test compare-agora-line-unreadable {an agora line without an instance name fails} -body {
+    compare_with [list {*agora ring x2 TIE=?1 VSS  | kind=substrate width=0.5} {*agora ring}] {}
+} -returnCodes error -result {cannot read the agora line '*agora ring'}
+
+test compare-agora-instance-twice {an agora instance twice in the schematic fails} -body {
+    compare_with [list {*agora ring x2} {*agora ring x1}] {}
+} -returnCodes error -result {the agora instance x1 appears twice in the schematic}
+
 test compare-subcircuit-missing {a variant without a subcircuit} -body {
     compare::views $schematic {x1 agora_other} [dict create agora_pair $drawn]
 } -returnCodes error -result {no subcircuit for agora_other}
+
+# MIXED NETLIST
+test compare-mixed-equal {kit devices and a subcell beside the agora instances give no problem} -body {
+    compare_with [list $schematic $mixed] {}
+} -result {}
+
+test compare-mixed-width-differs {a drawn W that differs fails in a mixed netlist} -body {
+    compare_with [list $schematic $mixed] [list $drawn_b {XB DB GB S B sg13_hv_nmos w=8.005u l=1u ng=4}]
+} -result {{x1 B: w is 8.005u drawn, 8.0u in the schematic}}
+
+test compare-block-interrupted {a device of an agora instance after a foreign line is not its own} -body {
+    compare_with [list $schematic_b "XR1 TAIL VSS rppd w=0.5e-6 l=10e-6 m=1\n$schematic_b"] {}
+} -result {{x1: agora_pair draws B, which the schematic lacks} {x1: agora_pair draws DUM, which the schematic lacks}}
+
+test compare-variant-instance-unknown {a variant for an instance without an agora line fails} -body {
+    compare::views $schematic {x1 agora_pair x3 agora_pair} [dict create agora_pair $drawn]
+} -result {{x3: agora_pair is drawn for it, but the schematic has no agora instance x3}}
 
 # FILES
 set spice_file [makeFile $schematic pair_n_in.spice]
@@ -113,6 +161,18 @@ makeFile ".subckt agora_ring VSS\n.ends agora_ring" agora_ring.spice $tiles
 test compare-files-agree {the files of agreeing views} -body {
     compare::main $spice_file $variants_file $tiles
 } -result {}
+
+test compare-files-mixed {the files of a mixed netlist that agrees} -body {
+    compare::main [makeFile $mixed mixed.spice] $variants_file $tiles
+} -result {}
+
+test compare-instance-unnamed {an agora instance that no variant names fails} -body {
+    compare::main $spice_file [makeFile "x1 agora_pair" pair_only.variants] $tiles
+} -result {{x2 is an agora instance of the schematic, but no variant names it}}
+
+test compare-variants-twice {a variants file that names an instance twice fails} -body {
+    compare::main $spice_file [makeFile "x1 agora_pair\nx2 agora_ring\nx1 agora_pair" twice.variants] $tiles
+} -returnCodes error -match glob -result {*twice.variants names x1 twice}
 
 test compare-file-missing {a missing schematic file fails} -body {
     compare::main [file join $folder none.spice] $variants_file $tiles
@@ -134,6 +194,10 @@ test compare-variants-unreadable {a variants line of three words fails} -body {
 # COMMAND
 test compare-command-agree {the command exits 0 when the views agree} -body {
     exit_code $spice_file $variants_file $tiles
+} -result 0
+
+test compare-command-mixed {the command exits 0 on a mixed netlist that agrees} -body {
+    exit_code [makeFile $mixed mixed.spice] $variants_file $tiles
 } -result 0
 
 test compare-command-differ {the command exits 1 when the views differ} -body {

@@ -17,6 +17,32 @@ proc pair_line {params} {
     return "*agora pair x1 $::pins| $params"
 }
 
+# Lines from a correct set of attributes with some changed or removed
+set pair_attributes {type nmos w 8 l 1 nf 4 pattern interdigitated dummies 1 sensitive 0}
+set device_attributes {type nmos w 6 l 1 nf 2 sensitive 0}
+set ring_attributes {kind substrate width 0.5}
+
+proc attribute_text {attributes} {
+    return [join [lmap {key value} $attributes {string cat $key = $value}]]
+}
+
+proc pair_with {args} {
+    pair_line [attribute_text [dict merge $::pair_attributes $args]]
+}
+
+proc pair_without {key} {
+    pair_line [attribute_text [dict remove $::pair_attributes $key]]
+}
+
+proc device_with {args} {
+    set text [attribute_text [dict merge $::device_attributes $args]]
+    return "*agora device m1 D=?1 OUT  G=?1 IN  S=?1 VSS  B=?1 VSS  | $text"
+}
+
+proc ring_with {args} {
+    return "*agora ring x2 TIE=?1 VSS  | [attribute_text [dict merge $::ring_attributes $args]]"
+}
+
 source [file join $root tests exit_code.tcl]
 
 # PAIR
@@ -89,6 +115,181 @@ test expand-type-unknown {a type that is not nmos or pmos fails} -body {
     agora::expand_line [pair_line {type=nokit w=8 l=1 nf=4 pattern=interdigitated dummies=1 sensitive=0}]
 } -returnCodes error -result {agora::netlist: x1 has type = 'nokit', not nmos or pmos}
 
+# SYMBOL ATTRIBUTES
+test expand-device-key-unknown {a device attribute that the symbol lacks fails} -body {
+    agora::expand_line [device_with dummies 1]
+} -returnCodes error -result {agora::netlist: m1 has the attribute dummies, which the device symbol lacks}
+
+test expand-pair-key-unknown {a pair attribute that the symbol lacks fails} -body {
+    agora::expand_line [pair_with width 0.5]
+} -returnCodes error -result {agora::netlist: x1 has the attribute width, which the pair symbol lacks}
+
+test expand-ring-key-unknown {a ring attribute that the symbol lacks fails} -body {
+    agora::expand_line [ring_with w 1]
+} -returnCodes error -result {agora::netlist: x2 has the attribute w, which the ring symbol lacks}
+
+test expand-device-attribute-missing {a device without sensitive fails} -body {
+    agora::expand_line {*agora device m1 D=?1 OUT  G=?1 IN  S=?1 VSS  B=?1 VSS  | type=nmos w=6 l=1 nf=2}
+} -returnCodes error -result {agora::netlist: m1 lacks the attribute sensitive}
+
+test expand-pair-attribute-missing {a pair without dummies fails} -body {
+    agora::expand_line [pair_without dummies]
+} -returnCodes error -result {agora::netlist: x1 lacks the attribute dummies}
+
+test expand-ring-attribute-missing {a ring without width fails} -body {
+    agora::expand_line {*agora ring x2 TIE=?1 VSS  | kind=substrate}
+} -returnCodes error -result {agora::netlist: x2 lacks the attribute width}
+
+# SYMBOL PINS
+test expand-device-pin-missing {a device without the pin B fails} -body {
+    agora::expand_line {*agora device m1 D=?1 OUT  G=?1 IN  S=?1 VSS  | type=nmos w=6 l=1 nf=2 sensitive=0}
+} -returnCodes error -result {agora::netlist: m1 lacks the pin B}
+
+test expand-pair-pin-missing {a pair without the pin S fails} -body {
+    agora::expand_line {*agora pair x1 DA=?1 DP  DB=?1 DN  GA=?1 INP  GB=?1 INN  B=?1 VSS  | type=nmos w=8 l=1 nf=4 pattern=interdigitated dummies=1 sensitive=0}
+} -returnCodes error -result {agora::netlist: x1 lacks the pin S}
+
+test expand-ring-pin-missing {a ring without the pin TIE fails} -body {
+    agora::expand_line {*agora ring x2 | kind=substrate width=0.5}
+} -returnCodes error -result {agora::netlist: x2 lacks the pin TIE}
+
+test expand-pin-unknown {a pin that the symbol lacks fails} -body {
+    agora::expand_line {*agora ring x2 TIE=?1 VSS  W=?1 VDD  | kind=substrate width=0.5}
+} -returnCodes error -result {agora::netlist: x2 has the pin W, which the ring symbol lacks}
+
+# FINGER COUNTS
+test expand-fingers-one {a device of one finger passes} -body {
+    agora::expand_line [device_with nf 1]
+} -result {Xm1_M OUT IN VSS VSS sg13_hv_nmos w=6u l=1u ng=1}
+
+test expand-fingers-zero {a device of no finger fails} -body {
+    agora::expand_line [device_with nf 0]
+} -returnCodes error -result {agora::netlist: m1 has nf = 0, below 1}
+
+test expand-pair-fingers-zero {a pair of no finger fails} -body {
+    agora::expand_line [pair_with nf 0]
+} -returnCodes error -result {agora::netlist: x1 has nf = 0, below 1}
+
+test expand-pair-fingers-two {a pair of two fingers passes} -body {
+    lindex [split [agora::expand_line [pair_with nf 2]] \n] 0
+} -result {Xx1_A DP INP TAIL VSS sg13_hv_nmos w=8u l=1u ng=2}
+
+test expand-pair-fingers-odd-pattern-unknown {nf = 3 with pattern xyz fails} -body {
+    agora::expand_line [pair_with nf 3 pattern xyz]
+} -returnCodes error -result {agora::netlist: x1 has pattern = 'xyz', not interdigitated}
+
+test expand-pair-fingers-odd {a pair of three fingers fails} -body {
+    agora::expand_line [pair_with nf 3]
+} -returnCodes error -result {agora::netlist: x1 has nf = 3, and a pair needs an even nf}
+
+test expand-fingers-octal {nf with a leading zero fails} -body {
+    agora::expand_line [pair_with nf 010]
+} -returnCodes error -result {agora::netlist: x1 has nf = '010', a count with a leading zero}
+
+test expand-dummies-octal {dummies with a leading zero fails} -body {
+    agora::expand_line [pair_with dummies 010]
+} -returnCodes error -result {agora::netlist: x1 has dummies = '010', a count with a leading zero}
+
+test expand-dummies-text {dummies that are not a number fail} -body {
+    agora::expand_line [pair_with dummies one]
+} -returnCodes error -result {agora::netlist: x1 has dummies = 'one', not a whole number}
+
+# LENGTHS
+test expand-width-zero {w = 0 fails} -body {
+    agora::expand_line [device_with w 0]
+} -returnCodes error -result {agora::netlist: m1 has w = '0', not a positive length}
+
+test expand-width-negative {w = -8 fails} -body {
+    agora::expand_line [device_with w -8 l 0.1]
+} -returnCodes error -result {agora::netlist: m1 has w = '-8', not a positive length}
+
+test expand-width-one-step {w of one grid step passes} -body {
+    agora::expand_line [device_with w 0.005 nf 1]
+} -result {Xm1_M OUT IN VSS VSS sg13_hv_nmos w=0.005u l=1u ng=1}
+
+test expand-width-on-grid {w on the 5 nm grid passes} -body {
+    agora::expand_line [device_with w 8.005 nf 1]
+} -result {Xm1_M OUT IN VSS VSS sg13_hv_nmos w=8.005u l=1u ng=1}
+
+test expand-width-off-grid {w off the 5 nm grid fails} -body {
+    agora::expand_line [device_with w 8.002]
+} -returnCodes error -result {agora::netlist: m1 has w = '8.002', not on the 5 nm grid}
+
+test expand-width-below-nanometre {w with a fourth decimal fails} -body {
+    agora::expand_line [device_with w 8.0001]
+} -returnCodes error -result {agora::netlist: m1 has w = '8.0001', not on the 5 nm grid}
+
+test expand-length-off-grid {l off the 5 nm grid fails} -body {
+    agora::expand_line [pair_with l 1.002]
+} -returnCodes error -result {agora::netlist: x1 has l = '1.002', not on the 5 nm grid}
+
+test expand-length-negative {a negative l fails} -body {
+    agora::expand_line [pair_with l -1]
+} -returnCodes error -result {agora::netlist: x1 has l = '-1', not a positive length}
+
+test expand-ring-width-one-step {a ring width of one grid step passes} -body {
+    agora::expand_line [ring_with width 0.005]
+} -result {* x2 substrate ring on VSS}
+
+test expand-ring-width-zero {a ring width of 0 fails} -body {
+    agora::expand_line [ring_with width 0]
+} -returnCodes error -result {agora::netlist: x2 has width = '0', not a positive length}
+
+test expand-ring-width-off-grid {a ring width off the 5 nm grid fails} -body {
+    agora::expand_line [ring_with width 0.502]
+} -returnCodes error -result {agora::netlist: x2 has width = '0.502', not on the 5 nm grid}
+
+# FINGER WIDTH OF A PAIR
+test expand-pair-split-on-grid {w that splits into fingers of 1.335 um passes} -body {
+    lindex [split [agora::expand_line [pair_with w 8.01 nf 6]] \n] 2
+} -result {Xx1_DUM TAIL TAIL TAIL VSS sg13_hv_nmos w=2.67u l=1u ng=2}
+
+test expand-pair-split-off-grid {w that gives off-grid fingers fails} -body {
+    agora::expand_line [pair_with w 8 nf 6]
+} -returnCodes error -result {agora::netlist: x1 has w = 8 um, which does not split into 6 fingers on the 5 nm grid}
+
+test expand-pair-split-half-step {fingers of half a grid step fail} -body {
+    agora::expand_line [pair_with w 8.005 nf 2]
+} -returnCodes error -result {agora::netlist: x1 has w = 8.005 um, which does not split into 2 fingers on the 5 nm grid}
+
+# KIT MINIMUM LENGTH
+test expand-length-nmos-minimum {l = 0.45 um passes for nmos} -body {
+    agora::expand_line [device_with l 0.45]
+} -result {Xm1_M OUT IN VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2}
+
+test expand-length-nmos-short {l = 0.445 um fails for nmos} -body {
+    agora::expand_line [device_with l 0.445]
+} -returnCodes error -result {agora::netlist: m1 has l = 0.445 um, below the 0.45 um minimum of sg13_hv_nmos}
+
+test expand-length-pmos-minimum {l = 0.4 um passes for pmos} -body {
+    lindex [split [agora::expand_line [pair_with type pmos l 0.4]] \n] 0
+} -result {Xx1_A DP INP TAIL VSS sg13_hv_pmos w=8u l=0.4u ng=4}
+
+test expand-length-pmos-short {l = 0.395 um fails for pmos} -body {
+    agora::expand_line [pair_with type pmos l 0.395]
+} -returnCodes error -result {agora::netlist: x1 has l = 0.395 um, below the 0.4 um minimum of sg13_hv_pmos}
+
+# CHOICES
+test expand-pattern-unknown {a pattern other than interdigitated fails} -body {
+    agora::expand_line [pair_with pattern xyz]
+} -returnCodes error -result {agora::netlist: x1 has pattern = 'xyz', not interdigitated}
+
+test expand-ring-nwell {an n-well ring passes} -body {
+    agora::expand_line [ring_with kind nwell]
+} -result {* x2 nwell ring on VSS}
+
+test expand-ring-kind-unknown {a ring kind other than substrate or nwell fails} -body {
+    agora::expand_line [ring_with kind nokit]
+} -returnCodes error -result {agora::netlist: x2 has kind = 'nokit', not substrate or nwell}
+
+test expand-sensitive-two {sensitive = 2 fails} -body {
+    agora::expand_line [device_with sensitive 2]
+} -returnCodes error -result {agora::netlist: m1 has sensitive = '2', not 0 or 1}
+
+test expand-sensitive-word {sensitive = yes fails} -body {
+    agora::expand_line [pair_with sensitive yes]
+} -returnCodes error -result {agora::netlist: x1 has sensitive = 'yes', not 0 or 1}
+
 # COMMAND
 test expand-command-normal {the command writes the expanded netlist} -body {
     set source [makeFile [pair_line {type=nmos w=8 l=1 nf=4 pattern=interdigitated dummies=1 sensitive=0}] normal.xschem]
@@ -110,6 +311,23 @@ test expand-command-bad-line {a netlist with a bad agora line fails} -body {
     set target [file join $folder unset.spice]
     list [exit_code $source $target] [file exists $target]
 } -result {1 0}
+
+test expand-command-input-missing {a missing netlist gives one line and exit 1} -body {
+    set source [file join $folder none.xschem]
+    set target [file join $folder none.spice]
+    list {*}[command_result $source $target] [file exists $target]
+} -result [list 1 "expand.tcl: cannot read [file join $folder none.xschem]: no such file or directory" 0]
+
+test expand-command-input-unreadable {a folder as netlist gives one line and exit 1} -body {
+    set source [makeDirectory folder.xschem]
+    set target [file join $folder folder.spice]
+    list {*}[command_result $source $target] [file exists $target]
+} -result [list 1 "expand.tcl: cannot read [file join $folder folder.xschem]: illegal operation on a directory" 0]
+
+test expand-command-output-unwritable {an output in a missing folder gives one line and exit 1} -body {
+    set source [makeFile [pair_line {type=nmos w=8 l=1 nf=4 pattern=interdigitated dummies=1 sensitive=0}] written.xschem]
+    command_result $source [file join $folder none written.spice]
+} -result [list 1 "expand.tcl: cannot write [file join $folder none written.spice]: no such file or directory"]
 
 test expand-command-usage {the command wants two arguments} -body {
     exit_code only.xschem

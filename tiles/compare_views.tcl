@@ -1,6 +1,3 @@
-# Fails when a drawn variant's own subcircuit differs from the devices that
-# the schematic instance asks for: model, W, L and finger count per device.
-
 namespace eval compare {}
 
 proc compare::value {text} {
@@ -34,15 +31,50 @@ proc compare::device {line} {
         w [value [dict get $sizes w]] l [value [dict get $sizes l]] ng [dict get $sizes ng]]
 }
 
+proc compare::add_device {devices key device line} {
+    if {[dict exists $devices $key]} {
+        error "the device $key appears twice, the second time in '$line'"
+    }
+    return [dict set devices $key $device]
+}
+
+# Every line of a drawn variant's subcircuit is compared, so each must be read.
 proc compare::devices {text} {
     set result {}
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[string match {[Xx]*} $line]} {
             set parsed [device $line]
-            dict set result [dict get $parsed name] $parsed
+            set result [add_device $result [dict get $parsed name] $parsed $line]
         } elseif {$line ne "" && ![string match {[*.]*} $line]} {
             error "cannot read the line '$line'"
+        }
+    }
+    return $result
+}
+
+# Agora instances of the schematic netlist, each with the devices that
+# expand.tcl wrote for it. These are the lines right after its "*agora" line
+# that begin with X<instance>_. Every other line is left to LVS.
+proc compare::instances {text} {
+    set result {}
+    set instance ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^\*agora(\s|$)} $line]} {
+            if {![regexp {^\*agora\s+\S+\s+(\S+)} $line -> instance]} {
+                error "cannot read the agora line '$line'"
+            }
+            if {[dict exists $result $instance]} {
+                error "the agora instance $instance appears twice in the schematic"
+            }
+            dict set result $instance {}
+        } elseif {$instance ne "" && [string first X${instance}_ $line] == 0} {
+            set parsed [device $line]
+            set name [string range [dict get $parsed name] [string length ${instance}_] end]
+            dict set result $instance [add_device [dict get $result $instance] $name $parsed $line]
+        } else {
+            set instance ""
         }
     }
     return $result
@@ -59,24 +91,27 @@ proc compare::slurp {path} {
 }
 
 # schematic: the expanded netlist text; variants: dict instance -> variant;
-# subcircuits: dict variant -> its subcircuit text. Returns a list of differences.
+# subcircuits: dict variant -> its subcircuit text. Compares the instances that
+# the variants name and returns a list of differences.
 proc compare::views {schematic variants subcircuits} {
-    set wanted [devices $schematic]
+    set instances [instances $schematic]
     set problems {}
-    set seen {}
     dict for {instance variant} $variants {
         if {![dict exists $subcircuits $variant]} {
             error "no subcircuit for $variant"
         }
+        if {![dict exists $instances $instance]} {
+            lappend problems "$instance: $variant is drawn for it, but the schematic has no agora instance $instance"
+            continue
+        }
+        set wanted [dict get $instances $instance]
         set drawn [devices [dict get $subcircuits $variant]]
         dict for {name device} $drawn {
-            set key ${instance}_$name
-            lappend seen $key
-            if {![dict exists $wanted $key]} {
+            if {![dict exists $wanted $name]} {
                 lappend problems "$instance: $variant draws $name, which the schematic lacks"
                 continue
             }
-            set other [dict get $wanted $key]
+            set other [dict get $wanted $name]
             foreach field {model ng} {
                 if {[dict get $device $field] ne [dict get $other $field]} {
                     lappend problems "$instance $name: $field is [dict get $device $field] drawn, [dict get $other $field] in the schematic"
@@ -88,10 +123,10 @@ proc compare::views {schematic variants subcircuits} {
                 }
             }
         }
-    }
-    foreach key [dict keys $wanted] {
-        if {$key ni $seen} {
-            lappend problems "$key is in the schematic but no variant draws it"
+        foreach name [dict keys $wanted] {
+            if {![dict exists $drawn $name]} {
+                lappend problems "${instance}_$name is in the schematic but no variant draws it"
+            }
         }
     }
     return $problems
@@ -104,7 +139,11 @@ proc compare::main {schematic_path variants_path folder} {
         if {[catch {llength $line} count] || $count != 2} {
             error "cannot read the line '$line' of $variants_path"
         }
-        dict set variants {*}$line
+        lassign $line instance variant
+        if {[dict exists $variants $instance]} {
+            error "$variants_path names $instance twice"
+        }
+        dict set variants $instance $variant
     }
     if {[dict size $variants] == 0} {
         error "$variants_path names no variant"
@@ -113,7 +152,15 @@ proc compare::main {schematic_path variants_path folder} {
     foreach variant [dict values $variants] {
         dict set subcircuits $variant [slurp [file join $folder $variant.spice]]
     }
-    return [views [slurp $schematic_path] $variants $subcircuits]
+    set schematic [slurp $schematic_path]
+
+    set problems {}
+    foreach instance [dict keys [instances $schematic]] {
+        if {![dict exists $variants $instance]} {
+            lappend problems "$instance is an agora instance of the schematic, but no variant names it"
+        }
+    }
+    return [concat $problems [views $schematic $variants $subcircuits]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "compare_views.tcl"} {

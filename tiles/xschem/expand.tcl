@@ -1,59 +1,177 @@
-# Expands the "*agora" lines that the symbols leave in an xschem netlist into
-# device lines, from the instance attributes alone. LVS takes the result as
-# its reference, so nothing here may call the generators that draw the layout.
-namespace eval agora {}
+namespace eval agora {
+    variable grid 5                                  ;# nm
+    variable kit_models {nmos sg13_hv_nmos pmos sg13_hv_pmos}
+    variable kit_minimum_length {nmos 450 pmos 400}   ;# nm
+    variable symbol_pins {device {D G S B} pair {DA DB GA GB S B} ring {TIE}}
+    variable symbol_keys {
+        device {type w l nf sensitive}
+        pair {type w l nf pattern dummies sensitive}
+        ring {kind width}
+    }
+}
 
-proc agora::netlist_number {value} {
-    set text [string trimright [string trimright [format %.4f $value] 0] .]
-    return "${text}u"
+proc agora::refuse {name message} {
+    error "agora::netlist: $name $message"
+}
+
+# ATTRIBUTE CHECKS
+
+# A length in um, returned in whole nm. It must be positive and on the 5 nm grid.
+proc agora::nanometres {name key value} {
+    variable grid
+    if {![regexp {^([+-]?)([0-9]*)(?:\.([0-9]*))?$} $value -> sign whole fraction]
+            || "$whole$fraction" eq ""} {
+        refuse $name "has $key = '$value', not a number"
+    }
+
+    # strip leading zeros, which Tcl would read as octal
+    set fraction [string trimright $fraction 0]
+    set whole [string trimleft $whole 0]
+    set thousandths [string trimleft [string range ${fraction}000 0 2] 0]
+    if {$whole eq ""} {
+        set whole 0
+    }
+    if {$thousandths eq ""} {
+        set thousandths 0
+    }
+    set size [expr {1000 * $whole + $thousandths}]
+
+    if {$sign eq "-" || "$whole$fraction" eq "0"} {
+        refuse $name "has $key = '$value', not a positive length"
+    }
+    if {[string length $fraction] > 3 || $size % $grid != 0} {
+        refuse $name "has $key = '$value', not on the 5 nm grid"
+    }
+    return $size
+}
+
+# Tcl reads a count with a leading zero as octal, so only 0 and plain decimals pass.
+proc agora::count {name key value} {
+    if {![regexp {^[0-9]+$} $value]} {
+        refuse $name "has $key = '$value', not a whole number"
+    }
+    if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
+        refuse $name "has $key = '$value', a count with a leading zero"
+    }
+    return $value
+}
+
+proc agora::choice {name key value choices} {
+    if {$value ni $choices} {
+        refuse $name "has $key = '$value', not [join $choices { or }]"
+    }
+    return $value
+}
+
+# Attributes of one instance, checked and with lengths in nm.
+proc agora::attributes {kind name nets params} {
+    variable grid
+    variable kit_models
+    variable kit_minimum_length
+    variable symbol_pins
+    variable symbol_keys
+
+    # pins and keys of the symbol
+    foreach pin [dict keys $nets] {
+        if {$pin ni [dict get $symbol_pins $kind]} {
+            refuse $name "has the pin $pin, which the $kind symbol lacks"
+        }
+    }
+    foreach pin [dict get $symbol_pins $kind] {
+        if {![dict exists $nets $pin]} {
+            refuse $name "lacks the pin $pin"
+        }
+    }
+    foreach key [dict keys $params] {
+        if {$key ni [dict get $symbol_keys $kind]} {
+            refuse $name "has the attribute $key, which the $kind symbol lacks"
+        }
+    }
+    foreach key [dict get $symbol_keys $kind] {
+        if {![dict exists $params $key]} {
+            refuse $name "lacks the attribute $key"
+        }
+    }
+
+    # values
+    set result {}
+    dict for {key value} $params {
+        switch -- $key {
+            type {set value [choice $name $key $value [dict keys $kit_models]]}
+            w - l - width {set value [nanometres $name $key $value]}
+            nf - dummies {set value [count $name $key $value]}
+            pattern {set value [choice $name $key $value interdigitated]}
+            kind {set value [choice $name $key $value {substrate nwell}]}
+            sensitive {set value [choice $name $key $value {0 1}]}
+        }
+        dict set result $key $value
+    }
+    if {$kind eq "ring"} {
+        return $result
+    }
+
+    # device sizes
+    set nf [dict get $result nf]
+    if {$nf < 1} {
+        refuse $name "has nf = $nf, below 1"
+    }
+    set type [dict get $result type]
+    set minimum [dict get $kit_minimum_length $type]
+    if {[dict get $result l] < $minimum} {
+        refuse $name "has l = [dict get $params l] um, below the [microns $minimum] um minimum of [dict get $kit_models $type]"
+    }
+    if {$kind eq "pair"} {
+        if {$nf % 2} {
+            refuse $name "has nf = $nf, and a pair needs an even nf"
+        }
+        if {[dict get $result w] % ($grid * $nf)} {
+            refuse $name "has w = [dict get $params w] um, which does not split into $nf fingers on the 5 nm grid"
+        }
+    }
+    return $result
+}
+
+# NETLIST LINES
+
+proc agora::microns {size} {
+    return [string trimright [string trimright [format %d.%03d [expr {$size / 1000}] [expr {$size % 1000}]] 0] .]
 }
 
 proc agora::netlist {kind name nets params} {
-    set models {nmos sg13_hv_nmos pmos sg13_hv_pmos}
-    foreach key [dict keys $params] {
-        set value [dict get $params $key]
-        if {$key in {w l width} && ![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]} {
-            error "agora::netlist: $name has $key = '$value', not a number"
-        }
-        if {$key in {nf dummies} && ![regexp {^[0-9]+$} $value]} {
-            error "agora::netlist: $name has $key = '$value', not a whole number"
-        }
-        if {$key eq "type" && ![dict exists $models $value]} {
-            error "agora::netlist: $name has type = '$value', not nmos or pmos"
-        }
+    variable kit_models
+    if {$kind ni {device pair ring}} {
+        error "agora::netlist: no symbol kind $kind"
     }
+    set params [attributes $kind $name $nets $params]
     switch -- $kind {
         device {
-            set model [dict get $models [dict get $params type]]
-            set lines [list [format "X%s_M %s %s %s %s %s w=%s l=%s ng=%d" $name \
+            set model [dict get $kit_models [dict get $params type]]
+            set lines [list [format "X%s_M %s %s %s %s %s w=%su l=%su ng=%s" $name \
                 [dict get $nets D] [dict get $nets G] [dict get $nets S] [dict get $nets B] \
-                $model [netlist_number [dict get $params w]] \
-                [netlist_number [dict get $params l]] [dict get $params nf]]]
+                $model [microns [dict get $params w]] [microns [dict get $params l]] \
+                [dict get $params nf]]]
         }
         pair {
-            set model [dict get $models [dict get $params type]]
+            set model [dict get $kit_models [dict get $params type]]
             set w [dict get $params w]
-            set l [netlist_number [dict get $params l]]
+            set l [microns [dict get $params l]]
             set nf [dict get $params nf]
             set lines {}
             foreach side {A B} {
-                lappend lines [format "X%s_%s %s %s %s %s %s w=%s l=%s ng=%d" $name $side \
+                lappend lines [format "X%s_%s %s %s %s %s %s w=%su l=%su ng=%s" $name $side \
                     [dict get $nets D$side] [dict get $nets G$side] [dict get $nets S] \
-                    [dict get $nets B] $model [netlist_number $w] $l $nf]
+                    [dict get $nets B] $model [microns $w] $l $nf]
             }
             set dummies [expr {2 * [dict get $params dummies]}]
             if {$dummies > 0} {
-                set s [dict get $nets S]
-                lappend lines [format "X%s_DUM %s %s %s %s %s w=%s l=%s ng=%d" $name \
-                    $s $s $s [dict get $nets B] $model \
-                    [netlist_number [expr {$dummies * $w / double($nf)}]] $l $dummies]
+                set source [dict get $nets S]
+                lappend lines [format "X%s_DUM %s %s %s %s %s w=%su l=%su ng=%s" $name \
+                    $source $source $source [dict get $nets B] $model \
+                    [microns [expr {$dummies * $w / $nf}]] $l $dummies]
             }
         }
         ring {
             set lines [list "* $name [dict get $params kind] ring on [dict get $nets TIE]"]
-        }
-        default {
-            error "agora::netlist: no symbol kind $kind"
         }
     }
     return [join $lines \n]
@@ -109,15 +227,35 @@ proc agora::expand {text} {
     return [list $count [join $out \n]]
 }
 
+# COMMAND
+
+proc agora::file_error {action path options message} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "POSIX"} {
+        set message [lindex $code 2]
+    }
+    return "expand.tcl: cannot $action $path: $message"
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "expand.tcl"} {
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh expand.tcl NETLIST OUTPUT"
         exit 2
     }
     lassign $argv source target
-    set channel [open $source]
-    set text [read $channel]
-    close $channel
+
+    if {[catch {
+        set channel [open $source]
+        try {
+            read $channel
+        } finally {
+            close $channel
+        }
+    } text options]} {
+        puts stderr [agora::file_error read $source $options $text]
+        exit 1
+    }
+
     if {[catch {agora::expand $text} result]} {
         puts stderr $result
         exit 1
@@ -127,7 +265,16 @@ if {[info exists argv0] && [file tail $argv0] eq "expand.tcl"} {
         puts stderr "expand.tcl: $source holds no agora instance"
         exit 1
     }
-    set channel [open $target w]
-    puts -nonewline $channel $text
-    close $channel
+
+    if {[catch {
+        set channel [open $target w]
+        try {
+            puts -nonewline $channel $text
+        } finally {
+            close $channel
+        }
+    } message options]} {
+        puts stderr [agora::file_error write $target $options $message]
+        exit 1
+    }
 }

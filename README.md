@@ -19,10 +19,10 @@ The other tools are the machine's own: Magic, xschem, netgen, KLayout, ngspice a
 
 Every cell has an xschem schematic and a Magic layout script in `cells/NAME/`. The schematic places agora symbols (`tiles/xschem/agora_*.sym`) whose attributes are the generator parameters. Two paths start from these attributes:
 
-- `tiles/xschem/expand.tcl` turns each agora instance of the xschem netlist into kit device lines. This netlist is the LVS reference.
+- `tiles/xschem/expand.tcl` turns each agora instance of the xschem netlist into kit device lines. This netlist is the LVS reference. The script refuses attributes that no generator could draw, such as an odd nf for a pair or an l below the kit minimum.
 - The layout script reads the same attributes from the schematic and calls the generators in `tiles/agora/`. Each generator draws a variant cell in `build/tiles/` and writes its subcircuit, counted from the fingers it painted, and a manifest beside it.
 
-`tiles/compare_views.tcl` fails the build when a drawn variant's subcircuit differs from the schematic's devices in model, W, L or finger count. LVS in signoff then compares the extracted layout with the schematic netlist.
+`tiles/compare_views.tcl` fails the build when a drawn variant's subcircuit differs in model, W, L or finger count from the lines that expand.tcl wrote for its agora instance, or when an agora instance has no variant or a variant has no agora instance. Kit devices and subcells outside the agora instances are left to LVS, which signoff runs on the extracted layout against the schematic netlist.
 
 | generator | draws | parameters (lengths in um) |
 |---|---|---|
