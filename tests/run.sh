@@ -13,7 +13,7 @@ passed=0
 failed=0
 
 # Names on the command line pick test files, as the fault entries do.
-plain=(test_params test_expand test_compare)
+plain=(test_params test_expand test_compare test_schematic)
 in_magic=(test_generators test_views test_matching)
 wanted=("$@")
 for name in "${wanted[@]}"; do

@@ -184,6 +184,10 @@ if {[catch {
         refusal pair {type nmos w 6 l 1 nf 3}
     } -match glob -result {0 files: agora::pair: parameter 'nf' = 3 must be even*}
 
+    test pair-fingers-odd-width-uneven {an odd nf is named before a W that does not split} -body {
+        refusal pair {type nmos w 1 l 1 nf 3}
+    } -match glob -result {0 files: agora::pair: parameter 'nf' = 3 must be even*}
+
     test pair-fingers-even {an even nf above 2} -body {
         drawn pair {type nmos w 6 l 1 nf 6}
     } -result 3

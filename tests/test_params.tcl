@@ -74,6 +74,22 @@ test check-value-count-least {a count at its least is accepted} -body {
     agora::check_value pair nf count:2 2
 } -result 2
 
+test check-value-count-zero-leading {a count with a leading zero is refused} -body {
+    agora::check_value pair dummies count:0 08
+} -returnCodes error -match glob -result {*parameter 'dummies'*leading zeros*}
+
+test check-value-count-octal {a count Tcl would read as octal is refused} -body {
+    agora::check_value device nf count:1 010
+} -returnCodes error -match glob -result {*parameter 'nf'*leading zeros*}
+
+test check-value-count-minus-zero {a count of -0 is refused} -body {
+    agora::check_value pair dummies count:0 -0
+} -returnCodes error -match glob -result {*parameter 'dummies'*leading zeros*}
+
+test check-value-count-zero {a count of 0 is accepted where 0 is its least} -body {
+    agora::check_value pair dummies count:0 0
+} -result 0
+
 test check-value-count-fraction {a count must be whole} -body {
     agora::check_value device nf count:1 1.5
 } -returnCodes error -match glob -result {*parameter 'nf' must be a whole number*}

@@ -1,46 +1,5 @@
 # CELLS BUILT FROM VARIANTS
 
-# Reads the agora instances of an xschem schematic: a dict from instance name
-# to {symbol attributes}. Attributes are plain key=value words.
-proc agora::schematic_instances {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set result {}
-    foreach {match symbol body} [regexp -all -inline {(?n)^C \{([^\}]*agora_[a-z]+\.sym)\} [-0-9. ]+\{([^\}]*)\}} $text] {
-        set attributes {}
-        foreach word [regexp -all -inline {\S+} $body] {
-            if {![regexp {^([A-Za-z_]+)=([^\s"]+)$} $word -> key value]} {
-                error "agora: cannot read '$word' of $symbol in $path"
-            }
-            dict set attributes $key $value
-        }
-        if {![dict exists $attributes name]} {
-            error "agora: an instance of $symbol in $path has no name"
-        }
-        set name [dict get $attributes name]
-        dict unset attributes name
-        dict set result $name [list [file rootname [file tail $symbol]] $attributes]
-    }
-    if {[dict size $result] == 0} {
-        error "agora: $path holds no agora instance"
-    }
-    return $result
-}
-
-# The generator parameters of one instance, as the schematic gives them.
-proc agora::instance_params {path instance symbol} {
-    set instances [schematic_instances $path]
-    if {![dict exists $instances $instance]} {
-        error "agora: $path has no instance $instance"
-    }
-    lassign [dict get $instances $instance] found params
-    if {$found ne $symbol} {
-        error "agora: $instance in $path is $found, not $symbol"
-    }
-    return $params
-}
-
 # Places a variant with its origin at x y (um) in the cell being edited.
 proc agora::place {variant instance x y} {
     box values $x $y $x $y
@@ -74,6 +33,18 @@ proc agora::bbox {variant} {
 proc agora::grow {box margin} {
     lassign $box x1 y1 x2 y2
     return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+}
+
+proc agora::union {boxes} {
+    lassign [lindex $boxes 0] left bottom right top
+    foreach box [lrange $boxes 1 end] {
+        lassign $box x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    return [list $left $bottom $right $top]
 }
 
 # Ring parameters from the schematic with the box the layout needs.

@@ -36,8 +36,8 @@ proc agora::device {given} {
         {type type -}
         {w length -}
         {l length -}
-        {nf count:1 1}
-        {sensitive flag 0}
+        {nf count:1 =}
+        {sensitive flag =}
     } $given]
     set wf [device_checks device $params]
     set name [device_name agora_device $params]

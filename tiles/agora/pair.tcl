@@ -6,16 +6,16 @@ proc agora::pair {given} {
         {type type -}
         {w length -}
         {l length -}
-        {nf count:2 2}
-        {pattern choice:interdigitated interdigitated}
-        {dummies count:0 1}
-        {sensitive flag 0}
+        {nf count:2 =}
+        {pattern choice:interdigitated =}
+        {dummies count:0 =}
+        {sensitive flag =}
     } $given]
-    set wf [device_checks pair $params]
     set nf [dict get $params nf]
     if {$nf % 2} {
         fail pair "parameter 'nf' = $nf must be even, because fingers pair up around a drain"
     }
+    set wf [device_checks pair $params]
     set name "[device_name agora_pair $params]_d[dict get $params dummies]"
     if {![open_cell $name]} {
         return $name

@@ -18,7 +18,9 @@ proc agora::fail {generator message} {
 }
 
 # Checks a parameter dict against a spec of {key kind default} rows.
-# A default of "-" marks a required key. Returns the dict with defaults filled in.
+# A default of "-" marks a required key, and "=" takes the default from the
+# template of the generator's symbol, agora_GENERATOR.sym, so that schematic
+# and layout share one list. Returns the dict with defaults filled in.
 proc agora::params {generator spec given} {
     if {[catch {dict size $given}]} {
         fail $generator "parameters are not a dict: $given"
@@ -40,6 +42,8 @@ proc agora::params {generator spec given} {
             set value [dict get $given $key]
         } elseif {$default eq "-"} {
             fail $generator "missing parameter '$key'"
+        } elseif {$default eq "="} {
+            set value [template_default $generator $key]
         } else {
             set value $default
         }
@@ -69,6 +73,10 @@ proc agora::check_value {generator key kind value} {
             set least [lindex [split $kind :] 1]
             if {![regexp {^-?[0-9]+$} $value]} {
                 fail $generator "parameter '$key' must be a whole number, not '$value'"
+            }
+            # Tcl would read 010 as octal 8 and 08 as text
+            if {![regexp {^(0|-?[1-9][0-9]*)$} $value]} {
+                fail $generator "parameter '$key' must be a whole number without leading zeros, not '$value'"
             }
             if {$value < $least} {
                 fail $generator "parameter '$key' must be at least $least, not $value"

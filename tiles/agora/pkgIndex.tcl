@@ -1,5 +1,6 @@
 package ifneeded agora 0.1 [list apply {{dir} {
     source [file join $dir params.tcl]
+    source [file join $dir schematic.tcl]
     source [file join $dir views.tcl]
     source [file join $dir matching.tcl]
     source [file join $dir paint.tcl]

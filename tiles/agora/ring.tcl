@@ -7,7 +7,7 @@ proc agora::ring {given} {
     set params [params ring {
         {kind choice:substrate,nwell -}
         {box box -}
-        {width length 0.5}
+        {width length =}
         {net net -}
     } $given]
     set kind [dict get $params kind]

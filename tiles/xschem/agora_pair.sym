@@ -2,7 +2,7 @@ v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=agora
 format="*agora pair @name DA=@@DA DB=@@DB GA=@@GA GB=@@GB S=@@S B=@@B | type=@type w=@w l=@l nf=@nf pattern=@pattern dummies=@dummies sensitive=@sensitive"
-template="name=x1 type=nmos w=8 l=1 nf=4 pattern=interdigitated dummies=1 sensitive=0"
+template="name=x1 type=nmos w=8 l=1 nf=2 pattern=interdigitated dummies=1 sensitive=0"
 }
 V {}
 S {}
