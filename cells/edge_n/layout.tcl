@@ -1,0 +1,71 @@
+lappend auto_path [file join [pwd] tiles]
+package require agora
+set agora::outdir [file join [pwd] build tiles]
+set schematic cells/edge_n/edge_n.sch
+
+# VARIANTS
+set device [agora::device [agora::instance_params $schematic x1 agora_device]]
+set small [agora::pair [agora::instance_params $schematic x2 agora_pair]]
+set wide [agora::pair [agora::instance_params $schematic x3 agora_pair]]
+
+# ROW OF VARIANTS
+# Placed left to right with 2 um between their boxes, bottoms aligned.
+set at {}
+set right 0.0
+set boxes {}
+foreach variant [list $device $small $wide] {
+    lassign [agora::bbox $variant] x1 y1 x2 y2
+    set dx [format %.3f [expr {$right - $x1}]]
+    set dy [format %.3f [expr {-$y1}]]
+    lappend at [list $dx $dy]
+    lappend boxes [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    set right [expr {$x2 + $dx + 2.0}]
+}
+set inner [agora::grow [agora::union $boxes] 1.0]
+set ring [agora::ring_around [agora::instance_params $schematic x4 agora_ring] $inner]
+
+# LEAST HOLES
+# Rings around the least hole that their kind accepts, in a row to the right
+# of the outer ring, 3 um apart and bottoms aligned with it.
+set holes {
+    x5 {0.21 0.715}
+    x6 {0.43 0.43}
+    x7 {0.56 0.56}
+}
+set least {}
+dict for {instance size} $holes {
+    lassign $size w h
+    set params [agora::instance_params $schematic $instance agora_ring]
+    dict set least $instance [agora::ring_around $params [list 0 0 $w $h]]
+}
+
+# TOP CELL
+agora::begin_cell edge_n build/cells
+lassign $at at_device at_small at_wide
+agora::place $device x1 {*}$at_device
+agora::place $small x2 {*}$at_small
+agora::place $wide x3 {*}$at_wide
+set at_ring [agora::place $ring x4 {*}[lrange $inner 0 1]]
+agora::port_over D0 $device D $at_device
+agora::port_over G0 $device G $at_device
+agora::port_over S0 $device S $at_device
+foreach {variant at suffix} [list $small $at_small 1 $wide $at_wide 2] {
+    foreach pin {DA DB GA GB S} {
+        agora::port_over $pin$suffix $variant $pin $at
+    }
+}
+agora::port_over VSS $ring VSS $at_ring
+
+lassign [agora::bbox $ring] x1 y1 x2 y2
+lassign $at_ring dx dy
+set right [expr {$x2 + $dx + 3.0}]
+set bottom [expr {$y1 + $dy}]
+dict for {instance variant} $least {
+    lassign [agora::bbox $variant] x1 y1 x2 y2
+    set at [list [format %.3f [expr {$right - $x1}]] [format %.3f [expr {$bottom - $y1}]]]
+    agora::place $variant $instance {*}$at
+    agora::port_over VSS $variant VSS $at
+    set right [expr {$right + $x2 - $x1 + 3.0}]
+}
+agora::end_cell edge_n build/cells [dict merge [dict create x1 $device x2 $small x3 $wide x4 $ring] $least]
+quit -noprompt
