@@ -9,6 +9,11 @@ came with a failing case. We worked findings DR-1 to DR-12 into the plan, and
 no requirement was eased. Where a covering test belongs to a later part of the
 work, it is given with its row key in the locked pending list.
 
+The simulated figures of DR-1 to DR-3 (the loop crossings and overshoot, the
+settling error at 40 ns, the gm/ID and the currents) come from the behavioural
+ngspice models of that review. They have not been re-run in this project, and
+they stand only until the loop, MSB and DC benches measure the drawn driver.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 8 30 30 26
@@ -212,3 +217,133 @@ where the build included each variant's own subcircuit.
        pair with two fingers too few, and LVS must fail on pair_n_in. The unit test
        tests/test_views.tcl plants the same kind of bug and expects the build
        comparison to report it.
+
+Review of the first tiles
+-------------------------
+
+The third review took the landed tiles at commit de7da68. It ran the build,
+the unit tests and probes on a clone, and every point came with the case that
+showed it. The repairs landed together, each with the test named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - A mutant of pair.tcl that draws ``DUM DUM A A A A B B B B`` passed
+       every test, compare_views, and drc, lvs and pex of both input pairs.
+       Nothing checked how A and B are placed.
+     - The manifest records the finger order and the net of every strip.
+       ``agora::matching`` checks that A and B have the same number of
+       fingers at each distance from the row ends, the same number of S-D
+       and D-S fingers, and as many dummies at both ends.
+     - tests/test_matching.tcl over nf 2, 4 and 6 and dummies 0, 1 and 2 for
+       both types, and the fault ``split_pair_blocks``
+       (tests/faults/split_pair_blocks.patch), which signoff plants and which
+       the matching tests must fail on.
+   * - 2
+     - high
+     - compare_views stopped the build on a kit resistor line with ``m=1``
+       and on a subcell line, and reported a kit device in w/l/ng form as
+       drawn by no variant.
+     - Only the lines that expand.tcl wrote for agora instances are
+       compared. Every other line is left to lvs.
+     - ``compare-mixed-equal``, ``compare-mixed-width-differs``,
+       ``compare-files-mixed`` and ``compare-command-mixed`` in
+       tests/test_compare.tcl.
+   * - 3
+     - medium
+     - expand.tcl wrote ``ng=0 w=infu`` for nf=0, a dummy of w=5.3333u for
+       nf=3 with pattern=xyz, and w=-8 l=0.1 as it stood. A missing
+       attribute gave a bare dictionary error and a missing file a stack
+       trace.
+     - Unknown keys, missing attributes and pins, nf under 1 (odd for a
+       pair), non-positive or off-grid w and l, l under the kit minimum and
+       unknown patterns are refused with the instance and attribute named.
+     - One test per case in tests/test_expand.tcl (``expand-*-key-unknown``,
+       ``expand-*-attribute-missing``, ``expand-fingers-zero``,
+       ``expand-pair-fingers-odd``, ``expand-width-negative``,
+       ``expand-length-nmos-short``, ``expand-pattern-unknown``,
+       ``expand-command-input-missing`` and others).
+   * - 4
+     - medium
+     - The consistency checks of collect, of the row painter, of the
+       schematic reader and of read_manifest had no failing case.
+     - No change to the checks.
+     - ``collect-*``, ``row-*``, ``rect-empty`` and ``manifest-*`` in
+       tests/test_generators.tcl, and the bad .sch cases
+       (``schematic-*``) in tests/test_schematic.tcl.
+   * - 5
+     - low
+     - tests/test_generators.tcl ran Magic DRC on the pairs, which signoff's
+       drc already judges.
+     - The group is removed. The edge variants (nf 1, the least finger
+       width, L at the kit minimum, pairs with 0 and 2 dummies, each ring
+       kind and each ring around its least hole) are drawn in the cells
+       edge_n and edge_p.
+     - drc, lvs and pex of edge_n and edge_p in ``signoff run``.
+   * - 6
+     - high
+     - The schematic reader skipped an attribute block that spans lines,
+       lost every instance of a file when a quoted value held a space, and
+       passed ``spice_ignore=true`` to the generator. A pair without nf drew
+       2 fingers and netlisted 4.
+     - tiles/agora/schematic.tcl reads xschem's record and property syntax.
+       The layout path requires every attribute of the symbol's format,
+       refuses unknown attributes other than xschem's own, and refuses
+       spice_ignore and lvs_ignore. Optional generator parameters take their
+       defaults from the symbol templates.
+     - tests/test_schematic.tcl (``schematic-attributes-multiline``,
+       ``schematic-value-quoted``, ``instance-params-*``, ``properties-*``
+       and the ``defaults-*`` tests, which read each template a second way).
+   * - 7
+     - medium
+     - A ring around a 5 nm x 5 nm box was drawn, and Magic DRC found 8
+       errors in it.
+     - A box under the Act.b width, the Act.e hole area or, for a
+       substrate ring, the pSD.l hole area is refused with an error naming
+       ``box``.
+     - ``ring-hole-*`` and ``ring-psd-*`` in tests/test_generators.tcl, just
+       under and at each limit for both kinds. The rings around the least
+       accepted holes are judged in edge_n and edge_p, and
+       runs/ring-hole.md records the kit's verdict on the refused sizes.
+   * - 8
+     - medium
+     - ``nf 010`` drew 8 fingers under a name with nf010, and expand.tcl
+       wrote ng=8. An odd nf on a pair was reported as a W problem.
+     - Counts are read only as ``0`` or a number without a leading zero, in
+       params.tcl and in expand.tcl. The pair checks for an even nf before
+       the width.
+     - ``check-value-count-zero-leading``, ``check-value-count-octal`` and
+       ``check-value-count-minus-zero`` in tests/test_params.tcl,
+       ``expand-fingers-octal`` and ``expand-dummies-octal`` in
+       tests/test_expand.tcl, and ``pair-fingers-odd-width-uneven`` in
+       tests/test_generators.tcl.
+   * - 9
+     - low
+     - signoff/pending had no rows for the dc, line, step and model benches,
+       the MIM uniformity check and the datasheet.
+     - The rows are copied from the locked list.
+     - ``signoff lock`` in every run, which fails a row that is not on the
+       locked list. No test checks that a row exists.
+   * - 10
+     - low
+     - .ci/run kept the caller's HOME and fell back to a fixed PDK_ROOT, and
+       DR-1 to DR-3 gave simulated figures without naming their source.
+     - .ci/run makes an empty HOME of its own and stops with a message when
+       PDK_ROOT is unset. The source of the DR-1 to DR-3 figures is stated
+       above.
+     - The clean-clone run recorded in runs/ci-time.md. No test covers the
+       message for an unset PDK_ROOT.
+   * - 11
+     - low
+     - compare_views.tcl, expand.tcl and run_layout.tcl opened with a summary
+       of the file, and paint.tcl used abbreviations for rule values.
+     - The headers are dropped and the rule values have whole names.
+     - None. Style is not checked in CI.
