@@ -10,17 +10,9 @@ set wide [agora::pair [agora::instance_params $schematic x3 agora_pair]]
 
 # ROW OF VARIANTS
 # Placed left to right with 2 um between their boxes, bottoms aligned.
-set at {}
-set right 0.0
-set boxes {}
-foreach variant [list $device $small $wide] {
-    lassign [agora::bbox $variant] x1 y1 x2 y2
-    set dx [format %.3f [expr {$right - $x1}]]
-    set dy [format %.3f [expr {-$y1}]]
-    lappend at [list $dx $dy]
-    lappend boxes [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-    set right [expr {$x2 + $dx + 2.0}]
-}
+set row [list $device $small $wide]
+set at [agora::row_offsets $row 0.0 0.0 2.0]
+set boxes [lmap variant $row offset $at {agora::shift [agora::bbox $variant] $offset}]
 set inner [agora::grow [agora::union $boxes] 1.0]
 set ring [agora::ring_around [agora::instance_params $schematic x4 agora_ring] $inner]
 
@@ -56,16 +48,11 @@ foreach {variant at suffix} [list $small $at_small 1 $wide $at_wide 2] {
 }
 agora::port_over VSS $ring VSS $at_ring
 
-lassign [agora::bbox $ring] x1 y1 x2 y2
-lassign $at_ring dx dy
-set right [expr {$x2 + $dx + 3.0}]
-set bottom [expr {$y1 + $dy}]
-dict for {instance variant} $least {
-    lassign [agora::bbox $variant] x1 y1 x2 y2
-    set at [list [format %.3f [expr {$right - $x1}]] [format %.3f [expr {$bottom - $y1}]]]
+lassign [agora::shift [agora::bbox $ring] $at_ring] - bottom right
+set offsets [agora::row_offsets [dict values $least] [expr {$right + 3.0}] $bottom 3.0]
+foreach {instance variant} $least at $offsets {
     agora::place $variant $instance {*}$at
     agora::port_over VSS $variant VSS $at
-    set right [expr {$right + $x2 - $x1 + 3.0}]
 }
 agora::end_cell edge_n build/cells [dict merge [dict create x1 $device x2 $small x3 $wide x4 $ring] $least]
 quit -noprompt

@@ -8,9 +8,7 @@ set schematic cells/pair_p_in/pair_p_in.sch
 set pair [agora::pair [agora::instance_params $schematic x1 agora_pair]]
 set inner [agora::grow [agora::bbox $pair] 1.0]
 set well [agora::ring_around [agora::instance_params $schematic x2 agora_ring] $inner]
-lassign [agora::bbox $well] x1 y1 x2 y2
-lassign $inner left bottom
-set outer [agora::grow [list [expr {$left + $x1}] [expr {$bottom + $y1}] [expr {$left + $x2}] [expr {$bottom + $y2}]] 1.0]
+set outer [agora::grow [agora::shift [agora::bbox $well] $inner] 1.0]
 set ring [agora::ring_around [agora::instance_params $schematic x3 agora_ring] $outer]
 
 # TOP CELL

@@ -35,6 +35,26 @@ proc agora::grow {box margin} {
     return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
 }
 
+# A box moved by the first two values of offset.
+proc agora::shift {box offset} {
+    lassign $box x1 y1 x2 y2
+    lassign $offset dx dy
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# Offsets {dx dy} that place variants left to right from x = left, gap um
+# apart box to box, with every bottom at y = bottom.
+proc agora::row_offsets {variants left bottom gap} {
+    set result {}
+    foreach variant $variants {
+        lassign [bbox $variant] x1 y1 x2 y2
+        set dx [format %.3f [expr {$left - $x1}]]
+        lappend result [list $dx [format %.3f [expr {$bottom - $y1}]]]
+        set left [expr {$x2 + $dx + $gap}]
+    }
+    return $result
+}
+
 proc agora::union {boxes} {
     lassign [lindex $boxes 0] left bottom right top
     foreach box [lrange $boxes 1 end] {
