@@ -1,6 +1,6 @@
 KIT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(KIT_MAGICRC)
-CELLS := pair_n_in pair_p_in edge_n edge_p
+CELLS := pair_n_in pair_p_in edge_n edge_p cdac_side
 TILES := $(wildcard tiles/agora/*.tcl)
 SYMBOLS := $(wildcard tiles/xschem/*)
 
@@ -13,11 +13,15 @@ LAYOUTS := $(CELLS:%=build/cells/%.mag)
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 AGREE := $(CELLS:%=build/cells/%.agree)
 
-.PHONY: all layouts netlists unit test clean
+# MIM arrays and the drawn size of their unit (w l, um)
+MIM_UNIT_cdac_side := 1.6 1.6
+UNIFORM := $(patsubst MIM_UNIT_%,build/cells/%.uniform,$(filter MIM_UNIT_%,$(.VARIABLES)))
+
+.PHONY: all layouts netlists uniformity unit test clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
-all: layouts netlists $(AGREE)
+all: layouts netlists $(AGREE) $(UNIFORM)
 
 layouts: $(LAYOUTS)
 
@@ -35,6 +39,17 @@ build/schematic/%.spice: cells/$$*/$$*.sch $(SYMBOLS)
 # the drawn variants must hold the devices that the schematic asks for
 build/cells/%.agree: build/schematic/%.spice build/cells/%.mag tiles/compare_views.tcl
 	tclsh tiles/compare_views.tcl $< build/cells/$*.variants build/tiles > $@
+
+build/cells/%.gds: build/cells/%.mag
+	AGORA_CELL=$< AGORA_GDS=$@ $(MAGIC) tiles/write_gds.tcl > build/cells/$*.gds.log 2>&1 || { tail -20 build/cells/$*.gds.log; exit 1; }
+
+# every MIM shape of an array has the unit's drawn size
+build/cells/%.uniform: build/cells/%.gds rules/mim_uniformity.py
+	@test -n "$(MIM_UNIT_$*)" || { echo "no MIM_UNIT_$* in the Makefile"; exit 1; }
+	@status=0; "$(PYTHON_EXE)" rules/mim_uniformity.py $< $* $(MIM_UNIT_$*) > $@.out 2>&1 || status=$$?; \
+	cat $@.out; [ $$status -eq 0 ] && mv $@.out $@
+
+uniformity: $(UNIFORM)
 
 unit:
 	bash tests/run.sh

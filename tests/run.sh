@@ -15,9 +15,10 @@ failed=0
 # Names on the command line pick test files, as the fault entries do.
 plain=(test_params test_expand test_compare test_schematic)
 in_magic=(test_generators test_views test_matching)
+in_python=(test_mim_uniformity test_cdac_ratio)
 wanted=("$@")
 for name in "${wanted[@]}"; do
-    case " ${plain[*]} ${in_magic[*]} " in
+    case " ${plain[*]} ${in_magic[*]} ${in_python[*]} " in
         *" $name "*) ;;
         *) echo "run.sh: no test file $name"; echo "0 passed, 1 failed"; exit 1 ;;
     esac
@@ -75,6 +76,47 @@ for name in "${in_magic[@]}"; do
         run_file "$name" magic -dnull -noconsole -rcfile "$kit_magicrc" "tests/$name.tcl"
     else
         echo "$name: could not run, no kit magicrc at $kit_magicrc"
+        failed=$((failed + 1))
+    fi
+done
+
+# IN PYTHON
+# unittest prints "Ran N tests" and then OK or FAILED (failures=F, errors=E),
+# with skipped=S on either line.
+for name in "${in_python[@]}"; do
+    picked "$name" || continue
+    if [ -z "$PYTHON_EXE" ] || [ ! -x "$PYTHON_EXE" ]; then
+        echo "$name: could not run, PYTHON_EXE is unset or not executable"
+        failed=$((failed + 1))
+        continue
+    fi
+    log=build/test/$name.log
+    status=0
+    "$PYTHON_EXE" "tests/$name.py" -v > "$log" 2>&1 < /dev/null || status=$?
+    ran=$(sed -n 's/^Ran \([0-9]*\) tests\? in .*/\1/p' "$log" | tail -n 1)
+    verdict=$(grep -E "^(OK|FAILED)( \(.*\))?$" "$log" | tail -n 1)
+    if [ -z "$ran" ] || [ -z "$verdict" ]; then
+        tail -n 20 "$log"
+        echo "$name: could not run (exit $status), see $log"
+        failed=$((failed + 1))
+        continue
+    fi
+    bad=0
+    for word in failures errors skipped; do
+        count=$(sed -n "s/.*[(, ]$word=\([0-9]*\).*/\1/p" <<< "$verdict")
+        bad=$((bad + ${count:-0}))
+    done
+    if [ "$bad" -gt 0 ] || [ "${verdict%% *}" != OK ]; then
+        grep -E "^(FAIL|ERROR|.* skipped)" "$log"
+        echo "$name.py: $ran tests, $bad failed or skipped, see $log"
+        [ "$bad" -eq 0 ] && bad=1
+    else
+        echo "$name.py: $ran tests passed"
+    fi
+    passed=$((passed + ran - bad))
+    failed=$((failed + bad))
+    if [ "$status" -ne 0 ] && [ "$bad" -eq 0 ]; then
+        echo "$name: exit $status with no failed test, see $log"
         failed=$((failed + 1))
     fi
 done

@@ -151,6 +151,49 @@ test compare-variant-instance-unknown {a variant for an instance without an agor
     compare::views $schematic {x1 agora_pair x3 agora_pair} [dict create agora_pair $drawn]
 } -result {{x3: agora_pair is drawn for it, but the schematic has no agora instance x3}}
 
+# MIM ARRAY
+set mim_schematic [join {
+    {.subckt cdac_half TOP B1 VSS}
+    {*agora mimarray x1 TOP=?1 TOP  BOT=?1 B1  DUM=?1 VSS  | w=1.6 l=1.6 groups=1 rings=1 pitch=auto}
+    {Xx1_G1_1 TOP B1 cap_cmim w=1.6u l=1.6u}
+    {Xx1_D_1 VSS VSS cap_cmim w=1.6u l=1.6u}
+    {.ends}
+} \n]
+
+set mim_drawn [join {
+    {.subckt agora_mimarray TOP G1 DUM}
+    {XG1_1 TOP G1 cap_cmim w=1.6u l=1.6u}
+    {XD_1 DUM DUM cap_cmim w=1.6u l=1.6u}
+    {.ends agora_mimarray}
+} \n]
+
+set mim_unit {XG1_1 TOP G1 cap_cmim w=1.6u l=1.6u}
+
+proc compare_mim {drawn_map} {
+    compare::views $::mim_schematic {x1 agora_mimarray} \
+        [dict create agora_mimarray [string map $drawn_map $::mim_drawn]]
+}
+
+test compare-mim-equal {MIM lines without ng that agree} -body {
+    compare_mim {}
+} -result {}
+
+test compare-mim-width-differs {a unit drawn 10 % wider} -body {
+    compare_mim [list $mim_unit {XG1_1 TOP G1 cap_cmim w=1.76u l=1.6u}]
+} -result {{x1 G1_1: w is 1.76u drawn, 1.6u in the schematic}}
+
+test compare-mim-fingers-one-side {ng on the drawn line only} -body {
+    compare_mim [list $mim_unit "$mim_unit ng=1"]
+} -result {{x1 G1_1: ng is 1 drawn, - in the schematic}}
+
+test compare-mim-key-unknown {a multiplier on a MIM line} -body {
+    compare_mim [list $mim_unit "$mim_unit m=2"]
+} -returnCodes error -result "cannot read 'm=2' in '$mim_unit m=2'"
+
+test compare-mim-length-missing {a MIM line without l} -body {
+    compare_mim [list $mim_unit {XG1_1 TOP G1 cap_cmim w=1.6u}]
+} -returnCodes error -result {the device line 'XG1_1 TOP G1 cap_cmim w=1.6u' lacks w or l}
+
 # FILES
 set spice_file [makeFile $schematic pair_n_in.spice]
 set variants_file [makeFile "x1 agora_pair\nx2 agora_ring" pair_n_in.variants]

@@ -290,6 +290,63 @@ test expand-sensitive-word {sensitive = yes fails} -body {
     agora::expand_line [pair_with sensitive yes]
 } -returnCodes error -result {agora::netlist: x1 has sensitive = 'yes', not 0 or 1}
 
+# MIM ARRAY
+set mim_attributes {w 1.6 l 1.6 groups 2,1,1 rings 1 pitch auto}
+
+proc mim_with {args} {
+    return "*agora mimarray x1 TOP=?1 TOP  BOT=?1 B2,B1,B1X  DUM=?1 VSS  | [attribute_text [dict merge $::mim_attributes $args]]"
+}
+
+proc mim_lines {count first nets} {
+    set lines {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend lines "Xx1_$first$k $nets cap_cmim w=1.6u l=1.6u"
+    }
+    return $lines
+}
+
+test expand-mimarray {a unit per line on its group's net, then the dummies} -body {
+    agora::expand_line [mim_with]
+} -result [join [concat [mim_lines 2 G1_ {TOP B2}] [mim_lines 1 G2_ {TOP B1}] \
+    [mim_lines 1 G3_ {TOP B1X}] [mim_lines 12 D_ {VSS VSS}]] \n]
+
+test expand-mimarray-rings-two {two rings around 2 x 2 units give 32 dummies} -body {
+    set lines [split [agora::expand_line [mim_with rings 2]] \n]
+    list [llength $lines] [lindex $lines end]
+} -result {36 {Xx1_D_32 VSS VSS cap_cmim w=1.6u l=1.6u}}
+
+test expand-mimarray-nets-short {fewer BOT nets than groups fails} -body {
+    agora::expand_line [string map {B2,B1,B1X B2,B1} [mim_with]]
+} -returnCodes error -result {agora::netlist: x1 has 3 groups and 2 nets on BOT (B2,B1)}
+
+test expand-mimarray-net-garbled {a BOT net that is not a name fails} -body {
+    agora::expand_line [string map {B2,B1,B1X B2,1B,B1X} [mim_with]]
+} -returnCodes error -result {agora::netlist: x1 has '1B' on BOT, not a net name}
+
+test expand-mimarray-width-below {w under the 1.14 um of MIM.a fails} -body {
+    agora::expand_line [mim_with w 1.135]
+} -returnCodes error -result {agora::netlist: x1 has w = 1.135 um, below the 1.14 um of MIM.a}
+
+test expand-mimarray-groups-gap {an empty group fails} -body {
+    agora::expand_line [mim_with groups 2,,1]
+} -returnCodes error -match glob -result {agora::netlist: x1 has a groups attribute that*an empty group*}
+
+test expand-mimarray-groups-zero {a group of no unit fails} -body {
+    agora::expand_line [mim_with groups 2,0,1]
+} -returnCodes error -match glob -result {agora::netlist: x1 has a groups attribute that*'0'*}
+
+test expand-mimarray-pitch-single {a pitch of one number fails} -body {
+    agora::expand_line [mim_with pitch 3.4]
+} -returnCodes error -result {agora::netlist: x1 has pitch = '3.4', not auto or x,y in um}
+
+test expand-mimarray-pitch-pair {a pitch of x,y passes} -body {
+    llength [split [agora::expand_line [mim_with pitch 3.4,3.74]] \n]
+} -result 16
+
+test expand-mimarray-rings-zero {no ring of dummies fails} -body {
+    agora::expand_line [mim_with rings 0]
+} -returnCodes error -result {agora::netlist: x1 has rings = 0, and the array needs a ring of dummies}
+
 # COMMAND
 test expand-command-normal {the command writes the expanded netlist} -body {
     set source [makeFile [pair_line {type=nmos w=8 l=1 nf=4 pattern=interdigitated dummies=1 sensitive=0}] normal.xschem]

@@ -391,6 +391,253 @@ if {[catch {
         drawn ring {kind nwell box {0 0 0.435 0.435}}
     } -result 3
 
+    # MIM ARRAY
+    # cap_cmim lines: name, pins and sizes, without ng
+    proc mim_subcircuit {name} {
+        set channel [open [file join $::cells $name.spice]]
+        set lines [split [read $channel] \n]
+        close $channel
+        set ports {}
+        set devices {}
+        foreach line $lines {
+            if {[string match .subckt* $line]} {
+                set ports [lrange $line 2 end]
+            } elseif {[string match X* $line]} {
+                if {![regexp {^X(\S+) (\S+) (\S+) cap_cmim w=([0-9.]+)u l=([0-9.]+)u$} $line \
+                        -> device top bottom w l]} {
+                    error "cannot read the MIM line '$line'"
+                }
+                lappend devices [list $device $top $bottom [format %g $w] [format %g $l]]
+            }
+        }
+        return [list $ports $devices]
+    }
+
+    # Groups whose centroid, from the map alone, is more than half a pitch
+    # from the array centre in x or y.
+    proc mim_off_centre {map pitch} {
+        lassign $pitch px py
+        set rows [llength $map]
+        set columns [llength [lindex $map 0]]
+        set sums {}
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column 0} {$column < $columns} {incr column} {
+                dict lappend sums [lindex $map $row $column] [list $row $column]
+            }
+        }
+        set off {}
+        foreach group [lsort -integer [dict keys $sums]] {
+            set units [dict get $sums $group]
+            set dy [expr {([tcl::mathop::+ {*}[lmap unit $units {lindex $unit 0}]] / double([llength $units])
+                - ($rows - 1) / 2.0) * $py}]
+            set dx [expr {([tcl::mathop::+ {*}[lmap unit $units {lindex $unit 1}]] / double([llength $units])
+                - ($columns - 1) / 2.0) * $px}]
+            if {abs($dx) > $px / 2.0 + 1e-9 || abs($dy) > $py / 2.0 + 1e-9} {
+                lappend off $group
+            }
+        }
+        return $off
+    }
+
+    # map positions {row column} of one group
+    proc mim_positions {map group} {
+        set result {}
+        set row 0
+        foreach line $map {
+            foreach column [lsearch -all -exact $line $group] {
+                lappend result [list $row $column]
+            }
+            incr row
+        }
+        return $result
+    }
+
+    proc mim_manifest {params} {
+        agora::read_manifest [file join $::cells [agora::mimarray $params].manifest]
+    }
+
+    set mim_small {w 1.6 l 1.6 groups {2 1 1}}
+    set mim_binary {w 1.6 l 1.6 groups {256 128 64 32 16 8 4 2 1 1}}
+
+    # refusals
+    test mimarray-key-unknown {an unknown key} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {2 1 1} width 2}
+    } -match glob -result {0 files: agora::mimarray: unknown parameter 'width'*}
+
+    test mimarray-groups-missing {no groups} -body {
+        refusal mimarray {w 1.6 l 1.6}
+    } -result {0 files: agora::mimarray: missing parameter 'groups'}
+
+    test mimarray-width-below {w one step under the 1.14 um of MIM.a} -body {
+        refusal mimarray {w 1.135 l 1.6 groups {2 1 1}}
+    } -match glob -result {0 files: agora::mimarray: parameter 'w' = 1.135 um is below*MIM.a}
+
+    test mimarray-width-at {w of 1.14 um} -body {
+        drawn mimarray {w 1.14 l 1.6 groups {2 1 1}}
+    } -result 3
+
+    test mimarray-length-below {l one step under the 1.14 um of MIM.a} -body {
+        refusal mimarray {w 1.6 l 1.135 groups {2 1 1}}
+    } -match glob -result {0 files: agora::mimarray: parameter 'l' = 1.135 um is below*MIM.a}
+
+    test mimarray-area-below {1.14 x 1.14 um holds 1.2996 um2, under the 1.3 um2 of MIM.f} -body {
+        refusal mimarray {w 1.14 l 1.14 groups {2 1 1}}
+    } -match glob -result {0 files: agora::mimarray: parameters 'w' and 'l' give 1.2996 um2, below*MIM.f}
+
+    test mimarray-area-at-least {1.14 x 1.145 um holds 1.3053 um2} -body {
+        drawn mimarray {w 1.14 l 1.145 groups {2 1 1}}
+    } -result 3
+
+    test mimarray-area-above {75 x 75.005 um, over the 5625 um2 of MIM.g} -body {
+        refusal mimarray {w 75 l 75.005 groups {1}}
+    } -match glob -result {0 files: agora::mimarray: parameters 'w' and 'l' give 5625.375 um2, above*MIM.g}
+
+    test mimarray-area-at-most {75 x 75 um, exactly the 5625 um2 of MIM.g} -body {
+        drawn mimarray {w 75 l 75 groups {1}}
+    } -result 3
+
+    test mimarray-groups-empty {no group at all} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {}}
+    } -result {0 files: agora::mimarray: parameter 'groups' is empty}
+
+    test mimarray-groups-gap {an empty group in comma text} -body {
+        refusal mimarray {w 1.6 l 1.6 groups 2,,1}
+    } -match glob -result {0 files: agora::mimarray: parameter 'groups' holds an empty group*}
+
+    test mimarray-groups-word {a group that is not a number} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {2 x 1}}
+    } -match glob -result {0 files: agora::mimarray: parameter 'groups' holds 'x'*}
+
+    test mimarray-groups-fraction {a group of 1.5 units} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {2 1.5}}
+    } -match glob -result {0 files: agora::mimarray: parameter 'groups' holds '1.5'*}
+
+    test mimarray-groups-zero {a group of no unit} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {0 1}}
+    } -match glob -result {0 files: agora::mimarray: parameter 'groups' holds '0'*}
+
+    test mimarray-width-off-grid {w off the 5 nm grid} -body {
+        refusal mimarray {w 1.602 l 1.6 groups {2 1 1}}
+    } -result {0 files: agora::mimarray: parameter 'w' = 1.602 um is off the 5 nm grid}
+
+    test mimarray-pitch-below {a pitch under the least for a 1.6 um unit} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {2 1 1} pitch 3.0,3.0}
+    } -match glob -result {0 files: agora::mimarray: parameter 'pitch' = 3.000,3.000 um is below the least*}
+
+    test mimarray-pitch-single {a pitch of one number} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {2 1 1} pitch 3.4}
+    } -match glob -result {0 files: agora::mimarray: parameter 'pitch' must be auto or x,y*}
+
+    test mimarray-rings-zero {no ring of dummies} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {2 1 1} rings 0}
+    } -match glob -result {0 files: agora::mimarray: parameter 'rings' must be at least 1*}
+
+    # small array views
+    test mimarray-small-drawn {2 + 1 + 1 units} -body {
+        drawn mimarray $mim_small
+    } -result 3
+
+    test mimarray-small-ports {TOP, a bottom plate per group, then the dummy net} -body {
+        lindex [mim_subcircuit [agora::mimarray $mim_small]] 0
+    } -result {TOP G1 G2 G3 DUM}
+
+    test mimarray-small-units {one line per unit, on TOP and its group} -body {
+        set devices [lindex [mim_subcircuit [agora::mimarray $mim_small]] 1]
+        lsort -index 0 [lsearch -all -inline -glob $devices G*]
+    } -result {{G1_1 TOP G1 1.6 1.6} {G1_2 TOP G1 1.6 1.6} {G2_1 TOP G2 1.6 1.6} {G3_1 TOP G3 1.6 1.6}}
+
+    test mimarray-small-dummies {one ring around 2 x 2 units holds 12 dummies on DUM} -body {
+        set devices [lindex [mim_subcircuit [agora::mimarray $mim_small]] 1]
+        set dummies [lsearch -all -inline -glob $devices D_*]
+        list [llength $devices] [llength $dummies] [lsort -unique [lmap device $dummies {lrange $device 1 end}]] \
+            [lsort -dictionary [lmap device $dummies {lindex $device 0}]]
+    } -result {16 12 {{DUM DUM 1.6 1.6}} {D_1 D_2 D_3 D_4 D_5 D_6 D_7 D_8 D_9 D_10 D_11 D_12}}
+
+    test mimarray-dummy-net {dummies on a net of their own name} -body {
+        set devices [mim_subcircuit [agora::mimarray {w 1.6 l 1.6 groups {2 1 1} dummy VSS}]]
+        list [lindex $devices 0 end] [lrange [lsearch -inline -glob [lindex $devices 1] D_1*] 1 2]
+    } -result {VSS {VSS VSS}}
+
+    test mimarray-groups-comma {groups as comma text give the variant of the list} -body {
+        expr {[agora::mimarray {w 1.6 l 1.6 groups 2,1,1}] eq [agora::mimarray $mim_small]}
+    } -result 1
+
+    test mimarray-pitch-given {a pitch of x,y above the least} -body {
+        drawn mimarray {w 1.6 l 1.6 groups {2 1 1} pitch 3.4,3.8}
+    } -result 3
+
+    test mimarray-variant-kept {the same parameters give the same variant} -body {
+        set first [agora::mimarray {w 2 l 2 groups {2 1 1}}]
+        expr {[agora::mimarray {w 2 l 2 groups {2 1 1}}] eq $first}
+    } -result 1
+
+    # binary weighted placement
+    test mimarray-binary-shape {512 units in 16 rows of 32} -body {
+        set map [dict get [mim_manifest $mim_binary] map]
+        list [llength $map] [lsort -unique [lmap row $map {llength $row}]]
+    } -result {16 32}
+
+    test mimarray-binary-sizes {the map holds every group at its size} -body {
+        set map [dict get [mim_manifest $mim_binary] map]
+        lmap group {1 2 3 4 5 6 7 8 9 10} {llength [mim_positions $map $group]}
+    } -result {256 128 64 32 16 8 4 2 1 1}
+
+    test mimarray-binary-centred {no group centroid more than half a pitch off the centre} -body {
+        set manifest [mim_manifest $mim_binary]
+        mim_off_centre [dict get $manifest map] [dict get $manifest pitch]
+    } -result {}
+
+    test mimarray-binary-single-units {groups 9 and 10 next to the centre} -body {
+        set map [dict get [mim_manifest $mim_binary] map]
+        lmap group {9 10} {
+            lassign [lindex [mim_positions $map $group] 0] row column
+            expr {$row in {7 8} && $column in {15 16}}
+        }
+    } -result {1 1}
+
+    test mimarray-binary-centroids-key {the centroids and centre recorded agree with the map} -body {
+        set manifest [mim_manifest $mim_binary]
+        set map [dict get $manifest map]
+        lassign [dict get $manifest pitch] px py
+        set columns [llength [lindex $map 0]]
+        set centre [list [format %.4f [expr {(($columns - 1) * $px + 1.6) / 2}]] \
+            [format %.4f [expr {(([llength $map] - 1) * $py + 1.6) / 2}]]]
+        set wrong {}
+        foreach record [dict get $manifest centroids] {
+            lassign $record group x y
+            set units [mim_positions $map $group]
+            set mx [expr {[tcl::mathop::+ {*}[lmap unit $units {expr {[lindex $unit 1] * $px + 0.8}}]] / [llength $units]}]
+            set my [expr {[tcl::mathop::+ {*}[lmap unit $units {expr {[lindex $unit 0] * $py + 0.8}}]] / [llength $units]}]
+            if {abs($mx - $x) > 1e-3 || abs($my - $y) > 1e-3} {
+                lappend wrong $group
+            }
+        }
+        list [expr {[dict get $manifest centre] eq $centre}] [llength [dict get $manifest centroids]] $wrong
+    } -result {1 10 {}}
+
+    # One unit moved in the 512-unit array shifts no centroid by half a pitch,
+    # so the hand edit is made on a 4 x 4 array instead.
+    test mimarray-centroid-check-fails {a unit of group 1 swapped with a far unit of group 2} -body {
+        set manifest [mim_manifest {w 1.6 l 1.6 groups {8 4 2 1 1}}]
+        set map [dict get $manifest map]
+        set pitch [dict get $manifest pitch]
+        set before [mim_off_centre $map $pitch]
+        lassign [lindex [mim_positions $map 1] 0] row column
+        set far {}
+        set distance -1
+        foreach unit [mim_positions $map 2] {
+            lassign $unit r c
+            set d [expr {($r - $row) ** 2 + ($c - $column) ** 2}]
+            if {$d > $distance} {
+                set far $unit
+                set distance $d
+            }
+        }
+        lset map $row $column 2
+        lset map {*}$far 1
+        list $before [mim_off_centre $map $pitch]
+    } -result {{} 2}
+
     # CONSISTENCY CHECKS
     # Bad finger lists and strips, fed to the checks that guard the views.
     proc collect_fingers {fingers devices} {

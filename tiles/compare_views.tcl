@@ -7,28 +7,37 @@ proc compare::value {text} {
     return [expr {double($number)}]
 }
 
-# Device lines: X<name> nets... model w=.. l=.. ng=..
+# Device lines: X<name> nets... model w=.. l=.. and, for a transistor, ng=..
 proc compare::device {line} {
     set words [regexp -all -inline {\S+} $line]
-    if {[llength $words] < 5} {
-        error "cannot read the device line '$line'"
-    }
     set sizes {}
-    foreach word [lrange $words end-2 end] {
-        if {![regexp {^(w|l|ng)=(\S+)$} $word -> key value]} {
-            error "cannot read '$word' in '$line'"
+    set first [llength $words]
+    while {$first > 0 && [regexp {^([a-z]+)=(\S*)$} [lindex $words $first-1] -> key value]} {
+        if {$key ni {w l ng}} {
+            error "cannot read '[lindex $words $first-1]' in '$line'"
+        }
+        if {[dict exists $sizes $key]} {
+            error "the device line '$line' sets $key twice"
         }
         dict set sizes $key $value
+        incr first -1
     }
-    if {[dict size $sizes] != 3} {
-        error "the device line '$line' lacks w, l or ng"
+    if {$first < 4} {
+        error "cannot read the device line '$line'"
     }
-    if {![string is integer -strict [dict get $sizes ng]]} {
-        error "cannot read ng in '$line'"
+    if {![dict exists $sizes w] || ![dict exists $sizes l]} {
+        error "the device line '$line' lacks w or l"
     }
-    return [dict create name [string range [lindex $words 0] 1 end] \
-        model [lindex $words end-3] \
-        w [value [dict get $sizes w]] l [value [dict get $sizes l]] ng [dict get $sizes ng]]
+    set device [dict create name [string range [lindex $words 0] 1 end] \
+        model [lindex $words $first-1] \
+        w [value [dict get $sizes w]] l [value [dict get $sizes l]] ng -]
+    if {[dict exists $sizes ng]} {
+        if {![string is integer -strict [dict get $sizes ng]]} {
+            error "cannot read ng in '$line'"
+        }
+        dict set device ng [dict get $sizes ng]
+    }
+    return $device
 }
 
 proc compare::add_device {devices key device line} {

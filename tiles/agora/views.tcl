@@ -47,16 +47,20 @@ proc agora::collect {generator devices} {
 proc agora::spice_text {name ports devices} {
     set lines [list ".subckt $name [join $ports]"]
     foreach device $devices {
-        lappend lines [format "X%s %s %s w=%s l=%s ng=%d" \
+        set line [format "X%s %s %s w=%s l=%s" \
             [dict get $device name] [join [dict get $device pins]] [dict get $device model] \
-            [spice_number [dict get $device w]] [spice_number [dict get $device l]] \
-            [dict get $device ng]]
+            [spice_number [dict get $device w]] [spice_number [dict get $device l]]]
+        if {[dict exists $device ng]} {
+            append line [format " ng=%d" [dict get $device ng]]
+        }
+        lappend lines $line
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"
 }
 
-proc agora::write_views {name generator params ports devices bbox} {
+# extra: more keys for the manifest, such as the placement of an array.
+proc agora::write_views {name generator params ports devices bbox {extra {}}} {
     variable outdir
     variable pins
     variable rows
@@ -71,11 +75,15 @@ proc agora::write_views {name generator params ports devices bbox} {
             list $net $layer [um $x1] [um $y1] [um $x2] [um $y2]
         }] \
         devices [lmap device $devices {
-            dict create name [dict get $device name] model [dict get $device model] \
-                pins [dict get $device pins] w [um [dict get $device w]] \
-                l [um [dict get $device l]] ng [dict get $device ng] tags [dict get $device tags]
+            set record [dict create name [dict get $device name] model [dict get $device model] \
+                pins [dict get $device pins] w [um [dict get $device w]] l [um [dict get $device l]]]
+            if {[dict exists $device ng]} {
+                dict set record ng [dict get $device ng]
+            }
+            dict set record tags [dict get $device tags]
         }] \
         rows $rows]
+    set manifest [dict merge $manifest $extra]
     set channel [open [file join $outdir $name.manifest] w]
     dict for {key value} $manifest {
         puts $channel [list $key $value]

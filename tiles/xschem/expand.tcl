@@ -2,13 +2,17 @@ namespace eval agora {
     variable grid 5                                  ;# nm
     variable kit_models {nmos sg13_hv_nmos pmos sg13_hv_pmos}
     variable kit_minimum_length {nmos 450 pmos 400}   ;# nm
-    variable symbol_pins {device {D G S B} pair {DA DB GA GB S B} ring {TIE}}
+    variable symbol_pins {device {D G S B} pair {DA DB GA GB S B} ring {TIE} mimarray {TOP BOT DUM}}
     variable symbol_keys {
         device {type w l nf sensitive}
         pair {type w l nf pattern dummies sensitive}
         ring {kind width}
+        mimarray {w l groups rings pitch}
     }
+    variable mim_least 1140                ;# MIM.a, nm
+    variable mim_area {1300000 5625000000} ;# MIM.f and MIM.g, nm2
 }
+source [file join [file dirname [file normalize [info script]]] .. agora mimshape.tcl]
 
 proc agora::refuse {name message} {
     error "agora::netlist: $name $message"
@@ -103,11 +107,30 @@ proc agora::attributes {kind name nets params} {
             pattern {set value [choice $name $key $value interdigitated]}
             kind {set value [choice $name $key $value {substrate nwell}]}
             sensitive {set value [choice $name $key $value {0 1}]}
+            rings {set value [count $name $key $value]}
+            groups {
+                lassign [mim_groups $value] status value
+                if {$status ne "ok"} {
+                    refuse $name "has a groups attribute that $value"
+                }
+            }
+            pitch {
+                if {$value ne "auto"} {
+                    set items [split $value ,]
+                    if {[llength $items] != 2} {
+                        refuse $name "has pitch = '$value', not auto or x,y in um"
+                    }
+                    set value [lmap item $items {nanometres $name $key $item}]
+                }
+            }
         }
         dict set result $key $value
     }
     if {$kind eq "ring"} {
         return $result
+    }
+    if {$kind eq "mimarray"} {
+        return [mim_attributes $name $nets $params $result]
     }
 
     # device sizes
@@ -131,6 +154,35 @@ proc agora::attributes {kind name nets params} {
     return $result
 }
 
+proc agora::mim_attributes {name nets params result} {
+    variable mim_least
+    variable mim_area
+    foreach key {w l} {
+        if {[dict get $result $key] < $mim_least} {
+            refuse $name "has $key = [dict get $params $key] um, below the [microns $mim_least] um of MIM.a"
+        }
+    }
+    set area [expr {[dict get $result w] * [dict get $result l]}]
+    lassign $mim_area least most
+    if {$area < $least || $area > $most} {
+        refuse $name "has a unit of [expr {$area / 1e6}] um2, outside the [expr {$least / 1e6}] to [expr {$most / 1e6}] um2 of MIM.f and MIM.g"
+    }
+    if {[dict get $result rings] < 1} {
+        refuse $name "has rings = 0, and the array needs a ring of dummies"
+    }
+    set bottoms [split [dict get $nets BOT] ,]
+    set groups [dict get $result groups]
+    if {[llength $bottoms] != [llength $groups]} {
+        refuse $name "has [llength $groups] groups and [llength $bottoms] nets on BOT ([dict get $nets BOT])"
+    }
+    foreach net $bottoms {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
+            refuse $name "has '$net' on BOT, not a net name"
+        }
+    }
+    return $result
+}
+
 # NETLIST LINES
 
 proc agora::microns {size} {
@@ -139,7 +191,7 @@ proc agora::microns {size} {
 
 proc agora::netlist {kind name nets params} {
     variable kit_models
-    if {$kind ni {device pair ring}} {
+    if {$kind ni {device pair ring mimarray}} {
         error "agora::netlist: no symbol kind $kind"
     }
     set params [attributes $kind $name $nets $params]
@@ -172,6 +224,22 @@ proc agora::netlist {kind name nets params} {
         }
         ring {
             set lines [list "* $name [dict get $params kind] ring on [dict get $nets TIE]"]
+        }
+        mimarray {
+            set size "w=[microns [dict get $params w]]u l=[microns [dict get $params l]]u"
+            set lines {}
+            set index 0
+            foreach units [dict get $params groups] net [split [dict get $nets BOT] ,] {
+                incr index
+                for {set k 1} {$k <= $units} {incr k} {
+                    lappend lines "X${name}_G${index}_$k [dict get $nets TOP] $net cap_cmim $size"
+                }
+            }
+            set dummy [dict get $nets DUM]
+            set count [mim_dummies [tcl::mathop::+ {*}[dict get $params groups]] [dict get $params rings]]
+            for {set k 1} {$k <= $count} {incr k} {
+                lappend lines "X${name}_D_$k $dummy $dummy cap_cmim $size"
+            }
         }
     }
     return [join $lines \n]
