@@ -20,6 +20,7 @@ UNIFORM := $(patsubst MIM_UNIT_%,build/cells/%.uniform,$(filter MIM_UNIT_%,$(.VA
 .PHONY: all layouts netlists uniformity unit test clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
+.SECONDARY: $(UNIFORM:.uniform=.gds)
 
 all: layouts netlists $(AGREE) $(UNIFORM)
 
