@@ -343,9 +343,13 @@ test expand-mimarray-pitch-pair {a pitch of x,y passes} -body {
     llength [split [agora::expand_line [mim_with pitch 3.4,3.74]] \n]
 } -result 16
 
-test expand-mimarray-rings-zero {no ring of dummies fails} -body {
+test expand-mimarray-rings-zero {no ring of dummies gives no dummy line} -body {
     agora::expand_line [mim_with rings 0]
-} -returnCodes error -result {agora::netlist: x1 has rings = 0, and the array needs a ring of dummies}
+} -result [join [concat [mim_lines 2 G1_ {TOP B2}] [mim_lines 1 G2_ {TOP B1}] [mim_lines 1 G3_ {TOP B1X}]] \n]
+
+test expand-mimarray-rings-negative {a negative count of rings fails} -body {
+    agora::expand_line [mim_with rings -1]
+} -returnCodes error -result {agora::netlist: x1 has rings = '-1', not a whole number}
 
 # COMMAND
 test expand-command-normal {the command writes the expanded netlist} -body {

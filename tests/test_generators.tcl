@@ -528,9 +528,15 @@ if {[catch {
         refusal mimarray {w 1.6 l 1.6 groups {2 1 1} pitch 3.4}
     } -match glob -result {0 files: agora::mimarray: parameter 'pitch' must be auto or x,y*}
 
-    test mimarray-rings-zero {no ring of dummies} -body {
-        refusal mimarray {w 1.6 l 1.6 groups {2 1 1} rings 0}
-    } -match glob -result {0 files: agora::mimarray: parameter 'rings' must be at least 1*}
+    test mimarray-rings-negative {a negative count of rings} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {2 1 1} rings -1}
+    } -match glob -result {0 files: agora::mimarray: parameter 'rings' must be at least 0*}
+
+    test mimarray-rings-zero {no ring of dummies, as for a decoupling array} -body {
+        set name [agora::mimarray {w 1.6 l 1.6 groups {4} rings 0}]
+        lassign [mim_subcircuit $name] ports devices
+        list $ports [llength $devices] [lsearch -all -inline -glob [lmap device $devices {lindex $device 0}] D_*]
+    } -result {{TOP G1 DUM} 4 {}}
 
     # small array views
     test mimarray-small-drawn {2 + 1 + 1 units} -body {

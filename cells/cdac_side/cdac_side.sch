@@ -6,7 +6,7 @@ S {}
 E {}
 N 0 -60 0 -120 {lab=TOP}
 N 0 60 0 120 {lab=B256,B128,B64,B32,B16,B8,B4,B2,B1,B1X}
-C {lab_pin.sym} 0 120 0 0 {name=l1 sig_type=std_logic lab=B256,B128,B64,B32,B16,B8,B4,B2,B1,B1X}
+C {lab_pin.sym} 0 120 0 0 {name=l1 lab=B256,B128,B64,B32,B16,B8,B4,B2,B1,B1X}
 N 80 0 140 0 {lab=VSS}
 C {iopin.sym} 0 -120 0 0 {name=p1 lab=TOP}
 C {iopin.sym} -200 -100 0 0 {name=p3 lab=B256}

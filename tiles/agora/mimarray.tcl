@@ -42,7 +42,7 @@ proc agora::mimarray {given} {
         {l length -}
         {groups list -}
         {dummy net DUM}
-        {rings count:1 =}
+        {rings count:0 =}
         {pitch list =}
     } $given]
     namespace upvar ::agora::rule mim_width mim_width mim_area mim_area \
@@ -320,16 +320,17 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
     set pad_right [expr {-$plate - $reach - ($topmetal2 - $pad) / 2}]
     set pad_left [expr {$pad_right - $pad}]
     set dummy_x [expr {$pad_left - $topmetal1 - $column_over - $w}]
+    set dummy_px [expr {max($px, $w + 2 * $column_over + $topmetal1)}]   ;# TopMetal1 strips apart
     set last_x [expr {($columns - 1) * $px}]
     set xs {}
     for {set ring $rings} {$ring >= 1} {incr ring -1} {
-        lappend xs [list [expr {$dummy_x - ($ring - 1) * $px}] dummy]
+        lappend xs [list [expr {$dummy_x - ($ring - 1) * $dummy_px}] dummy]
     }
     for {set column 0} {$column < $columns} {incr column} {
         lappend xs [list [expr {$column * $px}] active]
     }
     for {set ring 1} {$ring <= $rings} {incr ring} {
-        lappend xs [list [expr {$last_x - $dummy_x + ($ring - 1) * $px}] dummy]
+        lappend xs [list [expr {$last_x - $dummy_x + ($ring - 1) * $dummy_px}] dummy]
     }
     set first_row [expr {-$rings}]
     set last_row [expr {$rows - 1 + $rings}]
@@ -342,11 +343,11 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
     set slot_left [expr {(($w - $slot_width) / 10) * 5}]
     set vias {}
     set ties {}
-    set pin_left [expr {$dummy_x - ($rings - 1) * $px - $via5_contact - $via5 - $via5_topmetal1}]
+    set pin_left [expr {$dummy_x - ($rings - 1) * $dummy_px - $via5_contact - $via5 - $via5_topmetal1}]
     set reaches {}
     for {set row $first_row} {$row <= $last_row} {incr row} {
         set y [expr {$row * $py}]
-        set column -$rings
+        set column [expr {-$rings}]
         foreach item $xs {
             lassign $item x kind
             if {$kind eq "active" && $row >= 0 && $row < $rows} {
@@ -431,51 +432,56 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
     pin TOP m7 [expr {$pad_left - $half}] $spine_bottom [expr {$pad_right + $half}] \
         [expr {$spine_bottom + $topmetal2}]
 
-    # dummies: TopMetal1 frame, Metal5 bridges, TopVia1 ties on the outer columns
-    set frame_left [expr {[lindex $xs 0 0] - $column_over}]
-    set frame_right [expr {[lindex $xs end 0] + $w + $column_over}]
-    set frame_bottom [expr {$first_row * $py - $strip_over}]
-    set frame_top [expr {$last_row * $py + $l + $strip_over}]
-    for {set row $first_row} {$row <= $last_row} {incr row} {
-        if {$row >= 0 && $row < $rows} continue
-        set y [expr {$row * $py}]
-        rect m6 $frame_left [expr {$y - $strip_over}] $frame_right [expr {$y + $l + $strip_over}]
-        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
-            rect m5 [expr {[lindex $left 0] + $w + $plate}] [expr {$y + $l}] \
-                [expr {[lindex $right 0] - $plate}] [expr {$y + $l + $plate}]
-        }
-    }
-    foreach item $xs {
-        lassign $item x kind
-        if {$kind ne "dummy"} continue
-        rect m6 [expr {$x - $column_over}] $frame_bottom [expr {$x + $w + $column_over}] $frame_top
-        for {set row $first_row} {$row < $last_row} {incr row} {
-            rect m5 $x [expr {$row * $py + $l + $plate}] [expr {$x + $w}] [expr {($row + 1) * $py - $tab}]
-        }
-    }
-    foreach x [list [lindex $xs 0 0] [lindex $xs end 0]] side {left right} {
+    # dummies: TopMetal1 frame, Metal5 bridges, TopVia1 ties on the outer
+    # columns. Without dummies the shield alone carries the dummy net.
+    if {$rings == 0} {
+        pin $dummy m4 $outer_left [expr {$bus_bottom - $bus_start}] [expr {$outer_left + 2 * $bus}] $bus_bottom
+    } else {
+        set frame_left [expr {[lindex $xs 0 0] - $column_over}]
+        set frame_right [expr {[lindex $xs end 0] + $w + $column_over}]
+        set frame_bottom [expr {$first_row * $py - $strip_over}]
+        set frame_top [expr {$last_row * $py + $l + $strip_over}]
         for {set row $first_row} {$row <= $last_row} {incr row} {
+            if {$row >= 0 && $row < $rows} continue
             set y [expr {$row * $py}]
-            set vy [expr {$y + (($l - $via5) / 10) * 5}]
-            if {$side eq "left"} {
-                set v2 [expr {$x - $via5_contact}]
-                set v1 [expr {$v2 - $via5}]
-                rect m5 $v1 $vy [expr {$x - $plate}] [expr {$vy + $via5}]
-                rect m6 [expr {$v1 - $via5_topmetal1}] [expr {$y - $strip_over}] \
-                    [expr {$x - $column_over}] [expr {$y + $l + $strip_over}]
-            } else {
-                set v1 [expr {$x + $w + $via5_contact}]
-                set v2 [expr {$v1 + $via5}]
-                rect m5 [expr {$x + $w + $plate}] $vy $v2 [expr {$vy + $via5}]
-                rect m6 [expr {$x + $w + $column_over}] [expr {$y - $strip_over}] \
-                    [expr {$v2 + $via5_topmetal1}] [expr {$y + $l + $strip_over}]
+            rect m6 $frame_left [expr {$y - $strip_over}] $frame_right [expr {$y + $l + $strip_over}]
+            foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+                rect m5 [expr {[lindex $left 0] + $w + $plate}] [expr {$y + $l}] \
+                    [expr {[lindex $right 0] - $plate}] [expr {$y + $l + $plate}]
             }
-            rect via5 $v1 $vy $v2 [expr {$vy + $via5}]
         }
+        foreach item $xs {
+            lassign $item x kind
+            if {$kind ne "dummy"} continue
+            rect m6 [expr {$x - $column_over}] $frame_bottom [expr {$x + $w + $column_over}] $frame_top
+            for {set row $first_row} {$row < $last_row} {incr row} {
+                rect m5 $x [expr {$row * $py + $l + $plate}] [expr {$x + $w}] [expr {($row + 1) * $py - $tab}]
+            }
+        }
+        foreach x [list [lindex $xs 0 0] [lindex $xs end 0]] side {left right} {
+            for {set row $first_row} {$row <= $last_row} {incr row} {
+                set y [expr {$row * $py}]
+                set vy [expr {$y + (($l - $via5) / 10) * 5}]
+                if {$side eq "left"} {
+                    set v2 [expr {$x - $via5_contact}]
+                    set v1 [expr {$v2 - $via5}]
+                    rect m5 $v1 $vy [expr {$x - $plate}] [expr {$vy + $via5}]
+                    rect m6 [expr {$v1 - $via5_topmetal1}] [expr {$y - $strip_over}] \
+                        [expr {$x - $column_over}] [expr {$y + $l + $strip_over}]
+                } else {
+                    set v1 [expr {$x + $w + $via5_contact}]
+                    set v2 [expr {$v1 + $via5}]
+                    rect m5 [expr {$x + $w + $plate}] $vy $v2 [expr {$vy + $via5}]
+                    rect m6 [expr {$x + $w + $column_over}] [expr {$y - $strip_over}] \
+                        [expr {$v2 + $via5_topmetal1}] [expr {$y + $l + $strip_over}]
+                }
+                rect via5 $v1 $vy $v2 [expr {$vy + $via5}]
+            }
+        }
+        set corner [lindex $xs 0 0]
+        pin $dummy m6 [expr {$corner - $column_over}] $frame_bottom [expr {$corner + $w + $column_over}] \
+            [expr {$first_row * $py + $l + $strip_over}]
     }
-    set corner [lindex $xs 0 0]
-    pin $dummy m6 [expr {$corner - $column_over}] $frame_bottom [expr {$corner + $w + $column_over}] \
-        [expr {$first_row * $py + $l + $strip_over}]
 
     # views: devices, placement map and centroids
     set records {}

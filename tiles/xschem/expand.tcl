@@ -167,9 +167,6 @@ proc agora::mim_attributes {name nets params result} {
     if {$area < $least || $area > $most} {
         refuse $name "has a unit of [expr {$area / 1e6}] um2, outside the [expr {$least / 1e6}] to [expr {$most / 1e6}] um2 of MIM.f and MIM.g"
     }
-    if {[dict get $result rings] < 1} {
-        refuse $name "has rings = 0, and the array needs a ring of dummies"
-    }
     set bottoms [split [dict get $nets BOT] ,]
     set groups [dict get $result groups]
     if {[llength $bottoms] != [llength $groups]} {

@@ -1,0 +1,34 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 0 -60 0 -120 {lab=T1}
+N 0 60 0 120 {lab=A1,B1,C1}
+N 80 0 140 0 {lab=VSS}
+N 300 -60 300 -120 {lab=T2}
+N 300 60 300 120 {lab=A2}
+N 380 0 440 0 {lab=VSS}
+N 600 -60 600 -120 {lab=T3}
+N 600 60 600 120 {lab=A3,B3,C3}
+N 680 0 740 0 {lab=VSS}
+C {lab_pin.sym} 0 120 0 0 {name=l1 lab=A1,B1,C1}
+C {lab_pin.sym} 140 0 0 1 {name=l2 lab=VSS}
+C {lab_pin.sym} 440 0 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 600 120 0 0 {name=l4 lab=A3,B3,C3}
+C {lab_pin.sym} 740 0 0 1 {name=l5 lab=VSS}
+C {iopin.sym} 0 -120 0 0 {name=p1 lab=T1}
+C {iopin.sym} -200 -100 0 0 {name=p2 lab=A1}
+C {iopin.sym} -200 -70 0 0 {name=p3 lab=B1}
+C {iopin.sym} -200 -40 0 0 {name=p4 lab=C1}
+C {iopin.sym} 300 -120 0 0 {name=p5 lab=T2}
+C {iopin.sym} 300 120 0 0 {name=p6 lab=A2}
+C {iopin.sym} 600 -120 0 0 {name=p7 lab=T3}
+C {iopin.sym} -200 -10 0 0 {name=p8 lab=A3}
+C {iopin.sym} -200 20 0 0 {name=p9 lab=B3}
+C {iopin.sym} -200 50 0 0 {name=p10 lab=C3}
+C {iopin.sym} -200 80 0 0 {name=p11 lab=VSS}
+C {agora_mimarray.sym} 0 0 0 0 {name=x1 w=1.14 l=1.145 groups=2,1,1 rings=2 pitch=auto}
+C {agora_mimarray.sym} 300 0 0 0 {name=x2 w=1.6 l=1.6 groups=4 rings=0 pitch=auto}
+C {agora_mimarray.sym} 600 0 0 0 {name=x3 w=5 l=3 groups=5,3,1 rings=1 pitch=7,6}

@@ -1,0 +1,27 @@
+lappend auto_path [file join [pwd] tiles]
+package require agora
+set agora::outdir [file join [pwd] build tiles]
+set schematic cells/edge_mim/edge_mim.sch
+
+# VARIANTS
+set least [agora::mimarray [agora::instance_params $schematic x1 agora_mimarray]]
+set bare [agora::mimarray [agora::instance_params $schematic x2 agora_mimarray]]
+set odd [agora::mimarray [agora::instance_params $schematic x3 agora_mimarray]]
+
+# TOP CELL
+# Placed left to right with 5 um between their boxes, bottoms aligned.
+set row [list $least $bare $odd]
+lassign [agora::row_offsets $row 0.0 0.0 5.0] at_least at_bare at_odd
+agora::begin_cell edge_mim build/cells
+agora::place $least x1 {*}$at_least
+agora::place $bare x2 {*}$at_bare
+agora::place $odd x3 {*}$at_odd
+foreach {variant at ports} [list $least $at_least {T1 A1 B1 C1} $bare $at_bare {T2 A2} \
+        $odd $at_odd {T3 A3 B3 C3}] {
+    foreach port $ports pin [lrange {TOP G1 G2 G3} 0 [llength $ports]-1] {
+        agora::port_over $port $variant $pin $at
+    }
+    agora::port_over VSS $variant DUM $at
+}
+agora::end_cell edge_mim build/cells [dict create x1 $least x2 $bare x3 $odd]
+quit -noprompt

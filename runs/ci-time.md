@@ -1,12 +1,39 @@
 # CI time
 
-`.ci/run` was run on a clean clone of main at commit fb50cb0 (the tree that this note was added to, apart from the note), with PDK_ROOT=/opt/pdk, an empty HOME and a copy of shared/ beside the clone. The run builds pair_n_in, pair_p_in, edge_n and edge_p, runs the unit tests (307 passed) and the whole `signoff run signoff/refdrv.toml`. It ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the four cells and both faults caught: drop_pair_finger by lvs:pair_n_in and split_pair_blocks by the matching tests.
+`.ci/run` was run on a clean clone of main at commit 386bfa4, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds pair_n_in, pair_p_in, edge_n, edge_p and cdac_side, checks the MIM units of cdac_side, runs the unit tests (388 passed) and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the five cells, the cdac_ratio row met at the three corners (worst 0.128 LSB at ff_cold) and the four faults caught: drop_pair_finger and resize_mim_unit by lvs, split_pair_blocks by the matching tests and resize_mim_unit_msb by the uniformity check.
 
 | machine | command | time |
 |---|---|---|
-| 8 cores | `bash .ci/run` | 11 s |
-| 2 cores | `taskset -c 0,1 bash .ci/run` | 15 s |
+| 8 cores | `bash .ci/run` | 17 s |
+| 2 cores | `taskset -c 0,1 bash .ci/run` | 21 s |
 
-The planned budget is 45 minutes on 2 cores. The Magic extraction of the CDAC is not in this run, because the CDAC is not drawn yet (row `cell:refdrv:cdac`).
+## cdac_side
 
-With PDK_ROOT unset, `.ci/run` stops at once with exit 1 and says how to set it.
+| step | 8 cores | 2 cores | source |
+|---|---|---|---|
+| draw in Magic (`make build/cells/cdac_side.mag`, Magic start included) | 0.31 to 0.41 s | 0.26 to 0.41 s | three runs each, commit 194228b |
+| Magic extraction inside `signoff run` | 0.34 s | 0.68 s | times of extract.log.cmd and extract.log in build/signoff/refdrv/cells/cdac_side of the two CI runs |
+| signoff drc, all five cells | 6.1 s | 9.7 s | report.json of the two CI runs |
+| signoff lvs / pex, all five cells | 0.9 s / 0.9 s | 1.8 s / 1.8 s | report.json |
+| signoff spec (the cdac_ratio bench at three corners) | 1.2 s | 5.2 s | report.json |
+| signoff faults, all four | 3.1 s | 4.7 s | report.json |
+
+The extraction of 612 MIM units with parasitics "c" takes well under a second, far from the 2 to 3 minutes per 256 units that the tool documentation gives for resistance extraction.
+
+## Projection
+
+The whole CDAC holds two sides (1,224 MIM units with their dummies), the bottom-plate switches and their drivers. Scaling the measured extraction with the unit count gives under 2 s on 2 cores for the capacitors, and the switches and drivers add a few hundred transistors, which the first tiles extract in under a second. The CDAC faults (resize_mim_unit, resize_mim_unit_msb and short_vreft_bottom_plate) each repeat one build and one extraction, a few seconds each. The drc of a cell of about 20,000 um2 adds some seconds to the KLayout start-up that dominates drc today.
+
+| step | planned minutes on 2 cores | projected |
+|---|---|---|
+| build of every layout, netlist and bench | 4 | planned |
+| unit tests and own rule checks | 2 | planned |
+| drc, lvs and pex of the tiles and refdrv | 6 | planned |
+| drc, lvs and pex of cdac | 12 | under 1 |
+| spec at three corners, plus 30 mismatch samples of the DC bench | 12 | planned |
+| faults | 9 | planned |
+| total | 45 | about 34 |
+
+With the CDAC line replaced by its measured scale, the projection is about 34 minutes on 2 cores, inside the 45 minutes planned, so no remedy is needed. The step that is not measured yet and can cost the most is the msb bench, a transient of the driver on the extracted CDAC at three corners within the spec step. It is timed on 2 cores when it is built.
+
+With PDK_ROOT unset, `.ci/run` stops at once with exit 1 and says how to set it. It stops the same way when PYTHON_EXE does not name a Python with the klayout module.
