@@ -6,7 +6,7 @@ The top plates are joined by a TopMetal1 strip along each row, with TopVia2 pads
 
 ## Ratio
 
-Figures of the ratio bench (`benches/cdac_ratio.py`, bench cdac_ratio in signoff/refdrv.toml) on the netlist that signoff extracted with parasitics "c", commit 386bfa4, run with `signoff sim signoff/refdrv.toml cdac_ratio`. The capacitance of a group is its current at 1 MHz with 1 V AC on TOP and every other port held at 0 V, so it includes the wiring between TOP and the group and leaves out the wiring to VSS and the substrate.
+Figures of the ratio bench (`benches/cdac_ratio.py`, bench cdac_ratio in signoff/refdrv.toml) on the netlist that signoff extracted with parasitics "c", commit 386bfa4 (85a2cf8 gives the same worst figure in CI), run with `signoff sim signoff/refdrv.toml cdac_ratio`. The capacitance of a group is its current at 1 MHz with 1 V AC on TOP and every other port held at 0 V, so it includes the wiring between TOP and the group and leaves out the wiring to VSS and the substrate.
 
 | group | tt (fF) | ss_hot (fF) | ff_cold (fF) | deviation at tt (LSB) | deviation at ff_cold (LSB) |
 |---|---|---|---|---|---|
@@ -40,8 +40,8 @@ The wiring term is the TOP to B1 capacitance of the extracted netlist (0.34449 f
 
 ## A wider MSB unit and LVS
 
-The fault resize_mim_unit_msb draws one unit of B256 1.76 um wide. We ran it once against lvs (`signoff run signoff/refdrv.toml --only lvs` on a patched copy). LVS passed: "cdac_side: 612 devices and 12 ports match". The extracted netlist holds the unit as `cap_cmim l=1.6u w=1.76u`, but signoff compares the parallel cap_cmim between two nets as one device of summed area (its netgen input for the patched copy gives B256 as `cap_cmim area=655.36` on both sides). With the wider unit B256 sums to 655.62 um2, 0.04 % above the 655.36 um2 of the schematic and inside the 1 % that LVS allows. The uniformity check of the built GDS (`make uniformity`) catches it: "MIM shape at (0.880, 0.800) um is 1.760 x 1.600 um and differs from the unit 1.600 x 1.600 um by 0.160 um (1 of 612 shapes off)". The same patch on a unit of B1X (fault resize_mim_unit) changes its group by 10 % and fails lvs.
+The fault resize_mim_unit_msb draws one unit of B256 1.76 um wide. We ran it once against lvs (`signoff run signoff/refdrv.toml --only lvs` on a patched copy of the tree of commit 194228b). LVS passed: "cdac_side: 612 devices and 12 ports match". The extracted netlist holds the unit as `cap_cmim l=1.6u w=1.76u`, but signoff compares the parallel cap_cmim between two nets as one device of summed area (its netgen input for the patched copy gives B256 as `cap_cmim area=655.36` on both sides). With the wider unit B256 sums to 655.62 um2, 0.04 % above the 655.36 um2 of the schematic and inside the 1 % that LVS allows. The uniformity check of the built GDS (`make uniformity`) catches it: "MIM shape at (0.880, 0.800) um is 1.760 x 1.600 um and differs from the unit 1.600 x 1.600 um by 0.160 um (1 of 612 shapes off)". The same patch on a unit of B1X (fault resize_mim_unit) changes its group by 10 % and fails lvs.
 
 ## Magic's own DRC
 
-signoff's drc runs the kit's KLayout deck, which passes cdac_side. Magic's full DRC style also reports MIM.e ("MiM cap spacing to unrelated metal6") four times around every unit and dummy (2,448 in all). It reports the same four around a single cap_cmim drawn by the kit's own Magic generator (`sg13g2::cap_cmim_draw`, 1.6 um x 1.6 um), so we take it as a difference between the kit's two decks and have not gone further.
+signoff's drc runs the kit's KLayout deck, which passes cdac_side. Magic's full DRC style also reports MIM.e ("MiM cap spacing to unrelated metal6") four times around every unit and dummy (2,448 in all). We ran it on the tree of commit 194228b. It reports the same four around a single cap_cmim drawn by the kit's own Magic generator (`sg13g2::cap_cmim_draw`, 1.6 um x 1.6 um), so we take it as a difference between the kit's two decks and have not gone further.
