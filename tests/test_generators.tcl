@@ -488,13 +488,26 @@ if {[catch {
         drawn mimarray {w 1.14 l 1.145 groups {2 1 1}}
     } -result 3
 
-    test mimarray-area-above {75 x 75.005 um, over the 5625 um2 of MIM.g} -body {
-        refusal mimarray {w 75 l 75.005 groups {1}}
-    } -match glob -result {0 files: agora::mimarray: parameters 'w' and 'l' give 5625.375 um2, above*MIM.g}
+    test mimarray-area-above {20 x 281.255 um, over the 5625 um2 of MIM.g} -body {
+        refusal mimarray {w 20 l 281.255 groups {1}}
+    } -match glob -result {0 files: agora::mimarray: parameters 'w' and 'l' give 5625.1 um2, above*MIM.g}
 
-    test mimarray-area-at-most {75 x 75 um, exactly the 5625 um2 of MIM.g} -body {
-        drawn mimarray {w 75 l 75 groups {1}}
+    test mimarray-area-at-most {20 x 281.25 um, exactly the 5625 um2 of MIM.g} -body {
+        drawn mimarray {w 20 l 281.25 groups {1}}
     } -result 3
+
+    test mimarray-width-above-shield {w of 20.005 um, past the width the shield allows} -body {
+        refusal mimarray {w 20.005 l 20 groups {1}}
+    } -match glob -result {0 files: agora::mimarray: parameter 'w' = 20.005 um is above the 20.000 um*Slt.c}
+
+    test mimarray-width-at-shield {w of 20 um} -body {
+        drawn mimarray {w 20 l 20 groups {1}}
+    } -result 3
+
+    test mimarray-space-kept {a wide unit leaves the plate space of the next array alone} -body {
+        agora::mimarray {w 20 l 20 groups {2 1 1}}
+        dict get [mim_manifest {w 1.6 l 1.6 groups {3 1}}] pitch
+    } -result {3.400 3.740}
 
     test mimarray-groups-empty {no group at all} -body {
         refusal mimarray {w 1.6 l 1.6 groups {}}

@@ -28,7 +28,25 @@ C {iopin.sym} 600 -120 0 0 {name=p7 lab=T3}
 C {iopin.sym} -200 -10 0 0 {name=p8 lab=A3}
 C {iopin.sym} -200 20 0 0 {name=p9 lab=B3}
 C {iopin.sym} -200 50 0 0 {name=p10 lab=C3}
-C {iopin.sym} -200 80 0 0 {name=p11 lab=VSS}
+N 900 -60 900 -120 {lab=T4}
+N 900 60 900 120 {lab=A4,B4,C4,D4}
+N 980 0 1040 0 {lab=VSS}
+N 1200 -60 1200 -120 {lab=T5}
+N 1200 60 1200 120 {lab=A5}
+N 1280 0 1340 0 {lab=VSS}
+C {lab_pin.sym} 900 120 0 0 {name=l6 lab=A4,B4,C4,D4}
+C {lab_pin.sym} 1040 0 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 1340 0 0 1 {name=l8 lab=VSS}
+C {iopin.sym} 900 -120 0 0 {name=p12 lab=T4}
+C {iopin.sym} -200 110 0 0 {name=p13 lab=A4}
+C {iopin.sym} -200 140 0 0 {name=p14 lab=B4}
+C {iopin.sym} -200 170 0 0 {name=p15 lab=C4}
+C {iopin.sym} -200 200 0 0 {name=p16 lab=D4}
+C {iopin.sym} 1200 -120 0 0 {name=p17 lab=T5}
+C {iopin.sym} 1200 120 0 0 {name=p18 lab=A5}
 C {agora_mimarray.sym} 0 0 0 0 {name=x1 w=1.14 l=1.145 groups=2,1,1 rings=2 pitch=auto}
 C {agora_mimarray.sym} 300 0 0 0 {name=x2 w=1.6 l=1.6 groups=4 rings=0 pitch=auto}
 C {agora_mimarray.sym} 600 0 0 0 {name=x3 w=5 l=3 groups=5,3,1 rings=1 pitch=7,6}
+C {agora_mimarray.sym} 900 0 0 0 {name=x4 w=1.14 l=10 groups=3,2,1,1 rings=1 pitch=auto}
+C {agora_mimarray.sym} 1200 0 0 0 {name=x5 w=20 l=20 groups=1 rings=1 pitch=auto}
+C {iopin.sym} -200 230 0 0 {name=p11 lab=VSS}

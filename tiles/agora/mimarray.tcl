@@ -10,6 +10,9 @@ namespace eval agora::rule {
     variable mim_contact 1140          ;# Vmim contact, TV1.a + 2 MIM.d
     variable mim_contact_inset 200
     variable plate_space 240           ;# Mn.e between wide plates
+    variable plate_space_wide 600      ;# M5.f between plates wider than 5 um
+    variable plate_wide 5000
+    variable mim_width_most 20000      ;# widest unit whose shield keeps within Slt.c
     variable plate_gap 600             ;# between plates of a row, by default
     variable track 200                 ;# Metal3, and Magic's via2, via3 and via4
     variable track_pitch 410           ;# Mn.b
@@ -20,7 +23,7 @@ namespace eval agora::rule {
     variable spine_reach 2000          ;# strip beyond the outer plates before its pad
     variable topmetal2 2000            ;# TM2.a
     variable via5 620                  ;# Magic's via5: TV1.a + 2 TV1.c
-    variable via5_contact 1117         ;# Vmim contact to TopVia1 in Magic's deck
+    variable via5_contact 1170         ;# Vmim contact to TopVia1, 1.17 um in Magic's deck
     variable via5_topmetal1 320        ;# TV1.d - TV1.c
     variable bus 300
     variable bus_pitch 600
@@ -106,15 +109,20 @@ proc agora::range {first last} {
 # Pitches and plate sizes (nm). pitch: "auto", or x and y in um.
 proc agora::mim_geometry {w l pitch} {
     namespace upvar ::agora::rule mim_plate plate mim_tab tab plate_space space \
+        plate_space_wide space_wide plate_wide plate_wide mim_width_most mim_width_most \
         plate_gap gap topmetal1 topmetal1 topmetal1_over over pad pad
     set strip_over [expr {max($over, (($topmetal1 - $l + 9) / 10) * 5)}]
     set column_over [expr {max($over, (($topmetal1 - $w + 9) / 10) * 5)}]
     set strip [expr {$l + 2 * $strip_over}]
     set pad_below [expr {(($l - $pad) / 10) * 5}]
+    if {$w > $mim_width_most} {
+        fail mimarray "parameter 'w' = [um $w] um is above the [um $mim_width_most] um up to which the Metal4 shield keeps within Slt.c"
+    }
+    set apart [expr {min($w + 2 * $plate, $l + $plate + $tab) > $plate_wide ? $space_wide : $space}]
 
     # rows: plates apart, strips apart, and pads apart
-    set least_x [expr {$w + 2 * $plate + $space}]
-    set least_y [expr {max($l + $plate + $tab + $space, $strip + $topmetal1, $pad + $topmetal1,
+    set least_x [expr {$w + 2 * $plate + $apart}]
+    set least_y [expr {max($l + $plate + $tab + $apart, $strip + $topmetal1, $pad + $topmetal1,
         $l + $strip_over - $pad_below + $topmetal1)}]
     set least_y [expr {(($least_y + 4) / 5) * 5}]
 
@@ -374,6 +382,7 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
     set outer_left [expr {[lindex $xs 0 0] - $plate}]
     set outer_right [expr {[lindex $xs end 0] + $w + $plate}]
     rect m4 $outer_left [expr {$bus_bottom - $bus_start}] $outer_right [expr {$last_row * $py + $l + $plate}]
+
     set stacks {}
     for {set column 0} {$column < $columns} {incr column} {
         set here [lsort -integer [lmap key [dict keys $vias "$column *"] {lindex $key 1}]]
@@ -403,10 +412,32 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
         rect via4 $x1 $via4_bottom $x2 [expr {$y - $mim_via4}]
         rect via3 $x1 $via3_bottom $x2 [expr {$via3_bottom + $via}]
     }
+
+    # Dummies get the same hole, pad and Via4 as a unit, without the Via3, so
+    # the shield has a hole under every plate and no piece of it passes the
+    # width of Slt.c. The shield reaches the dummy net through Via4 on the
+    # Metal5 bridges that span the wide gaps between dummy and outer columns.
     foreach tie $ties {
         lassign $tie x y
         set x1 [expr {$x + (($w - $via) / 10) * 5}]
-        rect via4 $x1 [expr {$y - $mim_via4 - $via}] [expr {$x1 + $via}] [expr {$y - $mim_via4}]
+        set x2 [expr {$x1 + $via}]
+        set via4_bottom [expr {$y - $mim_via4 - $via}]
+        set via3_bottom [expr {$y - $mim_via4 + 50}]
+        box values [um [expr {$x1 - $hole_margin}]] [um [expr {$y - $tab}]] \
+            [um [expr {$x2 + $hole_margin}]] [um [expr {$y - $mim_via4 + 50 + $via + 50 + 240}]]
+        erase m4
+        rect m4 [expr {$x1 - 50}] [expr {$via4_bottom - 50}] [expr {$x2 + 50}] [expr {$via3_bottom + $via + 50}]
+        rect via4 $x1 $via4_bottom $x2 [expr {$y - $mim_via4}]
+    }
+    for {set row $first_row} {$row <= $last_row} {incr row} {
+        if {$row >= 0 && $row < $rows} continue
+        set y [expr {$row * $py}]
+        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+            if {[lindex $left 1] eq [lindex $right 1]} continue
+            set centre [expr {(([lindex $left 0] + $w + [lindex $right 0]) / 10) * 5}]
+            rect via4 [expr {$centre - $via / 2}] [expr {$y + $l + ($plate - $via) / 2}] \
+                [expr {$centre + $via / 2}] [expr {$y + $l + ($plate + $via) / 2}]
+        }
     }
     foreach group [range 1 [llength $groups]] {
         set bus_y [expr {$bus_top - ($group - 1) * $bus_pitch}]
@@ -426,6 +457,10 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
     }
     set spine_bottom $pad_below
     set spine_top [expr {($rows - 1) * $py + $pad_below + $pad}]
+    if {$spine_top - $spine_bottom < $topmetal2} {
+        incr spine_bottom [expr {-($topmetal2 - $pad) / 2}]
+        incr spine_top [expr {($topmetal2 - $pad) / 2}]
+    }
     set half [expr {($topmetal2 - $pad) / 2}]
     rect m7 [expr {$pad_left - $half}] $spine_bottom [expr {$pad_right + $half}] $spine_top
     rect m7 [expr {$right_pad_left - $half}] $spine_bottom [expr {$right_pad_right + $half}] $spine_top

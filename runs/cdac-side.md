@@ -1,6 +1,6 @@
 # cdac_side: ratio of the groups
 
-cdac_side is one side of the CDAC without its switches: 512 units of cap_cmim, 1.6 um x 1.6 um, in groups of 256, 128, 64, 32, 16, 8, 4, 2, 1 and 1 (B256 to B1X), in 16 rows of 32 at a pitch of 3.4 um x 3.74 um, with one ring of 100 dummy units on VSS. The groups of 32 and more take whole pairs of columns mirrored about the centre, and the smaller groups fill the two centre columns in point-symmetric pairs, so every group's centroid is the array centre. B1 and B1X sit next to the centre. The cell is 126.7 um x 74.0 um (9,375.5 um2).
+cdac_side is one side of the CDAC without its switches: 512 units of cap_cmim, 1.6 um x 1.6 um, in groups of 256, 128, 64, 32, 16, 8, 4, 2, 1 and 1 (B256 to B1X), in 16 rows of 32 at a pitch of 3.4 um x 3.74 um, with one ring of 100 dummy units on VSS. The groups of 32 and more take whole pairs of columns mirrored about the centre, and the smaller groups fill the two centre columns in point-symmetric pairs, so every group's centroid is the array centre. B1 and B1X sit next to the centre. The cell is 126.8 um x 74.0 um (9,383.6 um2).
 
 The top plates are joined by a TopMetal1 strip along each row, with TopVia2 pads 2 um beyond the outer plates and a TopMetal2 spine on each side. The bottom-plate tracks (Metal3) and buses (Metal2) lie under a Metal4 shield on VSS, with a hole under each unit's plate for its via stack. A first layout with the tracks on Metal4 and no shield gave B1 about 40 aF more wiring to TOP than a unit of B128, because the tracks of a lone unit cross many row gaps under the TOP strips. That is 2 LSB on B256, so the shield went in.
 
