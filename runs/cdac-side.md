@@ -6,7 +6,7 @@ The top plates are joined by a TopMetal1 strip along each row, with TopVia2 pads
 
 ## Ratio
 
-Figures of the ratio bench (`benches/cdac_ratio.py`, bench cdac_ratio in signoff/refdrv.toml) on the netlist that signoff extracted with parasitics "c", commit 386bfa4 (85a2cf8 gives the same worst figure in CI), run with `signoff sim signoff/refdrv.toml cdac_ratio`. The capacitance of a group is its current at 1 MHz with 1 V AC on TOP and every other port held at 0 V, so it includes the wiring between TOP and the group and leaves out the wiring to VSS and the substrate.
+Figures of the ratio bench (`benches/cdac_ratio.py`, bench cdac_ratio in signoff/refdrv.toml) on the netlist that signoff extracted with parasitics "c", commit 386bfa4 (the CI run of 3131a68, after the dummy holes of the shield, gives the same figure at every corner), run with `signoff sim signoff/refdrv.toml cdac_ratio`. The capacitance of a group is its current at 1 MHz with 1 V AC on TOP and every other port held at 0 V, so it includes the wiring between TOP and the group and leaves out the wiring to VSS and the substrate.
 
 | group | tt (fF) | ss_hot (fF) | ff_cold (fF) | deviation at tt (LSB) | deviation at ff_cold (LSB) |
 |---|---|---|---|---|---|
@@ -44,4 +44,4 @@ The fault resize_mim_unit_msb draws one unit of B256 1.76 um wide. We ran it onc
 
 ## Magic's own DRC
 
-signoff's drc runs the kit's KLayout deck, which passes cdac_side. Magic's full DRC style also reports MIM.e ("MiM cap spacing to unrelated metal6") four times around every unit and dummy (2,448 in all). We ran it on the tree of commit 194228b. It reports the same four around a single cap_cmim drawn by the kit's own Magic generator (`sg13g2::cap_cmim_draw`, 1.6 um x 1.6 um), so we take it as a difference between the kit's two decks and have not gone further.
+signoff's drc runs the kit's KLayout deck, which passes cdac_side and edge_mim. Magic's full DRC style (`drc check` at commit 3131a68) also reports MIM.e ("MiM cap spacing to unrelated metal6") four times around every unit and dummy of cdac_side (2,448 in all) and nothing else, and on edge_mim only the same rule. It reports the same four around a single cap_cmim drawn by the kit's own Magic generator (`sg13g2::cap_cmim_draw`, 1.6 um x 1.6 um), so we take it as a difference between the kit's two decks and have not gone further.
