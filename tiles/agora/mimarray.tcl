@@ -309,6 +309,25 @@ proc agora::mim_unit {x y w l} {
     return [list $w $l]
 }
 
+# Hole in the shield under a plate's tab, with the Via4 from the plate to a
+# Metal4 pad and, for a unit, the Via3 down to its track. x1: left of the
+# track, y: bottom of the MIM.
+proc agora::mim_stack {x1 y via3} {
+    namespace upvar ::agora::rule mim_tab tab mim_via4 mim_via4 track via hole_margin hole_margin
+    set x2 [expr {$x1 + $via}]
+    set via4_bottom [expr {$y - $mim_via4 - $via}]
+    set via3_bottom [expr {$y - $mim_via4 + 50}]
+    set pad_top [expr {$via3_bottom + $via + 50}]
+    box values [um [expr {$x1 - $hole_margin}]] [um [expr {$y - $tab}]] \
+        [um [expr {$x2 + $hole_margin}]] [um [expr {$pad_top + $hole_margin - 50}]]
+    erase m4
+    rect m4 [expr {$x1 - 50}] [expr {$via4_bottom - 50}] [expr {$x2 + 50}] $pad_top
+    rect via4 $x1 $via4_bottom $x2 [expr {$y - $mim_via4}]
+    if {$via3} {
+        rect via3 $x1 $via3_bottom $x2 [expr {$via3_bottom + $via}]
+    }
+}
+
 proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
     namespace upvar ::agora::rule mim_plate plate mim_tab tab mim_via4 mim_via4 \
         track track track_pitch track_pitch topmetal1 topmetal1 pad pad topmetal2 topmetal2 \
@@ -391,10 +410,7 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
             set x1 [expr {$column * $px + $slot_left + $slot * $track_pitch}]
             set x2 [expr {$x1 + $track}]
             foreach y [dict get $vias "$column $group"] {
-                box values [um [expr {$x1 - $hole_margin}]] [um [expr {$y - $tab}]] \
-                    [um [expr {$x2 + $hole_margin}]] [um [expr {$y - $mim_via4 + 50 + $via + 50 + 240}]]
-                erase m4
-                lappend stacks [list $x1 $x2 $y]
+                lappend stacks [list $x1 $y]
             }
             set top [expr {[tcl::mathfunc::max {*}[dict get $vias "$column $group"]] - $mim_via4 + 50 + $via + 50}]
             set bus_y [expr {$bus_top - ($group - 1) * $bus_pitch}]
@@ -405,12 +421,7 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
         }
     }
     foreach stack $stacks {
-        lassign $stack x1 x2 y
-        set via4_bottom [expr {$y - $mim_via4 - $via}]
-        set via3_bottom [expr {$y - $mim_via4 + 50}]
-        rect m4 [expr {$x1 - 50}] [expr {$via4_bottom - 50}] [expr {$x2 + 50}] [expr {$via3_bottom + $via + 50}]
-        rect via4 $x1 $via4_bottom $x2 [expr {$y - $mim_via4}]
-        rect via3 $x1 $via3_bottom $x2 [expr {$via3_bottom + $via}]
+        mim_stack {*}$stack 1
     }
 
     # Dummies get the same hole, pad and Via4 as a unit, without the Via3, so
@@ -419,15 +430,7 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
     # Metal5 bridges that span the wide gaps between dummy and outer columns.
     foreach tie $ties {
         lassign $tie x y
-        set x1 [expr {$x + (($w - $via) / 10) * 5}]
-        set x2 [expr {$x1 + $via}]
-        set via4_bottom [expr {$y - $mim_via4 - $via}]
-        set via3_bottom [expr {$y - $mim_via4 + 50}]
-        box values [um [expr {$x1 - $hole_margin}]] [um [expr {$y - $tab}]] \
-            [um [expr {$x2 + $hole_margin}]] [um [expr {$y - $mim_via4 + 50 + $via + 50 + 240}]]
-        erase m4
-        rect m4 [expr {$x1 - 50}] [expr {$via4_bottom - 50}] [expr {$x2 + 50}] [expr {$via3_bottom + $via + 50}]
-        rect via4 $x1 $via4_bottom $x2 [expr {$y - $mim_via4}]
+        mim_stack [expr {$x + (($w - $via) / 10) * 5}] $y 0
     }
     for {set row $first_row} {$row <= $last_row} {incr row} {
         if {$row >= 0 && $row < $rows} continue
