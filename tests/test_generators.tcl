@@ -492,9 +492,74 @@ if {[catch {
         refusal mimarray {w 20 l 281.255 groups {1}}
     } -match glob -result {0 files: agora::mimarray: parameters 'w' and 'l' give 5625.1 um2, above*MIM.g}
 
-    test mimarray-area-at-most {20 x 281.25 um, exactly the 5625 um2 of MIM.g} -body {
-        drawn mimarray {w 20 l 281.25 groups {1}}
+    test mimarray-area-at-most {20 x 281.25 um passes MIM.g and stops at the shield} -body {
+        refusal mimarray {w 20 l 281.25 groups {1}}
+    } -match glob -result {0 files: agora::mimarray: parameter 'l' = 281.250 um, whose row pitch*Slt.c}
+
+    # shield between holes
+    test mimarray-tall-at-band {l of 28.39 um, the tallest the shield allows} -body {
+        drawn mimarray {w 1.6 l 28.39 groups {2 1 1}}
     } -result 3
+
+    test mimarray-tall-past-band {l of 28.395 um} -body {
+        refusal mimarray {w 1.6 l 28.395 groups {2 1 1}}
+    } -match glob -result {0 files: agora::mimarray: parameter 'l' = 28.395 um, whose row pitch is 30.535 um, leaves more than 29.500 um*}
+
+    test mimarray-pitch-x-at-band {a column pitch of 30.28 um} -body {
+        drawn mimarray {w 1.6 l 1.6 groups {2 1 1} pitch 30.28,3.74}
+    } -result 3
+
+    test mimarray-pitch-x-past-band {a column pitch of 30.285 um} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {2 1 1} pitch 30.285,3.74}
+    } -match glob -result {0 files: agora::mimarray: parameter 'pitch' = 30.285,3.740 um, leaves more than*}
+
+    test mimarray-pitch-y-at-band {a row pitch of 30.53 um} -body {
+        drawn mimarray {w 1.6 l 1.6 groups {2 1 1} pitch 3.4,30.53}
+    } -result 3
+
+    test mimarray-pitch-y-past-band {a row pitch of 30.535 um} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {2 1 1} pitch 3.4,30.535}
+    } -match glob -result {0 files: agora::mimarray: parameter 'pitch' = 3.400,30.535 um, leaves more than*}
+
+    test mimarray-groups-too-many {41 groups, past the buses the shield allows} -body {
+        refusal mimarray [list w 1.6 l 1.6 groups [lrepeat 41 2]]
+    } -match glob -result {0 files: agora::mimarray: parameter 'groups' holds 41 groups*}
+
+    # names
+    test mimarray-name-long {a long list of groups gives a short name} -body {
+        set geometry {px 3400 py 3740}
+        set long [agora::mim_name 1600 1600 [lrepeat 35 128] 1 $geometry DUM]
+        set other [agora::mim_name 1600 1600 [concat [lrepeat 34 128] 64] 1 $geometry DUM]
+        list [expr {[string length $long] <= 100}] [expr {$long ne $other}] \
+            [string match agora_mimarray_w1p6_l1p6_g35groups*_r1_p3p4x3p74_DUM $long]
+    } -result {1 1 1}
+
+    test mimarray-name-short {a short list of groups stays in the name} -body {
+        agora::mim_name 1600 1600 {2 1 1} 1 {px 3400 py 3740} DUM
+    } -result agora_mimarray_w1p6_l1p6_g2_1_1_r1_p3p4x3p74_DUM
+
+    # dummy net
+    test mimarray-dummy-top {a dummy net named TOP} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {2 1 1} dummy TOP}
+    } -result {0 files: agora::mimarray: parameter 'dummy' = TOP is the name of a pin of the array}
+
+    test mimarray-dummy-group {a dummy net named after a group pin} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {2 1 1} dummy G2}
+    } -result {0 files: agora::mimarray: parameter 'dummy' = G2 is the name of a pin of the array}
+
+    # groups of one unit
+    test mimarray-singles-too-many {16 groups of one unit in 4 x 4} -body {
+        refusal mimarray [list w 1.6 l 1.6 groups [lrepeat 16 1]]
+    } -result {0 files: agora::mimarray: parameter 'groups' holds more groups of one unit than there are positions next to the centre}
+
+    test mimarray-singles-nine {9 groups of one unit around the centre of 3 x 3} -body {
+        drawn mimarray [list w 1.6 l 1.6 groups [lrepeat 9 1]]
+    } -result 3
+
+    test mimarray-odd-singles-first {the 1-unit group takes the centre before a 5-unit group} -body {
+        set map [dict get [mim_manifest {w 1.6 l 1.6 groups {5 3 2 1}}] map]
+        list [llength $map] [lindex $map 0 5]
+    } -result {1 4}
 
     test mimarray-width-above-shield {w of 20.005 um, past the width the shield allows} -body {
         refusal mimarray {w 20.005 l 20 groups {1}}

@@ -44,9 +44,30 @@ C {iopin.sym} -200 170 0 0 {name=p15 lab=C4}
 C {iopin.sym} -200 200 0 0 {name=p16 lab=D4}
 C {iopin.sym} 1200 -120 0 0 {name=p17 lab=T5}
 C {iopin.sym} 1200 120 0 0 {name=p18 lab=A5}
+N 1500 -60 1500 -120 {lab=T6}
+N 1500 60 1500 120 {lab=A6,B6,C6,D6}
+N 1580 0 1640 0 {lab=VSS}
+N 1800 -60 1800 -120 {lab=T7}
+N 1800 60 1800 120 {lab=A7,B7,C7}
+N 1880 0 1940 0 {lab=VSS}
+C {lab_pin.sym} 1500 120 0 0 {name=l9 lab=A6,B6,C6,D6}
+C {lab_pin.sym} 1640 0 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 1800 120 0 0 {name=l11 lab=A7,B7,C7}
+C {lab_pin.sym} 1940 0 0 1 {name=l12 lab=VSS}
+C {iopin.sym} 1500 -120 0 0 {name=p19 lab=T6}
+C {iopin.sym} -200 260 0 0 {name=p20 lab=A6}
+C {iopin.sym} -200 290 0 0 {name=p21 lab=B6}
+C {iopin.sym} -200 320 0 0 {name=p22 lab=C6}
+C {iopin.sym} -200 350 0 0 {name=p23 lab=D6}
+C {iopin.sym} 1800 -120 0 0 {name=p24 lab=T7}
+C {iopin.sym} -200 380 0 0 {name=p25 lab=A7}
+C {iopin.sym} -200 410 0 0 {name=p26 lab=B7}
+C {iopin.sym} -200 440 0 0 {name=p27 lab=C7}
 C {agora_mimarray.sym} 0 0 0 0 {name=x1 w=1.14 l=1.145 groups=2,1,1 rings=2 pitch=auto}
 C {agora_mimarray.sym} 300 0 0 0 {name=x2 w=1.6 l=1.6 groups=4 rings=0 pitch=auto}
 C {agora_mimarray.sym} 600 0 0 0 {name=x3 w=5 l=3 groups=5,3,1 rings=1 pitch=7,6}
 C {agora_mimarray.sym} 900 0 0 0 {name=x4 w=1.14 l=10 groups=3,2,1,1 rings=1 pitch=auto}
 C {agora_mimarray.sym} 1200 0 0 0 {name=x5 w=20 l=20 groups=1 rings=1 pitch=auto}
-C {iopin.sym} -200 230 0 0 {name=p11 lab=VSS}
+C {agora_mimarray.sym} 1500 0 0 0 {name=x6 w=1.14 l=28.39 groups=4,2,1,1 rings=2 pitch=auto}
+C {agora_mimarray.sym} 1800 0 0 0 {name=x7 w=1.6 l=1.6 groups=2,1,1 rings=1 pitch=30.28,3.74}
+C {iopin.sym} -200 470 0 0 {name=p11 lab=VSS}

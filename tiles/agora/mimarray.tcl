@@ -13,6 +13,9 @@ namespace eval agora::rule {
     variable plate_space_wide 600      ;# M5.f between plates wider than 5 um
     variable plate_wide 5000
     variable mim_width_most 20000      ;# widest unit whose shield keeps within Slt.c
+    variable shield_band 29500         ;# solid Metal4 between holes, under Slt.c
+    variable groups_most 40            ;# bus band under Slt.c
+    variable name_most 100             ;# Magic's getcell fails on long names
     variable plate_gap 600             ;# between plates of a row, by default
     variable track 200                 ;# Metal3, and Magic's via2, via3 and via4
     variable track_pitch 410           ;# Mn.b
@@ -68,12 +71,29 @@ proc agora::mimarray {given} {
     if {$status ne "ok"} {
         fail mimarray "parameter 'groups' $groups"
     }
+    set most $::agora::rule::groups_most
+    if {[llength $groups] > $most} {
+        fail mimarray "parameter 'groups' holds [llength $groups] groups, and the Metal4 shield over more than $most buses would pass Slt.c"
+    }
+    set dummy [dict get $params dummy]
+    if {$dummy eq "TOP" || [regexp {^G[0-9]+$} $dummy]} {
+        fail mimarray "parameter 'dummy' = $dummy is the name of a pin of the array"
+    }
     set rings [dict get $params rings]
     set geometry [mim_geometry $w $l [dict get $params pitch]]
 
     set units [tcl::mathop::+ {*}$groups]
     lassign [mim_shape $units] rows columns
     set map [mim_place $groups $rows $columns]
+    foreach units $groups index [range 1 [llength $groups]] {
+        if {$units != 1} continue
+        dict for {position group} $map {
+            lassign $position row column
+            if {$group == $index && (abs(2 * $row - $rows + 1) > 2 || abs(2 * $column - $columns + 1) > 2)} {
+                fail mimarray "parameter 'groups' holds more groups of one unit than there are positions next to the centre"
+            }
+        }
+    }
     set slots [mim_slots $map $columns]
     namespace upvar ::agora::rule track_pitch track_pitch track track hole_margin hole_margin
     set most [expr {([dict get $geometry plate_width] - 2 * $hole_margin + $track_pitch - $track) \
@@ -82,9 +102,7 @@ proc agora::mimarray {given} {
         fail mimarray "parameter 'groups' puts $slots groups in one column, and a plate of [um [dict get $geometry plate_width]] um holds $most Metal3 tracks"
     }
 
-    set name "agora_mimarray_w[name_number [um $w]]_l[name_number [um $l]]_g[join $groups _]"
-    append name "_r${rings}_p[name_number [um [dict get $geometry px]]]x[name_number [um [dict get $geometry py]]]"
-    append name "_[dict get $params dummy]"
+    set name [mim_name $w $l $groups $rings $geometry $dummy]
     if {![open_cell $name]} {
         return $name
     }
@@ -106,11 +124,25 @@ proc agora::range {first last} {
     return $result
 }
 
+# Variant name. A long list of groups goes in as its count and checksum.
+proc agora::mim_name {w l groups rings geometry dummy} {
+    set list [join $groups _]
+    set name "agora_mimarray_w[name_number [um $w]]_l[name_number [um $l]]_g$list"
+    append name "_r${rings}_p[name_number [um [dict get $geometry px]]]x[name_number [um [dict get $geometry py]]]"
+    append name "_$dummy"
+    if {[string length $name] > $::agora::rule::name_most} {
+        set sum [format %08x [zlib crc32 $list]]
+        set name [string map [list "_g${list}_" "_g[llength $groups]groups${sum}_"] $name]
+    }
+    return $name
+}
+
 # Pitches and plate sizes (nm). pitch: "auto", or x and y in um.
 proc agora::mim_geometry {w l pitch} {
     namespace upvar ::agora::rule mim_plate plate mim_tab tab plate_space space \
         plate_space_wide space_wide plate_wide plate_wide mim_width_most mim_width_most \
-        plate_gap gap topmetal1 topmetal1 topmetal1_over over pad pad
+        plate_gap gap topmetal1 topmetal1 topmetal1_over over pad pad shield_band band \
+        track track hole_margin hole_margin mim_via4 mim_via4
     set strip_over [expr {max($over, (($topmetal1 - $l + 9) / 10) * 5)}]
     set column_over [expr {max($over, (($topmetal1 - $w + 9) / 10) * 5)}]
     set strip [expr {$l + 2 * $strip_over}]
@@ -144,6 +176,14 @@ proc agora::mim_geometry {w l pitch} {
         if {$px < $least_x || $py < $least_y} {
             fail mimarray "parameter 'pitch' = [um $px],[um $py] um is below the least of [um $least_x],[um $least_y] um for this unit"
         }
+    }
+
+    # Metal4 left whole between the holes of the shield
+    set hole_width [expr {$track + 2 * $hole_margin}]
+    set hole_height [expr {$tab - ($mim_via4 - 2 * 50 - $track - ($hole_margin - 50))}]
+    if {$px - $hole_width > $band || $py - $hole_height > $band} {
+        set key [expr {$pitch eq "auto" ? "l' = [um $l] um, whose row pitch is [um $py]" : "pitch' = [um $px],[um $py]"}]
+        fail mimarray "parameter '$key um, leaves more than [um $band] um of the Metal4 shield between holes, past Slt.c"
     }
     return [dict create w $w l $l px $px py $py strip_over $strip_over column_over $column_over \
         pad_below $pad_below plate_width [expr {$w + 2 * $plate}]]
@@ -226,9 +266,9 @@ proc agora::mim_place {groups rows columns} {
 
     # odd groups, smallest first, one unit each on the nearest orbits
     set odd {}
-    foreach n $rest index [range 0 [expr {[llength $rest] - 1}]] {
+    foreach n $rest size $groups index [range 0 [expr {[llength $rest] - 1}]] {
         if {$n % 2} {
-            lappend odd [list $n $index]
+            lappend odd [list $size $index]
         }
     }
     set odd [lmap item [lsort -integer -index 0 $odd] {lindex $item 1}]

@@ -33,9 +33,9 @@ The manifest of a pair records the finger order and the net of every strip. `ago
 | `agora::device` | one HV device, fingers strapped | type, w, l, nf, sensitive |
 | `agora::pair` | two devices interdigitated on one diffusion, A and B units around shared drains, dummy fingers at both ends tied to the common source | type, w, l, nf (even), pattern, dummies, sensitive |
 | `agora::ring` | substrate ring (HV p+ tap) or n-well ring (HV n+ tap in an n-well that covers the box); a box under the Act.b width or the Act.e hole area, or for a substrate ring the pSD.l hole area, is refused | kind, box, width, net |
-| `agora::mimarray` | cap_cmim units in common-centroid groups with rings of dummy units; TOP on TopMetal1 strips and TopMetal2 spines, one Metal2 bus per group under a Metal4 shield on the dummy net; a unit under MIM.a or MIM.f, over MIM.g, or wider than 20 um (where the shield would need slits, Slt.c) is refused | w, l, groups, dummy, rings, pitch (auto, or x,y) |
+| `agora::mimarray` | cap_cmim units in common-centroid groups with rings of dummy units; TOP on TopMetal1 strips and TopMetal2 spines, one Metal2 bus per group under a Metal4 shield on the dummy net; a unit under MIM.a or MIM.f or over MIM.g is refused, and so are the sizes below that the shield cannot take | w, l, groups, dummy, rings, pitch (auto, or x,y) |
 
-A MIM array has as many rows as possible up to the square root of the unit count that divide it. Groups large enough take whole pairs of columns, mirrored about the centre and interleaved outwards, and the rest fill the centre columns in point-symmetric pairs, so the centroid of every group of two or more units is the array centre. Groups of one unit take the positions next to the centre. The manifest holds the placement map, the centroids and the pitch. The symbol agora_mimarray has the pins TOP, BOT and DUM, where BOT takes a bus label with one net per group in order, and expand.tcl writes one cap_cmim line per unit and per dummy, top plate first.
+A MIM array has as many rows as possible up to the square root of the unit count that divide it. Groups large enough take whole pairs of columns, mirrored about the centre and interleaved outwards, and the rest fill the centre columns in point-symmetric pairs. The centroid of a group of even size is the array centre, and that of an odd group of three or more units lies within half a pitch of it. Groups of one unit take the positions next to the centre, and a list with more of them than there are such positions is refused. The Metal4 shield has a hole under every plate. To keep its solid parts within Slt.c, the generator refuses units wider than 20 um, pitches that leave more than 29.5 um of shield between holes (an l above 28.39 um at the automatic pitch) and more than 40 groups. The manifest holds the placement map, the centroids and the pitch. The symbol agora_mimarray has the pins TOP, BOT and DUM, where BOT takes a bus label with one net per group in order, and expand.tcl writes one cap_cmim line per unit and per dummy, top plate first.
 
 ## Cells
 
@@ -45,10 +45,10 @@ A MIM array has as many rows as possible up to the square root of the unit count
 | pair_p_in | PMOS input pair of buf_p, same sizes, in an n-well ring and a substrate ring | INP INN DP DN TAIL VDD VSS |
 | edge_n | edge variants for signoff's drc: an NMOS device with nf 1 and W = 0.3 um, pairs of 0.3 um fingers with nf 2 and 0 dummies and with nf 6 and 2 dummies, all at L = 0.45 um in a substrate ring, and substrate rings around the least holes (0.21 x 0.715, 0.43 x 0.43 and 0.56 x 0.56 um) | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 VSS |
 | edge_p | the same in PMOS at L = 0.4 um, in an n-well ring and a substrate ring, and n-well rings around the least holes (0.21 x 0.715 and 0.435 x 0.435 um) | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 VDD VSS |
-| edge_mim | edge variants of the MIM array for signoff's drc: the least unit (1.14 um x 1.145 um) in groups 2, 1, 1 with two rings of dummies, four 1.6 um units without dummies, a 5 um x 3 um unit in the odd groups 5, 3, 1 at a given pitch of 7 um x 6 um, a 1.14 um x 10 um unit in one row of seven, and one unit of the widest size, 20 um x 20 um | T1 A1 B1 C1 T2 A2 T3 A3 B3 C3 T4 A4 B4 C4 D4 T5 A5 VSS |
+| edge_mim | edge variants of the MIM array for signoff's drc: the least unit (1.14 um x 1.145 um) in groups 2, 1, 1 with two rings of dummies, four 1.6 um units without dummies, a 5 um x 3 um unit in the odd groups 5, 3, 1 at a given pitch of 7 um x 6 um, a 1.14 um x 10 um unit in one row of seven, one unit of the widest size (20 um x 20 um), the tallest unit at the automatic pitch (1.14 um x 28.39 um) with two rings, and the widest column pitch (30.28 um) | T1 A1 B1 C1 T2 A2 T3 A3 B3 C3 T4 A4 B4 C4 D4 T5 A5 T6 A6 B6 C6 D6 T7 A7 B7 C7 VSS |
 | cdac_side | one side of the CDAC, capacitors only: 512 units of cap_cmim, 1.6 um x 1.6 um at a pitch of 3.4 um x 3.74 um, in groups of 256 to 1 and 1 (B256 to B1X), 16 rows of 32 with one ring of 100 dummies on VSS; 126.8 um x 74.0 um, 9,383.6 um2 | TOP B256 B128 B64 B32 B16 B8 B4 B2 B1 B1X VSS |
 
-The rings around the least holes in edge_n and edge_p are separate pieces of VSS or VDD, each with its own label, and signoff takes them as joined by the level above (`joined` in signoff/refdrv.toml). The five arrays of edge_mim have their dummy nets apart in the same way.
+The rings around the least holes in edge_n and edge_p are separate pieces of VSS or VDD, each with its own label, and signoff takes them as joined by the level above (`joined` in signoff/refdrv.toml). The seven arrays of edge_mim have their dummy nets apart in the same way.
 
 The bench cdac_ratio (`benches/cdac_ratio.py`) reads the extracted netlist of cdac_side and prints each group's capacitance to TOP, the unit capacitance and the worst deviation of a group from its binary weight, in LSB of the mean of B1 and B1X. Its row asks for at most 0.25 LSB at every corner. The figures, a hand calculation of the unit and a second simulation are in runs/cdac-side.md. `make` also writes the GDS of cdac_side and runs `rules/mim_uniformity.py` on it, which fails when any MIM shape of the flattened cell differs from the unit's drawn size and prints the worst one with its position.
 
