@@ -351,11 +351,11 @@ showed it. The repairs landed together, each with the test named below.
 Extraction time of the CDAC side (DR-5)
 ---------------------------------------
 
-DR-5 is covered so far by the CI runs of commit 3131a68 recorded in
+DR-5 is covered so far by the CI runs of commit 9e8ca8f recorded in
 runs/ci-time.md, which hold cdac_side, one side of the CDAC with its 512 units
 and 100 dummies. signoff's Magic extraction of cdac_side, with parasitics
-"c", took 0.36 s on 8 cores and 0.70 s under ``taskset -c 0,1``, and the
-whole ``.ci/run`` took 19 s and 25 s. The second side, the switches, their
+"c", took 0.37 s on 8 cores and 0.46 s under ``taskset -c 0,1``, and the
+whole ``.ci/run`` took 18 s and 27 s. The second side, the switches, their
 drivers and the fault short_vreft_bottom_plate are not drawn yet, so the rest
 of DR-5 stays with row ``cell:refdrv:cdac``. Scaled from these figures, the
 whole CDAC is projected at under a minute of the 12 planned on 2 cores.

@@ -6,7 +6,7 @@ The top plates are joined by a TopMetal1 strip along each row, with TopVia2 pads
 
 ## Ratio
 
-Figures of the ratio bench (`benches/cdac_ratio.py`, bench cdac_ratio in signoff/refdrv.toml) on the netlist that signoff extracted with parasitics "c", commit 386bfa4 (the CI run of 3131a68, after the dummy holes of the shield, gives the same figure at every corner), run with `signoff sim signoff/refdrv.toml cdac_ratio`. The capacitance of a group is its current at 1 MHz with 1 V AC on TOP and every other port held at 0 V, so it includes the wiring between TOP and the group and leaves out the wiring to VSS and the substrate.
+Figures of the ratio bench (`benches/cdac_ratio.py`, bench cdac_ratio in signoff/refdrv.toml) on the netlist that signoff extracted with parasitics "c", commit 386bfa4 (the CI run of 9e8ca8f, after the dummy holes of the shield, gives the same worst figure, 0.128 LSB at ff_cold, and 0.1075 to 0.128 LSB over the corners), run with `signoff sim signoff/refdrv.toml cdac_ratio`. The capacitance of a group is its current at 1 MHz with 1 V AC on TOP and every other port held at 0 V, so it includes the wiring between TOP and the group and leaves out the wiring to VSS and the substrate.
 
 | group | tt (fF) | ss_hot (fF) | ff_cold (fF) | deviation at tt (LSB) | deviation at ff_cold (LSB) |
 |---|---|---|---|---|---|

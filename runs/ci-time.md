@@ -1,24 +1,24 @@
 # CI time
 
-`.ci/run` was run on a clean clone of main at commit 3131a68, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds pair_n_in, pair_p_in, edge_n, edge_p, cdac_side and edge_mim, checks the MIM units of cdac_side, runs the unit tests (393 passed) and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the six cells, the cdac_ratio row met at the three corners (worst 0.128 LSB at ff_cold) and the four faults caught: drop_pair_finger and resize_mim_unit by lvs, split_pair_blocks by the matching tests and resize_mim_unit_msb by the uniformity check.
+`.ci/run` was run on a clean clone of main at commit 9e8ca8f, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds pair_n_in, pair_p_in, edge_n, edge_p, cdac_side and edge_mim, checks the MIM units of cdac_side, runs the unit tests (407 passed) and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the six cells, the cdac_ratio row met at the three corners (worst 0.128 LSB at ff_cold) and the four faults caught: drop_pair_finger and resize_mim_unit by lvs, split_pair_blocks by the matching tests and resize_mim_unit_msb by the uniformity check.
 
 | machine | command | time |
 |---|---|---|
-| 8 cores | `bash .ci/run` | 19 s |
-| 2 cores | `taskset -c 0,1 bash .ci/run` | 25 s |
+| 8 cores | `bash .ci/run` | 18 s |
+| 2 cores | `taskset -c 0,1 bash .ci/run` | 27 s |
 
 ## cdac_side
 
 | step | 8 cores | 2 cores | source |
 |---|---|---|---|
-| draw in Magic (`make build/cells/cdac_side.mag`, Magic start included) | 0.30 to 0.38 s | 0.33 to 0.39 s | three runs each, commit 3131a68 |
-| Magic extraction inside `signoff run` | 0.36 s | 0.70 s | times of extract.log.cmd and extract.log in build/signoff/refdrv/cells/cdac_side of the two CI runs |
-| signoff drc, all six cells | 6.8 s | 11.4 s | report.json of the two CI runs |
-| signoff lvs / pex, all six cells | 1.0 s / 1.0 s | 5.2 s / 5.2 s | report.json |
-| signoff spec (the cdac_ratio bench at three corners) | 1.3 s | 5.3 s | report.json |
-| signoff faults, all four | 3.5 s | 5.4 s | report.json |
+| draw in Magic (`make build/cells/cdac_side.mag`, Magic start included) | 0.38 to 0.42 s | 0.31 to 0.38 s | three runs each, commit 9e8ca8f |
+| Magic extraction inside `signoff run` | 0.37 s | 0.46 s | times of extract.log.cmd and extract.log in build/signoff/refdrv/cells/cdac_side of the two CI runs |
+| signoff drc, all six cells | 5.5 s | 11.4 s | report.json of the two CI runs |
+| signoff lvs / pex, all six cells | 0.9 s / 0.9 s | 2.4 s / 2.4 s | report.json |
+| signoff spec (the cdac_ratio bench at three corners) | 1.2 s | 2.2 s | report.json |
+| signoff faults, all four | 3.8 s | 6.4 s | report.json |
 
-The extraction of 612 MIM units with parasitics "c" takes well under a second, far from the 2 to 3 minutes per 256 units that the tool documentation gives for resistance extraction.
+The extraction of 612 MIM units with parasitics "c" takes well under a second (0.46 s to 0.70 s on 2 cores over the runs of this issue), far from the 2 to 3 minutes per 256 units that the tool documentation gives for resistance extraction.
 
 ## Projection
 
