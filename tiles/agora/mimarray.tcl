@@ -85,8 +85,8 @@ proc agora::mimarray {given} {
     set units [tcl::mathop::+ {*}$groups]
     lassign [mim_shape $units] rows columns
     set map [mim_place $groups $rows $columns]
-    foreach units $groups index [range 1 [llength $groups]] {
-        if {$units != 1} continue
+    foreach size $groups index [range 1 [llength $groups]] {
+        if {$size != 1} continue
         dict for {position group} $map {
             lassign $position row column
             if {$group == $index && (abs(2 * $row - $rows + 1) > 2 || abs(2 * $column - $columns + 1) > 2)} {
@@ -107,10 +107,9 @@ proc agora::mimarray {given} {
         return $name
     }
 
-    set drawn [mim_paint $geometry $groups $map $rows $columns $rings $slots [dict get $params dummy]]
+    set drawn [mim_paint $geometry $groups $map $rows $columns $rings $slots $dummy]
     lassign $drawn devices extra
-    set ports [concat TOP [lmap index [range 1 [llength $groups]] {string cat G $index}] \
-        [dict get $params dummy]]
+    set ports [concat TOP [lmap index [range 1 [llength $groups]] {string cat G $index}] $dummy]
     set bbox [close_cell $name]
     write_views $name mimarray $params $ports $devices $bbox $extra
     return $name
@@ -467,20 +466,11 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
     # Dummies get the same hole, pad and Via4 as a unit, without the Via3, so
     # the shield has a hole under every plate and no piece of it passes the
     # width of Slt.c. The shield reaches the dummy net through Via4 on the
-    # Metal5 bridges that span the wide gaps between dummy and outer columns.
+    # Metal5 bridges of the dummy rows that span the wide gaps between dummy
+    # and outer columns, drawn with the frame below.
     foreach tie $ties {
         lassign $tie x y
         mim_stack [expr {$x + (($w - $via) / 10) * 5}] $y 0
-    }
-    for {set row $first_row} {$row <= $last_row} {incr row} {
-        if {$row >= 0 && $row < $rows} continue
-        set y [expr {$row * $py}]
-        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
-            if {[lindex $left 1] eq [lindex $right 1]} continue
-            set centre [expr {(([lindex $left 0] + $w + [lindex $right 0]) / 10) * 5}]
-            rect via4 [expr {$centre - $via / 2}] [expr {$y + $l + ($plate - $via) / 2}] \
-                [expr {$centre + $via / 2}] [expr {$y + $l + ($plate + $via) / 2}]
-        }
     }
     foreach group [range 1 [llength $groups]] {
         set bus_y [expr {$bus_top - ($group - 1) * $bus_pitch}]
@@ -498,13 +488,13 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
         rect via6 $pad_left [expr {$y + $pad_below}] $pad_right [expr {$y + $pad_below + $pad}]
         rect via6 $right_pad_left [expr {$y + $pad_below}] $right_pad_right [expr {$y + $pad_below + $pad}]
     }
+    set half [expr {($topmetal2 - $pad) / 2}]
     set spine_bottom $pad_below
     set spine_top [expr {($rows - 1) * $py + $pad_below + $pad}]
     if {$spine_top - $spine_bottom < $topmetal2} {
-        incr spine_bottom [expr {-($topmetal2 - $pad) / 2}]
-        incr spine_top [expr {($topmetal2 - $pad) / 2}]
+        incr spine_bottom -$half
+        incr spine_top $half
     }
-    set half [expr {($topmetal2 - $pad) / 2}]
     rect m7 [expr {$pad_left - $half}] $spine_bottom [expr {$pad_right + $half}] $spine_top
     rect m7 [expr {$right_pad_left - $half}] $spine_bottom [expr {$right_pad_right + $half}] $spine_top
     pin TOP m7 [expr {$pad_left - $half}] $spine_bottom [expr {$pad_right + $half}] \
@@ -526,6 +516,10 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
             foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
                 rect m5 [expr {[lindex $left 0] + $w + $plate}] [expr {$y + $l}] \
                     [expr {[lindex $right 0] - $plate}] [expr {$y + $l + $plate}]
+                if {[lindex $left 1] eq [lindex $right 1]} continue
+                set centre [expr {(([lindex $left 0] + $w + [lindex $right 0]) / 10) * 5}]
+                rect via4 [expr {$centre - $via / 2}] [expr {$y + $l + ($plate - $via) / 2}] \
+                    [expr {$centre + $via / 2}] [expr {$y + $l + ($plate + $via) / 2}]
             }
         }
         foreach item $xs {
