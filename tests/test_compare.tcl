@@ -194,6 +194,90 @@ test compare-mim-length-missing {a MIM line without l} -body {
     compare_mim [list $mim_unit {XG1_1 TOP G1 cap_cmim w=1.6u}]
 } -returnCodes error -result {the device line 'XG1_1 TOP G1 cap_cmim w=1.6u' lacks w or l}
 
+# MIRROR
+set mirror_schematic [join {
+    {.subckt bias IREF OUT1 OUT2 VC VSS}
+    {*agora mirror x1 S=?1 VSS  G=?1 IREF  GC=?1 VC  D=?1 IREF,OUT1,OUT2  B=?1 VSS  | type=nmos w=4 l=2 wc=4 lc=1 ratio=1,4,4 dummies=1 sensitive=0 diode=reference}
+    {Xx1_M0_1 x1_m0_1 IREF VSS VSS sg13_hv_nmos w=4u l=2u ng=2}
+    {Xx1_C0_1 IREF VC x1_m0_1 VSS sg13_hv_nmos w=4u l=1u ng=2}
+    {Xx1_M1_1 x1_m1_1 IREF VSS VSS sg13_hv_nmos w=4u l=2u ng=2}
+    {Xx1_C1_1 OUT1 VC x1_m1_1 VSS sg13_hv_nmos w=4u l=1u ng=2}
+    {Xx1_M1_2 x1_m1_2 IREF VSS VSS sg13_hv_nmos w=4u l=2u ng=2}
+    {Xx1_C1_2 OUT1 VC x1_m1_2 VSS sg13_hv_nmos w=4u l=1u ng=2}
+    {Xx1_M1_3 x1_m1_3 IREF VSS VSS sg13_hv_nmos w=4u l=2u ng=2}
+    {Xx1_C1_3 OUT1 VC x1_m1_3 VSS sg13_hv_nmos w=4u l=1u ng=2}
+    {Xx1_M1_4 x1_m1_4 IREF VSS VSS sg13_hv_nmos w=4u l=2u ng=2}
+    {Xx1_C1_4 OUT1 VC x1_m1_4 VSS sg13_hv_nmos w=4u l=1u ng=2}
+    {Xx1_M2_1 x1_m2_1 IREF VSS VSS sg13_hv_nmos w=4u l=2u ng=2}
+    {Xx1_C2_1 OUT2 VC x1_m2_1 VSS sg13_hv_nmos w=4u l=1u ng=2}
+    {Xx1_M2_2 x1_m2_2 IREF VSS VSS sg13_hv_nmos w=4u l=2u ng=2}
+    {Xx1_C2_2 OUT2 VC x1_m2_2 VSS sg13_hv_nmos w=4u l=1u ng=2}
+    {Xx1_M2_3 x1_m2_3 IREF VSS VSS sg13_hv_nmos w=4u l=2u ng=2}
+    {Xx1_C2_3 OUT2 VC x1_m2_3 VSS sg13_hv_nmos w=4u l=1u ng=2}
+    {Xx1_M2_4 x1_m2_4 IREF VSS VSS sg13_hv_nmos w=4u l=2u ng=2}
+    {Xx1_C2_4 OUT2 VC x1_m2_4 VSS sg13_hv_nmos w=4u l=1u ng=2}
+    {Xx1_DUM VSS VSS VSS VSS sg13_hv_nmos w=4u l=2u ng=2}
+    {Xx1_DUMC VC VC VC VSS sg13_hv_nmos w=4u l=1u ng=2}
+    {XR1 IREF VSS rppd w=0.5e-6 l=10e-6 m=1}
+    {.ends}
+} \n]
+
+set mirror_drawn [join {
+    {.subckt agora_mirror S G GC D0 D1 D2 B}
+    {XM0_1 m0_1 G S B sg13_hv_nmos w=4u l=2u ng=2}
+    {XC0_1 D0 GC m0_1 B sg13_hv_nmos w=4u l=1u ng=2}
+    {XM1_1 m1_1 G S B sg13_hv_nmos w=4u l=2u ng=2}
+    {XC1_1 D1 GC m1_1 B sg13_hv_nmos w=4u l=1u ng=2}
+    {XM1_2 m1_2 G S B sg13_hv_nmos w=4u l=2u ng=2}
+    {XC1_2 D1 GC m1_2 B sg13_hv_nmos w=4u l=1u ng=2}
+    {XM1_3 m1_3 G S B sg13_hv_nmos w=4u l=2u ng=2}
+    {XC1_3 D1 GC m1_3 B sg13_hv_nmos w=4u l=1u ng=2}
+    {XM1_4 m1_4 G S B sg13_hv_nmos w=4u l=2u ng=2}
+    {XC1_4 D1 GC m1_4 B sg13_hv_nmos w=4u l=1u ng=2}
+    {XM2_1 m2_1 G S B sg13_hv_nmos w=4u l=2u ng=2}
+    {XC2_1 D2 GC m2_1 B sg13_hv_nmos w=4u l=1u ng=2}
+    {XM2_2 m2_2 G S B sg13_hv_nmos w=4u l=2u ng=2}
+    {XC2_2 D2 GC m2_2 B sg13_hv_nmos w=4u l=1u ng=2}
+    {XM2_3 m2_3 G S B sg13_hv_nmos w=4u l=2u ng=2}
+    {XC2_3 D2 GC m2_3 B sg13_hv_nmos w=4u l=1u ng=2}
+    {XM2_4 m2_4 G S B sg13_hv_nmos w=4u l=2u ng=2}
+    {XC2_4 D2 GC m2_4 B sg13_hv_nmos w=4u l=1u ng=2}
+    {XDUM S S S B sg13_hv_nmos w=4u l=2u ng=2}
+    {XDUMC GC GC GC B sg13_hv_nmos w=4u l=1u ng=2}
+    {.ends agora_mirror}
+} \n]
+
+set mirror_c1_2 {XC1_2 D1 GC m1_2 B sg13_hv_nmos w=4u l=1u ng=2}
+
+proc compare_mirror {drawn_map} {
+    compare::views $::mirror_schematic {x1 agora_mirror} \
+        [dict create agora_mirror [string map $drawn_map $::mirror_drawn]]
+}
+
+test compare-mirror-equal {a mirror whose devices agree gives no problem} -body {
+    compare_mirror {}
+} -result {}
+
+test compare-mirror-devices {the devices of a mirror are read by their names after x1_} -body {
+    dict keys [dict get [compare::instances $mirror_schematic] x1]
+} -result {M0_1 C0_1 M1_1 C1_1 M1_2 C1_2 M1_3 C1_3 M1_4 C1_4 M2_1 C2_1 M2_2 C2_2 M2_3 C2_3 M2_4 C2_4 DUM DUMC}
+
+test compare-mirror-cascode-width-differs {a cascode C1_2 drawn 1 um narrower} -body {
+    compare_mirror [list $mirror_c1_2 {XC1_2 D1 GC m1_2 B sg13_hv_nmos w=3u l=1u ng=2}]
+} -result {{x1 C1_2: w is 3.0u drawn, 4.0u in the schematic}}
+
+test compare-mirror-cascode-width-one-step {a cascode C1_2 drawn one grid step wider} -body {
+    compare_mirror [list $mirror_c1_2 {XC1_2 D1 GC m1_2 B sg13_hv_nmos w=4.005u l=1u ng=2}]
+} -result {{x1 C1_2: w is 4.005u drawn, 4.0u in the schematic}}
+
+test compare-mirror-cascode-dummy-missing {a mirror drawn without its cascode dummies} -body {
+    compare_mirror [list "\nXDUMC GC GC GC B sg13_hv_nmos w=4u l=1u ng=2" ""]
+} -result {{x1_DUMC is in the schematic but no variant draws it}}
+
+test compare-mirror-branch-extra {a mirror drawn with a fourth branch} -body {
+    compare_mirror [list $mirror_c1_2 "$mirror_c1_2\nXC3_1 D3 GC m3_1 B sg13_hv_nmos w=4u l=1u ng=2"]
+} -result {{x1: agora_mirror draws C3_1, which the schematic lacks}}
+
 # FILES
 set spice_file [makeFile $schematic pair_n_in.spice]
 set variants_file [makeFile "x1 agora_pair\nx2 agora_ring" pair_n_in.variants]
@@ -247,6 +331,17 @@ test compare-command-differ {the command exits 1 when the views differ} -body {
     set wider [makeFile [string map [list $schematic_b {Xx1_B DN INN TAIL VSS sg13_hv_nmos w=8.005u l=1u ng=4}] $schematic] wider.spice]
     exit_code $wider $variants_file $tiles
 } -result 1
+
+test compare-command-mirror-agree {the command exits 0 on a mirror that agrees} -body {
+    makeFile $mirror_drawn agora_mirror.spice $tiles
+    exit_code [makeFile $mirror_schematic bias.spice] [makeFile "x1 agora_mirror" bias.variants] $tiles
+} -result 0
+
+test compare-command-mirror-differ {the command reports a mirror whose C1_2 has another w} -body {
+    makeFile [string map [list $mirror_c1_2 {XC1_2 D1 GC m1_2 B sg13_hv_nmos w=3u l=1u ng=2}] $mirror_drawn] agora_mirror_narrow.spice $tiles
+    command_result [makeFile $mirror_schematic bias.spice] [makeFile "x1 agora_mirror_narrow" narrow.variants] $tiles
+} -match glob -result {1 {*differ:
+  x1 C1_2: w is 3.0u drawn, 4.0u in the schematic}}
 
 test compare-command-empty {the command exits 1 on an empty variants file} -body {
     exit_code $spice_file [makeFile "" empty.variants] $tiles

@@ -165,19 +165,31 @@ if {[catch {
     } -result 3
 
     test pair-finger-narrow {a finger of 0.295 um has no room for a contact} -body {
-        refusal pair {type nmos w 0.59 l 1 nf 2}
+        refusal pair {type nmos w 1.18 l 1 nf 4}
     } -match glob -result {0 files: agora::pair: parameter 'w' gives 0.295 um a finger*}
 
     test pair-finger-at-contact {a finger of 0.3 um} -body {
-        drawn pair {type nmos w 0.6 l 1 nf 2}
+        drawn pair {type nmos w 1.2 l 1 nf 4}
     } -result 3
 
     test pair-fingers-one {nf of 1} -body {
         refusal pair {type nmos w 6 l 1 nf 1}
     } -match glob -result {0 files: agora::pair: parameter 'nf' must be at least 2*}
 
-    test pair-fingers-two {nf of 2} -body {
-        drawn pair {type nmos w 6 l 1 nf 2}
+    test pair-fingers-two-centroid {nf of 2 in two rows} -body {
+        refusal pair {type nmos w 6 l 1 nf 2}
+    } -match glob -result {0 files: agora::pair: parameter 'nf' = 2 must be a multiple of 2 x rows = 4*}
+
+    test pair-fingers-two-interdigitated {nf of 2 gives one unit a side, which is not interdigitated} -body {
+        refusal pair {type nmos w 6 l 1 nf 2 pattern interdigitated rows 1}
+    } -match glob -result {0 files: agora::pair: parameter 'nf' = 2 gives one unit per device*pattern interdigitated*}
+
+    test pair-fingers-four-interdigitated {nf of 4 gives two units a side} -body {
+        drawn pair {type nmos w 6 l 1 nf 4 pattern interdigitated rows 1}
+    } -result 3
+
+    test pair-fingers-four-centroid {nf of 4 in two rows} -body {
+        drawn pair {type nmos w 6 l 1 nf 4}
     } -result 3
 
     test pair-fingers-odd {an odd nf} -body {
@@ -188,16 +200,16 @@ if {[catch {
         refusal pair {type nmos w 1 l 1 nf 3}
     } -match glob -result {0 files: agora::pair: parameter 'nf' = 3 must be even*}
 
-    test pair-fingers-even {an even nf above 2} -body {
-        drawn pair {type nmos w 6 l 1 nf 6}
+    test pair-fingers-even {an even nf above 4} -body {
+        drawn pair {type nmos w 6 l 1 nf 6 pattern interdigitated rows 1}
     } -result 3
 
     test pair-width-off-grid {W off the 5 nm grid} -body {
-        refusal pair {type nmos w 8.002 l 1 nf 2}
+        refusal pair {type nmos w 8.002 l 1 nf 4}
     } -match glob -result {0 files: agora::pair: parameter 'w' = 8.002 um is off the 5 nm grid}
 
     test pair-width-on-grid {W on the 5 nm grid} -body {
-        drawn pair {type nmos w 8.01 l 1 nf 2}
+        drawn pair {type nmos w 8.02 l 1 nf 4}
     } -result 3
 
     test pair-dummies-negative {a negative dummy count} -body {
@@ -230,8 +242,8 @@ if {[catch {
     } -match glob -result {0 files: agora::pair: parameter 'type' must be nmos or pmos*}
 
     test pair-pattern-unknown {a pattern the pair does not draw} -body {
-        refusal pair {type nmos w 8 l 1 nf 4 pattern centroid}
-    } -match glob -result {0 files: agora::pair: parameter 'pattern' must be one of interdigitated*}
+        refusal pair {type nmos w 8 l 1 nf 4 pattern spiral}
+    } -match glob -result {0 files: agora::pair: parameter 'pattern' must be one of interdigitated, centroid*}
 
     test pair-params-not-dict {parameters that are not a dict} -body {
         refusal pair {type nmos w}
@@ -319,31 +331,35 @@ if {[catch {
     } -result sensitive
 
     # PAIR VIEWS
+    # A dummy finger at each end of every row: two rows for the centroid.
     foreach {type sensitive tags} {nmos 1 sensitive pmos 0 {}} {
-        foreach dummies {0 1 2} {
-            set params [list type $type w 6 l 2 nf 4 dummies $dummies sensitive $sensitive]
-            set model sg13_hv_$type
-            set devices [list [list A $model {DA GA S B} 6 2 4] [list B $model {DB GB S B} 6 2 4]]
-            set recorded [list [list {*}[lindex $devices 0] $tags] [list {*}[lindex $devices 1] $tags]]
-            if {$dummies > 0} {
-                set dummy [list DUM $model {S S S B} [expr {3 * $dummies}] 2 [expr {2 * $dummies}]]
-                lappend devices $dummy
-                lappend recorded [list {*}$dummy dummy]
+        foreach {pattern rows} {interdigitated 1 centroid 2} {
+            foreach dummies {0 1 2} {
+                set params [list type $type w 6 l 2 nf 4 pattern $pattern rows $rows \
+                    dummies $dummies sensitive $sensitive]
+                set model sg13_hv_$type
+                set devices [list [list A $model {DA GA S B} 6 2 4] [list B $model {DB GB S B} 6 2 4]]
+                set recorded [list [list {*}[lindex $devices 0] $tags] [list {*}[lindex $devices 1] $tags]]
+                if {$dummies > 0} {
+                    set count [expr {2 * $dummies * $rows}]
+                    set dummy [list DUM $model {S S S B} [format %g [expr {1.5 * $count}]] 2 $count]
+                    lappend devices $dummy
+                    lappend recorded [list {*}$dummy dummy]
+                }
+
+                test pair-spice-$type-$pattern-dummies$dummies {the subcircuit holds A, B and the dummies} -body {
+                    subcircuit [agora::pair $params]
+                } -result [list {DA DB GA GB S B} $devices]
+
+                test pair-manifest-$type-$pattern-dummies$dummies {the manifest records params, ports and devices} -body {
+                    manifest [agora::pair $params]
+                } -result [list pair $params {DA DB GA GB S B} $recorded]
             }
-
-            test pair-spice-$type-dummies$dummies {the subcircuit holds A, B and the dummies} -body {
-                subcircuit [agora::pair $params]
-            } -result [list {DA DB GA GB S B} $devices]
-
-            test pair-manifest-$type-dummies$dummies {the manifest records params, ports and devices} -body {
-                manifest [agora::pair $params]
-            } -result [list pair [list type $type w 6 l 2 nf 4 pattern interdigitated \
-                dummies $dummies sensitive $sensitive] {DA DB GA GB S B} $recorded]
         }
     }
 
     test pair-spice-width-fraction {a dummy W of 3.5 um and an L of 0.5 um} -body {
-        lindex [subcircuit [agora::pair {type pmos w 7 l 0.5 nf 4 dummies 1}]] 1 2
+        lindex [subcircuit [agora::pair {type pmos w 7 l 0.5 nf 4 pattern interdigitated rows 1 dummies 1}]] 1 2
     } -result {DUM sg13_hv_pmos {S S S B} 3.5 0.5 2}
 
     # RING HOLE
@@ -765,7 +781,7 @@ if {[catch {
     test row-gate-nets-joined {one gate row for two gate nets} -body {
         load agora_test_scratch -silent
         agora::row nmos 1000 1000 {{A GA 0} {B GB 0}} {S DA S} {S DA}
-    } -returnCodes error -result {agora: gate row 0 joins nets GA GB}
+    } -returnCodes error -result {agora: gate depth 0 joins GA and GB}
 
     test row-strip-busless {a strip net with no bus} -body {
         load agora_test_scratch -silent

@@ -113,20 +113,28 @@ if {[catch {
     # DRAWN PAIRS
     # A finger of 1 um in every variant keeps W on the grid for every nf.
     foreach type {nmos pmos} {
-        foreach nf {2 4 6} {
+        foreach {pattern rows nf} {interdigitated 1 4 interdigitated 1 6 centroid 2 4 centroid 2 8 centroid 4 8} {
             foreach dummies {0 1 2} {
-                test matching-pair-$type-nf$nf-dummies$dummies {A and B of a drawn pair are placed alike} -body {
-                    agora::matching [drawn_manifest [agora::pair [list type $type w $nf l 1 nf $nf dummies $dummies]]]
+                test matching-pair-$type-$pattern$rows-nf$nf-dummies$dummies {A and B of a drawn pair are placed alike} -body {
+                    agora::matching [drawn_manifest [agora::pair [list type $type w $nf l 1 nf $nf \
+                        pattern $pattern rows $rows dummies $dummies]]]
                 } -result {}
             }
         }
     }
 
     test matching-pair-order {the finger order and strip nets of a drawn pair} -body {
-        set rows [dict get [drawn_manifest [agora::pair {type nmos w 4 l 1 nf 4 dummies 1}]] rows]
+        set rows [dict get [drawn_manifest [agora::pair {type nmos w 4 l 1 nf 4 pattern interdigitated rows 1 dummies 1}]] rows]
         list [llength $rows] [lmap finger [dict get [lindex $rows 0] fingers] {lindex $finger 0}] \
             [dict get [lindex $rows 0] strips]
     } -result {1 {DUM A A B B A A B B DUM} {S S DA S DB S DA S DB S S}}
+
+    test matching-pair-order-centroid {the finger order and strip nets of a drawn centroid pair} -body {
+        set rows [dict get [drawn_manifest [agora::pair {type nmos w 8 l 1 nf 8 pattern centroid rows 2 dummies 1}]] rows]
+        lmap row $rows {
+            list [lmap finger [dict get $row fingers] {lindex $finger 0}] [dict get $row strips]
+        }
+    } -result {{{DUM A A B B B B A A DUM} {S S DA S DB S DB S DA S S}} {{DUM B B A A A A B B DUM} {S S DB S DA S DA S DB S S}}}
 
     test matching-device-order {the finger order and strip nets of a drawn device} -body {
         dict get [drawn_manifest [agora::device {type nmos w 2 l 1 nf 2}]] rows

@@ -31,27 +31,32 @@ if {[catch {
     }
 
     # PATCHED PAINTER
-    # Drops the last unit of device B: its two fingers and the drain and source
-    # strips to their right. One finger alone cannot go, because the strip it
-    # shares with the next finger would change net and the generator refuses.
+    # Drops the last unit of device B in the first row: its two fingers and
+    # the drain and source strips to their right. One finger alone cannot go,
+    # because the strip it shares with the next finger would change net and
+    # the generator refuses.
     proc patch_painter {} {
-        rename agora::row agora::row_correct
-        proc agora::row {type wf l fingers strips buses} {
-            set last [lindex [lsearch -all -index 0 $fingers B] end]
-            set fingers [lreplace $fingers $last-1 $last]
-            set strips [lreplace $strips $last $last+1]
-            agora::row_correct $type $wf $l $fingers $strips $buses
+        rename agora::pair_row agora::pair_row_correct
+        set ::rows_drawn 0
+        proc agora::pair_row {sides dummies depths} {
+            lassign [agora::pair_row_correct $sides $dummies $depths] fingers strips
+            if {[incr ::rows_drawn] == 1} {
+                set last [lindex [lsearch -all -index 0 $fingers B] end]
+                set fingers [lreplace $fingers $last-1 $last]
+                set strips [lreplace $strips $last $last+1]
+            }
+            list $fingers $strips
         }
     }
 
     proc restore_painter {} {
-        rename agora::row {}
-        rename agora::row_correct agora::row
+        rename agora::pair_row {}
+        rename agora::pair_row_correct agora::pair_row
     }
 
     test views-schematic-params {the pair of pair_n_in as the schematic gives it} -body {
         set params
-    } -result {type nmos w 8 l 1 nf 4 pattern interdigitated dummies 1 sensitive 1}
+    } -result {type nmos w 8 l 1 nf 4 pattern centroid rows 2 dummies 1 sensitive 1}
 
     test views-correct {the pair as drawn agrees with the schematic} -body {
         compare_drawn correct

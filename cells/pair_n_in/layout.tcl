@@ -5,7 +5,7 @@ set schematic cells/pair_n_in/pair_n_in.sch
 
 # VARIANTS
 set pair [agora::pair [agora::instance_params $schematic x1 agora_pair]]
-set inner [agora::grow [agora::bbox $pair] 1.0]
+set inner [agora::grow [agora::bbox $pair] 0.25]
 set ring [agora::ring_around [agora::instance_params $schematic x2 agora_ring] $inner]
 
 # TOP CELL

@@ -4,11 +4,11 @@ set agora::outdir [file join [pwd] build tiles]
 set schematic cells/pair_p_in/pair_p_in.sch
 
 # VARIANTS
-# The substrate ring keeps 1 um from the n-well, above the 0.62 um of NW.f1.
+# The substrate ring keeps 0.65 um from the n-well, above the 0.62 um of NW.f1.
 set pair [agora::pair [agora::instance_params $schematic x1 agora_pair]]
-set inner [agora::grow [agora::bbox $pair] 1.0]
+set inner [agora::grow [agora::bbox $pair] 0.25]
 set well [agora::ring_around [agora::instance_params $schematic x2 agora_ring] $inner]
-set outer [agora::grow [agora::shift [agora::bbox $well] $inner] 1.0]
+set outer [agora::grow [agora::shift [agora::bbox $well] $inner] 0.65]
 set ring [agora::ring_around [agora::instance_params $schematic x3 agora_ring] $outer]
 
 # TOP CELL

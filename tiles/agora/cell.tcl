@@ -93,3 +93,24 @@ proc agora::end_cell {name folder variants} {
     save
     write_variants [file join $folder $name.variants] $variants
 }
+
+# Runs a Metal2 pin of a placed variant sideways to x (um), the centre of a
+# ring side, and drops it there on a via1.
+proc agora::tie {variant pin offset x} {
+    variable outdir
+    set manifest [read_manifest [file join $outdir $variant.manifest]]
+    set found [lsearch -inline -index 0 [dict get $manifest pins] $pin]
+    if {$found eq "" || [lindex $found 1] ne "metal2"} {
+        error "agora: $variant has no Metal2 pin $pin"
+    }
+    lassign [shift [lrange $found 2 5] $offset] x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    if {$x < $x1} {
+        box values [expr {$x - 0.15}] $y1 $x2 $y2
+    } else {
+        box values $x1 $y1 [expr {$x + 0.15}] $y2
+    }
+    paint metal2
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    paint via1
+}

@@ -1,21 +1,21 @@
-proc agora::device_checks {generator params} {
+proc agora::device_checks {generator params {w_key w} {l_key l}} {
     variable lmin
     variable models
     set type [dict get $params type]
-    set l [dict get $params l]
+    set l [dict get $params $l_key]
     set least [dict get $lmin $type]
     if {$l < $least - 1e-9} {
-        fail $generator "parameter 'l' = $l um is below the [dict get $models $type] minimum of $least um"
+        fail $generator "parameter '$l_key' = $l um is below the [dict get $models $type] minimum of $least um"
     }
-    set w_nm [to_nm $generator w [dict get $params w]]
+    set w_nm [to_nm $generator $w_key [dict get $params $w_key]]
     set nf [dict get $params nf]
     if {$w_nm % ($nf * $::agora::grid) != 0} {
-        fail $generator "parameter 'w' = [dict get $params w] um does not split into $nf fingers on the 5 nm grid"
+        fail $generator "parameter '$w_key' = [dict get $params $w_key] um does not split into $nf fingers on the 5 nm grid"
     }
     set wf [expr {$w_nm / $nf}]
     set least [expr {$::agora::rule::contact + 2 * $::agora::rule::diff_enclosure}]
     if {$wf < $least} {
-        fail $generator "parameter 'w' gives [um $wf] um a finger, below the [um $least] um that a contact needs"
+        fail $generator "parameter '$w_key' gives [um $wf] um a finger, below the [um $least] um that a contact needs"
     }
     return $wf
 }

@@ -6,6 +6,8 @@ namespace eval agora {
     variable fingers {}   ;# what the current cell holds, finger by finger
     variable rows {}      ;# finger order and strip nets of each painted row
     variable pins {}      ;# name layer x1 y1 x2 y2, in nm
+    variable wires {}     ;# net layer x1 y1 x2 y2 of routed metal and poly, in nm
+    variable cuts {}      ;# net layer x1 y1 x2 y2 of contacts and vias, in nm
 }
 
 # DRAWING RULES (nm)
@@ -24,7 +26,7 @@ namespace eval agora::rule {
     variable metal1_enclosure 50      ;# M1.c1
     variable via 200                  ;# Magic's via1 with its Metal2 rim
     variable bus 300
-    variable bus_pitch 560
+    variable bus_pitch 510             ;# M2.b over a 300 nm bus
     variable bus_start 600            ;# above the top of the active
     variable nwell_enclosure 620      ;# NW.c1
     variable activ_space 210          ;# Act.b, also across a ring's hole
@@ -69,9 +71,13 @@ proc agora::open_cell {name} {
     variable fingers
     variable rows
     variable pins
+    variable wires
+    variable cuts
     set fingers {}
     set rows {}
     set pins {}
+    set wires {}
+    set cuts {}
     if {$name in [cellname list allcells]} {
         return 0
     }
@@ -91,36 +97,96 @@ proc agora::close_cell {name} {
     return $bbox
 }
 
+# ROUTED SHAPES
+# Recorded by net, so that the manifest can give each net its wire length,
+# its contacts and vias, and the shapes of other nets it crosses.
+
+proc agora::wire {net layer x1 y1 x2 y2} {
+    variable wires
+    rect $layer $x1 $y1 $x2 $y2
+    lappend wires [list $net $layer $x1 $y1 $x2 $y2]
+}
+
+proc agora::cut {net layer x1 y1 x2 y2} {
+    variable cuts
+    rect $layer $x1 $y1 $x2 $y2
+    lappend cuts [list $net $layer $x1 $y1 $x2 $y2]
+}
+
+# Metal1 column over a strip at x, from y1 to y2.
+proc agora::column {net x y1 y2} {
+    set half [expr {$::agora::rule::metal1_column / 2}]
+    wire $net metal1 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# Via1 centred on x y.
+proc agora::via1 {net x y} {
+    set half [expr {$::agora::rule::via / 2}]
+    cut $net via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Metal2 bus from x1 to x2 with its bottom at y, widened to M2.d.
+proc agora::bus {net x1 x2 y} {
+    namespace upvar ::agora::rule bus bus metal2_least_length least
+    lassign [least_span $x1 $x2 $least] x1 x2
+    wire $net metal2 $x1 $y $x2 [expr {$y + $bus}]
+    return [list $x1 $y $x2 [expr {$y + $bus}]]
+}
+
+# Metal1 strap over a row of gate contacts {bottom top}, widened to M1.d.
+proc agora::strap {net x1 x2 contact} {
+    namespace upvar ::agora::rule metal1_enclosure enclosure metal1_least_length least
+    lassign $contact bottom top
+    lassign [least_span $x1 $x2 $least] x1 x2
+    wire $net metal1 $x1 [expr {$bottom - $enclosure}] $x2 [expr {$top + $enclosure}]
+    return [list $x1 [expr {$bottom - $enclosure}] $x2 [expr {$top + $enclosure}]]
+}
+
 # FINGER ROW
-#
-# One diffusion, gates vertical. fingers: list of {device gate row}, where row is
-# the index of the gate contact row below the active, or "top" for a dummy whose
-# gate is strapped to its neighbour strips above the active. strips: the net of
-# each diffusion strip, one more than the fingers. buses: nets strapped on Metal2
-# above the row, nearest first.
-proc agora::row {type finger_width l fingers strips buses} {
+
+# Gate contact {bottom top} of a row whose diffusion spans y0 .. y0 + wf, at
+# the given depth away from the diffusion on side below or above.
+proc agora::gate_contact {side y0 wf depth} {
+    namespace upvar ::agora::rule contact contact poly_contact_activ clear row_pitch pitch
+    if {$side eq "below"} {
+        set top [expr {$y0 - $clear - $depth * $pitch}]
+        return [list [expr {$top - $contact}] $top]
+    }
+    set bottom [expr {$y0 + $wf + $clear + $depth * $pitch}]
+    return [list $bottom [expr {$bottom + $contact}]]
+}
+
+# One diffusion of gates with its contacts, the diffusion from x0 y0 (nm).
+# fingers: {device gate depth}, where depth counts the gate contact rows away
+# from the diffusion on the gate side, or is "top" for a dummy whose gate is
+# strapped to its neighbour strips on the other side. strips: the net of each
+# strip, one more than the fingers. reach: the depth to which every gate's
+# poly runs, so that each strap crosses the poly of every other gate net
+# alike. widths: inner strip widths, wider than the rule's to set a pitch.
+# Returns the strip centres, the gates {net x depth} and the diffusion box.
+proc agora::fingers {type wf l fingers strips x0 y0 side {reach 0} {widths {}}} {
     variable layers
     variable rows
     upvar #0 ::agora::fingers drawn
     namespace upvar ::agora::rule \
         contact contact diff_enclosure diff_enclosure contact_gate contact_gate \
         end_strip end_strip inner_strip inner_strip gate_extension gate_extension \
-        poly_enclosure poly_enclosure poly_contact_activ poly_contact_activ \
-        row_pitch row_pitch metal1_column metal1_column metal1_enclosure metal1_enclosure \
-        metal1_least_length metal1_least_length metal2_least_length metal2_least_length \
-        via via bus bus bus_pitch bus_pitch bus_start bus_start \
-        nwell_enclosure nwell_enclosure
+        poly_enclosure poly_enclosure metal1_column metal1_column \
+        metal1_enclosure metal1_enclosure
     set layer [dict get $layers $type]
-
-    if {[llength $strips] != [llength $fingers] + 1} {
-        error "agora: [llength $fingers] fingers need [expr {[llength $fingers] + 1}] strips"
+    set last [llength $fingers]
+    if {[llength $strips] != $last + 1} {
+        error "agora: $last fingers need [expr {$last + 1}] strips"
     }
+    if {$widths eq ""} {
+        set widths [lrepeat [expr {max($last - 1, 0)}] $inner_strip]
+    }
+    set other [expr {$side eq "below" ? "above" : "below"}]
 
     # strip and gate positions
-    set x 0
+    set x $x0
     set centres {}
-    set gates {}
-    set last [llength $fingers]
+    set lefts {}
     for {set i 0} {$i <= $last} {incr i} {
         if {$i == 0} {
             lappend centres [expr {$x + $diff_enclosure + $contact / 2}]
@@ -129,108 +195,130 @@ proc agora::row {type finger_width l fingers strips buses} {
             lappend centres [expr {$x + $contact_gate + $contact / 2}]
             set width $end_strip
         } else {
-            lappend centres [expr {$x + $inner_strip / 2}]
-            set width $inner_strip
+            set width [lindex $widths $i-1]
+            lappend centres [expr {$x + $width / 2}]
         }
         incr x $width
         if {$i < $last} {
-            lappend gates $x
+            lappend lefts $x
             incr x $l
         }
     }
-    set row_end $x
+    set x1 $x
+    set y1 [expr {$y0 + $wf}]
+    rect [dict get $layer diff] $x0 $y0 $x1 $y1
 
-    # diffusion, gates and contacts
-    rect [dict get $layer diff] 0 0 $row_end $finger_width
-    set bus_of {}
-    set index 0
-    foreach net $buses {
-        dict set bus_of $net $index
-        incr index
-    }
-    set gate_rows {}
+    # gates
+    set gates {}
     set recorded {}
     set i 0
-    foreach finger $fingers gate_left $gates {
-        lassign $finger device gate row
+    foreach finger $fingers gate_left $lefts {
+        lassign $finger device gate depth
         set gate_right [expr {$gate_left + $l}]
         set centre [expr {$gate_left + $l / 2}]
         set half [expr {max($l / 2, $contact / 2 + $poly_enclosure)}]
-        if {$row eq "top"} {
-            set bottom [expr {$finger_width + $poly_contact_activ}]
-            set top [expr {$bottom + $contact}]
-            rect poly $gate_left [expr {-$gate_extension}] $gate_right [expr {$top + $poly_enclosure}]
-            rect poly [expr {$centre - $half}] [expr {$bottom - $poly_enclosure}] \
-                [expr {$centre + $half}] [expr {$top + $poly_enclosure}]
-            rect pc [expr {$centre - $contact / 2}] $bottom [expr {$centre + $contact / 2}] $top
-            set left [lindex $centres $i]
-            set right [lindex $centres [expr {$i + 1}]]
-            rect metal1 [expr {$left - $metal1_column / 2}] [expr {$bottom - $metal1_enclosure}] \
-                [expr {$right + $metal1_column / 2}] [expr {$top + $metal1_enclosure}]
+        if {$depth eq "top"} {
+            lassign [gate_contact $other $y0 $wf 0] bottom top
+            set far $other
         } else {
-            set top [expr {-$poly_contact_activ - $row * $row_pitch}]
-            set bottom [expr {$top - $contact}]
-            rect poly $gate_left [expr {$bottom - $poly_enclosure}] $gate_right \
-                [expr {$finger_width + $gate_extension}]
-            rect poly [expr {$centre - $half}] [expr {$bottom - $poly_enclosure}] \
-                [expr {$centre + $half}] [expr {$top + $poly_enclosure}]
-            rect pc [expr {$centre - $contact / 2}] $bottom [expr {$centre + $contact / 2}] $top
-            dict lappend gate_rows $row [list $gate $centre $bottom $top]
+            lassign [gate_contact $side $y0 $wf $depth] bottom top
+            set far $side
+            lappend gates [list $gate $centre $depth]
         }
-        rect [dict get $layer fet] $gate_left 0 $gate_right $finger_width
+        if {$far eq "below"} {
+            set end [lindex [gate_contact below $y0 $wf [expr {$depth eq "top" ? 0 : max($depth, $reach)}]] 0]
+            wire $gate poly $gate_left [expr {$end - $poly_enclosure}] $gate_right [expr {$y1 + $gate_extension}]
+        } else {
+            set end [lindex [gate_contact above $y0 $wf [expr {$depth eq "top" ? 0 : max($depth, $reach)}]] 1]
+            wire $gate poly $gate_left [expr {$y0 - $gate_extension}] $gate_right [expr {$end + $poly_enclosure}]
+        }
+        rect poly [expr {$centre - $half}] [expr {$bottom - $poly_enclosure}] \
+            [expr {$centre + $half}] [expr {$top + $poly_enclosure}]
+        cut $gate pc [expr {$centre - $contact / 2}] $bottom [expr {$centre + $contact / 2}] $top
+        if {$depth eq "top"} {
+            set left [lindex $centres $i]
+            set right [lindex $centres $i+1]
+            wire $gate metal1 [expr {$left - $metal1_column / 2}] [expr {$bottom - $metal1_enclosure}] \
+                [expr {$right + $metal1_column / 2}] [expr {$top + $metal1_enclosure}]
+        }
+        rect [dict get $layer fet] $gate_left $y0 $gate_right $y1
         set left_strip [lindex $strips $i]
-        set right_strip [lindex $strips [expr {$i + 1}]]
-        lappend drawn [list $device $gate $left_strip $right_strip $finger_width $l]
+        set right_strip [lindex $strips $i+1]
+        lappend drawn [list $device $gate $left_strip $right_strip $wf $l $centre [expr {$y0 + $wf / 2}]]
         lappend recorded [list $device $gate $left_strip $right_strip]
         incr i
     }
     lappend rows [dict create fingers $recorded strips $strips]
 
-    # gate straps, one Metal1 row per gate net
-    foreach row [lsort -integer [dict keys $gate_rows]] {
-        set contacts [dict get $gate_rows $row]
-        set nets [lsort -unique [lmap item $contacts {lindex $item 0}]]
-        if {[llength $nets] != 1} {
-            error "agora: gate row $row joins nets $nets"
-        }
-        set xs [lmap item $contacts {lindex $item 1}]
-        lassign [lindex $contacts 0] net centre bottom top
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $contact / 2 - $metal1_enclosure}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $contact / 2 + $metal1_enclosure}]
-        lassign [least_span $x1 $x2 $metal1_least_length] x1 x2
-        rect metal1 $x1 [expr {$bottom - $metal1_enclosure}] $x2 [expr {$top + $metal1_enclosure}]
-        pin $net metal1 $x1 [expr {$bottom - $metal1_enclosure}] $x2 [expr {$top + $metal1_enclosure}]
-    }
-
-    # diffusion contacts, columns and Metal2 buses
-    set reach {}
+    # strip contacts
     foreach net $strips centre $centres {
-        rect [dict get $layer contact] [expr {$centre - $contact / 2}] $diff_enclosure \
-            [expr {$centre + $contact / 2}] [expr {$finger_width - $diff_enclosure}]
-        if {![dict exists $bus_of $net]} {
+        cut $net [dict get $layer contact] [expr {$centre - $contact / 2}] [expr {$y0 + $diff_enclosure}] \
+            [expr {$centre + $contact / 2}] [expr {$y1 - $diff_enclosure}]
+    }
+    return [dict create strips $centres gates $gates box [list $x0 $y0 $x1 $y1]]
+}
+
+# Metal1 straps of the gates of one finger row, one per depth, each from x1
+# to x2. Returns the strap boxes by net.
+proc agora::gate_straps {row side x1 x2} {
+    lassign [dict get $row box] - y0 - y1
+    set nets {}
+    foreach gate [dict get $row gates] {
+        lassign $gate net x depth
+        if {[dict exists $nets $depth] && [dict get $nets $depth] ne $net} {
+            error "agora: gate depth $depth joins [dict get $nets $depth] and $net"
+        }
+        dict set nets $depth $net
+    }
+    set boxes {}
+    dict for {depth net} $nets {
+        dict lappend boxes $net [strap $net $x1 $x2 [gate_contact $side $y0 [expr {$y1 - $y0}] $depth]]
+    }
+    return $boxes
+}
+
+# Single row of a device: gates strapped below, strips joined on Metal2
+# buses above, nearest first.
+proc agora::row {type wf l fingers strips buses} {
+    namespace upvar ::agora::rule bus_start bus_start bus_pitch bus_pitch via via \
+        diff_enclosure diff_enclosure metal1_enclosure metal1_enclosure \
+        nwell_enclosure nwell_enclosure bus bus contact contact
+    set row [fingers $type $wf $l $fingers $strips 0 0 below]
+    lassign [dict get $row box] x0 y0 x1 y1
+    set xs [lmap gate [dict get $row gates] {lindex $gate 1}]
+    if {[llength $xs]} {
+        set half [expr {$contact / 2 + $metal1_enclosure}]
+        set straps [gate_straps $row below [expr {[tcl::mathfunc::min {*}$xs] - $half}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $half}]]
+        dict for {net boxes} $straps {
+            pin $net metal1 {*}[lindex $boxes 0]
+        }
+    }
+    set levels {}
+    set index 0
+    foreach net $buses {
+        dict set levels $net [expr {$y1 + $bus_start + $index * $bus_pitch}]
+        incr index
+    }
+    set reach {}
+    foreach net $strips x [dict get $row strips] {
+        if {![dict exists $levels $net]} {
             error "agora: strip net $net has no bus"
         }
-        set bus_bottom [expr {$finger_width + $bus_start + [dict get $bus_of $net] * $bus_pitch}]
-        rect metal1 [expr {$centre - $metal1_column / 2}] [expr {$diff_enclosure - $metal1_enclosure}] \
-            [expr {$centre + $metal1_column / 2}] [expr {$bus_bottom + $bus}]
-        set via_bottom [expr {$bus_bottom + ($bus - $via) / 2}]
-        rect via1 [expr {$centre - $via / 2}] $via_bottom [expr {$centre + $via / 2}] [expr {$via_bottom + $via}]
-        dict lappend reach $net $centre
+        set level [dict get $levels $net]
+        column $net $x [expr {$y0 + $diff_enclosure - $metal1_enclosure}] [expr {$level + $bus}]
+        via1 $net $x [expr {$level + $bus / 2}]
+        dict lappend reach $net $x
     }
     foreach net $buses {
-        set bus_bottom [expr {$finger_width + $bus_start + [dict get $bus_of $net] * $bus_pitch}]
         set xs [dict get $reach $net]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $via / 2 - 50}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $via / 2 + 50}]
-        lassign [least_span $x1 $x2 $metal2_least_length] x1 x2
-        rect metal2 $x1 $bus_bottom $x2 [expr {$bus_bottom + $bus}]
-        pin $net metal2 $x1 $bus_bottom $x2 [expr {$bus_bottom + $bus}]
+        pin $net metal2 {*}[bus $net [expr {[tcl::mathfunc::min {*}$xs] - $via / 2 - 50}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $via / 2 + 50}] [dict get $levels $net]]
     }
-
-    # n-well of a PMOS row
-    if {[dict get $layer well] ne ""} {
-        set bottom [expr {-$poly_contact_activ - [llength [dict keys $gate_rows]] * $row_pitch}]
-        rect nwell [expr {-$nwell_enclosure}] [expr {min($bottom, -$nwell_enclosure)}] \
-            [expr {$row_end + $nwell_enclosure}] [expr {$finger_width + $bus_start + [llength $buses] * $bus_pitch}]
+    if {$type eq "pmos"} {
+        set depths [llength [lsort -unique [lmap gate [dict get $row gates] {lindex $gate 2}]]]
+        set bottom [expr {$y0 - $::agora::rule::poly_contact_activ - $depths * $::agora::rule::row_pitch}]
+        rect nwell [expr {$x0 - $nwell_enclosure}] [expr {min($bottom, $y0 - $nwell_enclosure)}] \
+            [expr {$x1 + $nwell_enclosure}] [expr {$y1 + $bus_start + [llength $buses] * $bus_pitch}]
     }
 }

@@ -1,41 +1,132 @@
-# Interdigitated pair. Each unit is two fingers around a drain, units
-# alternate A B A B, and every outer strip is the common source S. A dummy
-# finger at each end has its gate strapped to S above the row.
+namespace eval agora::rule {
+    variable bus_clear 150            ;# Metal2 buses over the Metal1 of the dummy gates
+    variable link_gap 180             ;# gate link to the end strip's column, M1.b
+    variable strap_gap 250            ;# between gate regions of stacked rows, Gat.b at the poly ends
+}
+
+# UNIT PLAN
+#
+# Sides of the units in each row, A or B, two fingers around a drain each.
+# Interdigitated: one row A B A B. Centroid: row r holds ABBA ABBA ... cut to
+# its length for even r and the complement for odd r, so that over each pair
+# of rows A and B sit alike in x and in y.
+proc agora::pair_plan {pattern units rows} {
+    set plan {}
+    if {$pattern eq "interdigitated"} {
+        set row {}
+        for {set unit 0} {$unit < 2 * $units} {incr unit} {
+            lappend row [expr {$unit % 2 ? "B" : "A"}]
+        }
+        return [list $row]
+    }
+    set per_row [expr {2 * $units / $rows}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set row {}
+        for {set unit 0} {$unit < $per_row} {incr unit} {
+            set side [expr {$unit % 4 in {0 3} ? "A" : "B"}]
+            if {$r % 2} {
+                set side [expr {$side eq "A" ? "B" : "A"}]
+            }
+            lappend row $side
+        }
+        lappend plan $row
+    }
+    return $plan
+}
+
+# Centroid {x y} of each side of a plan, in unit pitches and rows.
+proc agora::plan_centroids {plan} {
+    set sums {}
+    set r 0
+    foreach row $plan {
+        set position 0
+        foreach side $row {
+            dict lappend sums $side [list $position $r]
+            incr position
+        }
+        incr r
+    }
+    set result {}
+    dict for {side points} $sums {
+        set n [llength $points]
+        set x [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 0}]] / double($n)}]
+        set y [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 1}]] / double($n)}]
+        dict set result $side [list $x $y]
+    }
+    return $result
+}
+
+# PAIR
+#
+# Units of two fingers around a drain, every outer strip the common source S,
+# dummy fingers at both ends of each row with their gates strapped to S.
+# Both gate nets have a strap over the whole row, one next to the diffusion
+# and one beyond it, and every gate's poly runs out to the far strap, so each
+# strap crosses the other net's poly alike.
+#
+# In the centroid pattern the rows come in pairs. The lower row has its gates
+# below with GA next to it, the upper row above with GB next to it, and the
+# straps of a net are joined on its own side, GA left and GB right. The
+# drains and sources of both rows run to five Metal2 buses between them, from
+# the bottom DA and DB of the lower row, S, and DA and DB of the upper row.
+# Each drain's two buses are joined on Metal3 at the outer sources, DA on the
+# left and DB on the right.
+#
+# A single interdigitated row has both straps below and the buses DA, S, DB
+# above it, and every column runs up to the top of the DB bus, so that DA and
+# DB cross the same buses.
 proc agora::pair {given} {
     set params [params pair {
         {type type -}
         {w length -}
         {l length -}
         {nf count:2 =}
-        {pattern choice:interdigitated =}
+        {pattern choice:interdigitated,centroid =}
+        {rows count:1 =}
         {dummies count:0 =}
         {sensitive flag =}
     } $given]
     set nf [dict get $params nf]
+    set rows [dict get $params rows]
+    set pattern [dict get $params pattern]
     if {$nf % 2} {
         fail pair "parameter 'nf' = $nf must be even, because fingers pair up around a drain"
     }
+    if {$pattern eq "interdigitated"} {
+        if {$rows != 1} {
+            fail pair "parameter 'rows' = $rows must be 1 with pattern interdigitated, which draws one row"
+        }
+        if {$nf < 4} {
+            fail pair "parameter 'nf' = $nf gives one unit per device, which pattern interdigitated would draw side by side; use nf 4 or more, or pattern centroid"
+        }
+    } else {
+        if {$rows < 2 || $rows % 2} {
+            fail pair "parameter 'rows' = $rows must be even and at least 2 with pattern centroid"
+        }
+        if {$nf % (2 * $rows)} {
+            fail pair "parameter 'nf' = $nf must be a multiple of 2 x rows = [expr {2 * $rows}] with pattern centroid"
+        }
+    }
     set wf [device_checks pair $params]
     set name "[device_name agora_pair $params]_d[dict get $params dummies]"
+    if {$pattern eq "centroid"} {
+        append name "_cc$rows"
+    }
     if {![open_cell $name]} {
         return $name
     }
 
-    set dummy [lrepeat [dict get $params dummies] {DUM S top}]
-    set fingers $dummy
-    set strips [lrepeat [expr {[llength $dummy] + 1}] S]
-    for {set unit 0} {$unit < $nf} {incr unit} {
-        set side [expr {$unit % 2 ? "B" : "A"}]
-        set row [expr {$unit % 2}]
-        lappend fingers [list $side G$side $row] [list $side G$side $row]
-        lappend strips D$side S
-    }
-    lappend fingers {*}$dummy
-    lappend strips {*}[lrepeat [llength $dummy] S]
-
     set type [dict get $params type]
-    set l_nm [to_nm pair l [dict get $params l]]
-    row $type $wf $l_nm $fingers $strips {S DA DB}
+    set l [to_nm pair l [dict get $params l]]
+    set plan [pair_plan $pattern [expr {$nf / 2}] $rows]
+    if {$pattern eq "interdigitated"} {
+        set box [pair_single $type $wf $l [lindex $plan 0] [dict get $params dummies]]
+    } else {
+        set box [pair_stacked $type $wf $l $plan [dict get $params dummies]]
+    }
+    if {$type eq "pmos"} {
+        rect nwell {*}$box
+    }
 
     set tags [expr {[dict get $params sensitive] ? "sensitive" : ""}]
     set model [dict get $::agora::models $type]
@@ -45,6 +136,212 @@ proc agora::pair {given} {
     }
     set devices [collect pair $meant]
     set bbox [close_cell $name]
-    write_views $name pair $params {DA DB GA GB S B} $devices $bbox
+    write_views $name pair $params {DA DB GA GB S B} $devices $bbox \
+        [dict merge [centroids] [net_summary]]
     return $name
+}
+
+# Fingers and strips of one row of units, dummies at both ends.
+proc agora::pair_row {sides dummies depths} {
+    set dummy [lrepeat $dummies {DUM S top}]
+    set fingers $dummy
+    set strips [lrepeat [expr {$dummies + 1}] S]
+    foreach side $sides {
+        set finger [list $side G$side [dict get $depths $side]]
+        lappend fingers $finger $finger
+        lappend strips D$side S
+    }
+    lappend fingers {*}$dummy
+    lappend strips {*}[lrepeat $dummies S]
+    return [list $fingers $strips]
+}
+
+# Extent of the gates of a row that are no dummy, with the straps' overhang.
+proc agora::pair_span {row} {
+    set xs [lmap gate [dict get $row gates] {lindex $gate 1}]
+    set half [expr {$::agora::rule::contact / 2 + $::agora::rule::metal1_enclosure}]
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {[tcl::mathfunc::max {*}$xs] + $half}]]
+}
+
+# Interdigitated row. Returns the n-well box.
+proc agora::pair_single {type wf l sides dummies} {
+    namespace upvar ::agora::rule bus_clear clear bus_pitch pitch bus bus via via \
+        diff_enclosure enclosure metal1_enclosure metal1_enclosure nwell_enclosure well
+    lassign [pair_row $sides $dummies {A 0 B 1}] fingers strips
+    set row [fingers $type $wf $l $fingers $strips 0 0 below 1]
+    lassign [dict get $row box] x0 y0 x1 y1
+    set straps [gate_straps $row below {*}[pair_span $row]]
+    foreach net {GA GB} {
+        pin $net metal1 {*}[lindex [dict get $straps $net] 0]
+    }
+
+    set levels {}
+    foreach net {DA S DB} index {0 1 2} {
+        dict set levels $net [expr {$y1 + $clear + $index * $pitch}]
+    }
+    set top [expr {[dict get $levels DB] + $bus}]
+    set reach {}
+    foreach net $strips x [dict get $row strips] {
+        set level [dict get $levels $net]
+        column $net $x [expr {$y0 + $enclosure - $metal1_enclosure}] $top
+        via1 $net $x [expr {$level + $bus / 2}]
+        dict lappend reach $net $x
+    }
+    foreach net {S DA DB} {
+        set xs [dict get $reach $net]
+        pin $net metal2 {*}[bus $net [expr {[tcl::mathfunc::min {*}$xs] - $via / 2 - 50}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $via / 2 + 50}] [dict get $levels $net]]
+    }
+    set bottom [lindex [gate_contact below $y0 $wf 1] 0]
+    return [list [expr {$x0 - $well}] [expr {min($bottom - $metal1_enclosure, $y0 - $well)}] \
+        [expr {$x1 + $well}] [expr {max($top, $y1 + $well)}]]
+}
+
+# Centroid rows, stacked in pairs. Returns the n-well box.
+proc agora::pair_stacked {type wf l plan dummies} {
+    namespace upvar ::agora::rule bus_clear clear bus_pitch pitch bus bus via via \
+        diff_enclosure enclosure metal1_enclosure metal1_enclosure nwell_enclosure well \
+        metal1_column column_width link_gap gap strap_gap strap_gap \
+        poly_contact_activ poly_contact_activ row_pitch row_pitch contact contact track track
+    set region [expr {$poly_contact_activ + $row_pitch + $contact + $metal1_enclosure}]
+    set middle [expr {2 * $clear + 4 * $pitch + $bus}]
+
+    # rows
+    set y [expr {$region}]
+    set drawn {}
+    set r 0
+    foreach sides $plan {
+        if {$r % 2 == 0} {
+            set side below
+            set depths {A 0 B 1}
+        } else {
+            set side above
+            set depths {B 0 A 1}
+        }
+        lassign [pair_row $sides $dummies $depths] fingers strips
+        lappend drawn [list [fingers $type $wf $l $fingers $strips 0 $y $side 1] $side $strips]
+        if {$r % 2 == 0} {
+            incr y [expr {$wf + $middle}]
+        } else {
+            incr y [expr {$wf + 2 * $region + $strap_gap}]
+        }
+        incr r
+    }
+    lassign [dict get [lindex $drawn 0 0] box] x0 - x1
+
+    # gate straps, GA out to the left link and GB to the right, each over the
+    # whole row
+    set left [expr {$x0 + $enclosure - $metal1_enclosure - $gap - $column_width}]
+    set right [expr {$x1 - $enclosure + $metal1_enclosure + $gap + $column_width}]
+    set ends {}
+    foreach item $drawn {
+        lassign $item row side
+        lassign [dict get $row box] - y0 - y1
+        foreach {net x1_strap x2_strap} [list GA $left [expr {$x1 - $enclosure + $metal1_enclosure}] \
+                GB [expr {$x0 + $enclosure - $metal1_enclosure}] $right] {
+            set depth [lsearch -exact [expr {$side eq "below" ? {GA GB} : {GB GA}}] $net]
+            set box [strap $net $x1_strap $x2_strap [gate_contact $side $y0 $wf $depth]]
+            dict lappend ends $net $box
+        }
+    }
+    foreach net {GA GB} x [list $left [expr {$right - $column_width}]] {
+        set boxes [dict get $ends $net]
+        pin $net metal1 {*}[lindex $boxes 0]
+        set bottom [tcl::mathfunc::min {*}[lmap box $boxes {lindex $box 1}]]
+        set top [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 3}]]
+        wire $net metal1 $x $bottom [expr {$x + $column_width}] $top
+    }
+
+    # columns and buses between the rows of each pair
+    set pair 0
+    set buses_all {}
+    foreach {lower upper} $drawn {
+        set row_lower [lindex $lower 0]
+        set base [expr {[lindex [dict get $row_lower box] 3] + $clear}]
+        set levels {}
+        foreach key {DA.below DB.below S DA.above DB.above} index {0 1 2 3 4} {
+            dict set levels $key [expr {$base + $index * $pitch}]
+        }
+        set reach {}
+        foreach item [list $lower $upper] {
+            lassign $item row side strips
+            lassign [dict get $row box] - y0 - y1
+            foreach net $strips x [dict get $row strips] {
+                set key [expr {$net eq "S" ? "S" : "$net.$side"}]
+                set level [dict get $levels $key]
+                if {$side eq "below"} {
+                    column $net $x [expr {$y0 + $enclosure - $metal1_enclosure}] [expr {$level + $bus}]
+                } else {
+                    column $net $x $level [expr {$y1 - $enclosure + $metal1_enclosure}]
+                }
+                via1 $net $x [expr {$level + $bus / 2}]
+                dict lappend reach $net $x
+            }
+        }
+
+        # drain buses over every unit, joined on Metal3 at the outer sources
+        set sources [lindex [dict get $row_lower strips] $dummies]
+        set sources [list $sources [lindex [dict get $row_lower strips] end-$dummies]]
+        set x1_bus [expr {[lindex $sources 0] - $via / 2 - 50}]
+        set x2_bus [expr {[lindex $sources 1] + $via / 2 + 50}]
+        set buses {}
+        foreach key {DA.below DB.below DA.above DB.above} {
+            set net [lindex [split $key .] 0]
+            dict set buses $key [bus $net $x1_bus $x2_bus [dict get $levels $key]]
+        }
+        set xs [dict get $reach S]
+        dict set buses S [bus S [expr {[tcl::mathfunc::min {*}$xs] - $via / 2 - 50}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $via / 2 + 50}] [dict get $levels S]]
+        foreach net {DA DB} x $sources {
+            set y1_jumper [expr {[dict get $levels $net.below] + ($bus - $via) / 2 - 50}]
+            set y2_jumper [expr {[dict get $levels $net.above] + ($bus + $via) / 2 + 50}]
+            wire $net metal3 [expr {$x - $track / 2}] $y1_jumper [expr {$x + $track / 2}] $y2_jumper
+            foreach side {below above} {
+                set y [expr {[dict get $levels $net.$side] + $bus / 2}]
+                cut $net via2 [expr {$x - $via / 2}] [expr {$y - $via / 2}] [expr {$x + $via / 2}] [expr {$y + $via / 2}]
+            }
+        }
+        if {$pair == 0} {
+            foreach key {DA.below DB.below S} {
+                pin [lindex [split $key .] 0] metal2 {*}[dict get $buses $key]
+            }
+        }
+        lappend buses_all [dict create DA [dict get $buses DA.below] DB [dict get $buses DB.above] \
+            S [dict get $buses S]]
+        incr pair
+    }
+    if {[llength $buses_all] > 1} {
+        pair_bus_links $buses_all $left $right
+    }
+
+    set bottom [lindex [dict get [lindex $drawn 0 0] box] 1]
+    set top [lindex [dict get [lindex $drawn end 0] box] 3]
+    return [list [expr {min($left, $x0 - $well)}] [expr {$bottom - $region}] \
+        [expr {max($right, $x1 + $well)}] [expr {$top + $region}]]
+}
+
+# Buses of stacked row pairs joined on Metal3 outside the gate links: DA on
+# the left from its bus next to the lower row, DB on the right from its bus
+# next to the upper row, S on both sides beyond them.
+proc agora::pair_bus_links {buses_all left right} {
+    namespace upvar ::agora::rule via via track track track_pitch track_pitch link_gap gap
+    set step [expr {$gap + $track}]
+    set links [list DA [expr {$left - $step}] DB [expr {$right + $step}] \
+        S [expr {$left - $step - $track_pitch}] S [expr {$right + $step + $track_pitch}]]
+    foreach {net x} $links {
+        set ys {}
+        foreach buses $buses_all {
+            lassign [dict get $buses $net] x1 y1 x2 y2
+            set y [expr {($y1 + $y2) / 2}]
+            lappend ys $y
+            if {$x < $x1} {
+                wire $net metal2 [expr {$x - $via / 2 - 50}] $y1 [expr {$x1 + $via}] $y2
+            } else {
+                wire $net metal2 [expr {$x2 - $via}] $y1 [expr {$x + $via / 2 + 50}] $y2
+            }
+            cut $net via2 [expr {$x - $via / 2}] [expr {$y - $via / 2}] [expr {$x + $via / 2}] [expr {$y + $via / 2}]
+        }
+        wire $net metal3 [expr {$x - $track / 2}] [expr {[tcl::mathfunc::min {*}$ys] - $via / 2 - 50}] \
+            [expr {$x + $track / 2}] [expr {[tcl::mathfunc::max {*}$ys] + $via / 2 + 50}]
+    }
 }

@@ -6,6 +6,7 @@ package ifneeded agora 0.1 [list apply {{dir} {
     source [file join $dir paint.tcl]
     source [file join $dir device.tcl]
     source [file join $dir pair.tcl]
+    source [file join $dir mirror.tcl]
     source [file join $dir ring.tcl]
     source [file join $dir mimshape.tcl]
     source [file join $dir mimarray.tcl]

@@ -108,3 +108,88 @@ proc agora::read_manifest {path} {
     }
     return $text
 }
+
+# MANIFEST FIGURES OF ROUTED CELLS
+
+# Centroid {x y} (um) of each device, from the centres of its painted fingers.
+proc agora::centroids {} {
+    variable fingers
+    set sums {}
+    foreach finger $fingers {
+        lassign $finger owner - - - - - x y
+        dict lappend sums $owner [list $x $y]
+    }
+    set result {}
+    dict for {owner points} $sums {
+        set n [llength $points]
+        set x [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 0}]] / double($n)}]
+        set y [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 1}]] / double($n)}]
+        dict set result $owner [list [format %.4f [expr {$x / 1000.0}]] [format %.4f [expr {$y / 1000.0}]]]
+    }
+    return [dict create centroids $result]
+}
+
+proc agora::overlap {a b} {
+    lassign $a x1 y1 x2 y2
+    lassign $b u1 v1 u2 v2
+    return [expr {$x1 < $u2 && $u1 < $x2 && $y1 < $v2 && $v1 < $y2}]
+}
+
+# Wire length (um) by layer, contacts and vias of each net, and the shapes of
+# other nets that each net crosses on another layer. Shapes of two nets that
+# touch on one layer are a short, and stop the drawing.
+proc agora::net_summary {} {
+    variable wires
+    variable cuts
+    set lengths {}
+    foreach shape $wires {
+        lassign $shape net layer x1 y1 x2 y2
+        dict incr lengths "$net $layer" [expr {max($x2 - $x1, $y2 - $y1)}]
+    }
+    set counts {}
+    foreach shape $cuts {
+        lassign $shape net layer
+        dict incr counts "$net $layer"
+    }
+    set nets {}
+    foreach net [lsort -unique [lmap shape [concat $wires $cuts] {lindex $shape 0}]] {
+        dict set nets $net [dict create length {} cuts {}]
+    }
+    dict for {key length} $lengths {
+        lassign $key net layer
+        dict set nets $net length $layer [um $length]
+    }
+    dict for {key count} $counts {
+        lassign $key net layer
+        dict set nets $net cuts $layer $count
+    }
+
+    set crossings {}
+    set count [llength $wires]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $wires $i] net layer
+        set box [lrange [lindex $wires $i] 2 5]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $wires $j] other other_layer
+            if {$other eq $net} continue
+            set other_box [lrange [lindex $wires $j] 2 5]
+            if {$layer eq $other_layer} {
+                lassign $box x1 y1 x2 y2
+                if {[overlap [list [expr {$x1 - 1}] [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]] $other_box]} {
+                    error "agora: $net and $other touch on $layer at [lmap value $box {um $value}]"
+                }
+                continue
+            }
+            if {[overlap $box $other_box]} {
+                dict incr crossings "$net $other"
+                dict incr crossings "$other $net"
+            }
+        }
+    }
+    set by_net {}
+    dict for {key count} $crossings {
+        lassign $key net other
+        dict set by_net $net $other $count
+    }
+    return [dict create nets $nets crossings $by_net]
+}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=agora
-format="*agora pair @name DA=@@DA DB=@@DB GA=@@GA GB=@@GB S=@@S B=@@B | type=@type w=@w l=@l nf=@nf pattern=@pattern dummies=@dummies sensitive=@sensitive"
-template="name=x1 type=nmos w=8 l=1 nf=2 pattern=interdigitated dummies=1 sensitive=0"
+format="*agora pair @name DA=@@DA DB=@@DB GA=@@GA GB=@@GB S=@@S B=@@B | type=@type w=@w l=@l nf=@nf pattern=@pattern rows=@rows dummies=@dummies sensitive=@sensitive"
+template="name=x1 type=nmos w=8 l=1 nf=4 pattern=centroid rows=2 dummies=1 sensitive=0"
 }
 V {}
 S {}
@@ -31,4 +31,4 @@ T {S} 5 -57.5 0 0 0.2 0.2 {}
 T {B} 5 42.5 0 0 0.2 0.2 {}
 T {@name} 65 -75 0 0 0.2 0.2 {}
 T {@type pair @pattern} -55 -7.5 0 0 0.15 0.15 {}
-T {w=@w l=@l nf=@nf d=@dummies} -55 7.5 0 0 0.15 0.15 {}
+T {w=@w l=@l nf=@nf r=@rows d=@dummies} -55 7.5 0 0 0.15 0.15 {}

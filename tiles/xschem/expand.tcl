@@ -2,10 +2,13 @@ namespace eval agora {
     variable grid 5                                  ;# nm
     variable kit_models {nmos sg13_hv_nmos pmos sg13_hv_pmos}
     variable kit_minimum_length {nmos 450 pmos 400}   ;# nm
-    variable symbol_pins {device {D G S B} pair {DA DB GA GB S B} ring {TIE} mimarray {TOP BOT DUM}}
+    variable symbol_pins {
+        device {D G S B} pair {DA DB GA GB S B} mirror {S G GC D B} ring {TIE} mimarray {TOP BOT DUM}
+    }
     variable symbol_keys {
         device {type w l nf sensitive}
-        pair {type w l nf pattern dummies sensitive}
+        pair {type w l nf pattern rows dummies sensitive}
+        mirror {type w l wc lc ratio dummies sensitive diode}
         ring {kind width}
         mimarray {w l groups rings pitch}
     }
@@ -60,6 +63,39 @@ proc agora::count {name key value} {
     return $value
 }
 
+# Branch sizes of a mirror in units: a comma list, or a Tcl list as a caller
+# may pass it, of two or more whole numbers of 1 or more.
+proc agora::ratio {name value} {
+    if {[string first , $value] >= 0} {
+        set items [lmap item [split $value ,] {string trim $item}]
+    } elseif {[catch {llength $value}]} {
+        refuse $name "has ratio = '$value', not a list"
+    } else {
+        set items $value
+    }
+    if {[llength $items] == 0} {
+        refuse $name "has an empty ratio"
+    }
+    foreach item $items {
+        if {$item eq ""} {
+            refuse $name "has ratio = '$value', with an empty entry"
+        }
+        if {![regexp {^[0-9]+$} $item]} {
+            refuse $name "has ratio = '$value', with '$item', not a whole number"
+        }
+        if {![regexp {^[1-9][0-9]*$} $item]} {
+            if {[regexp {^0+$} $item]} {
+                refuse $name "has ratio = '$value', with '$item', below 1"
+            }
+            refuse $name "has ratio = '$value', with '$item', a count with a leading zero"
+        }
+    }
+    if {[llength $items] < 2} {
+        refuse $name "has ratio = '$value', fewer than two branches"
+    }
+    return $items
+}
+
 proc agora::choice {name key value choices} {
     if {$value ni $choices} {
         refuse $name "has $key = '$value', not [join $choices { or }]"
@@ -71,7 +107,6 @@ proc agora::choice {name key value choices} {
 proc agora::attributes {kind name nets params} {
     variable grid
     variable kit_models
-    variable kit_minimum_length
     variable symbol_pins
     variable symbol_keys
 
@@ -102,9 +137,11 @@ proc agora::attributes {kind name nets params} {
     dict for {key value} $params {
         switch -- $key {
             type {set value [choice $name $key $value [dict keys $kit_models]]}
-            w - l - width {set value [nanometres $name $key $value]}
-            nf - dummies {set value [count $name $key $value]}
-            pattern {set value [choice $name $key $value interdigitated]}
+            w - l - wc - lc - width {set value [nanometres $name $key $value]}
+            nf - rows - dummies {set value [count $name $key $value]}
+            pattern {set value [choice $name $key $value {interdigitated centroid}]}
+            ratio {set value [ratio $name $value]}
+            diode {set value [choice $name $key $value {none reference}]}
             kind {set value [choice $name $key $value {substrate nwell}]}
             sensitive {set value [choice $name $key $value {0 1}]}
             rings {set value [count $name $key $value]}
@@ -126,11 +163,10 @@ proc agora::attributes {kind name nets params} {
         }
         dict set result $key $value
     }
-    if {$kind eq "ring"} {
-        return $result
-    }
-    if {$kind eq "mimarray"} {
-        return [mim_attributes $name $nets $params $result]
+    switch -- $kind {
+        ring {return $result}
+        mimarray {return [mim_attributes $name $nets $params $result]}
+        mirror {return [mirror_attributes $name $nets $params $result]}
     }
 
     # device sizes
@@ -138,18 +174,89 @@ proc agora::attributes {kind name nets params} {
     if {$nf < 1} {
         refuse $name "has nf = $nf, below 1"
     }
-    set type [dict get $result type]
-    set minimum [dict get $kit_minimum_length $type]
-    if {[dict get $result l] < $minimum} {
-        refuse $name "has l = [dict get $params l] um, below the [microns $minimum] um minimum of [dict get $kit_models $type]"
-    }
+    kit_length $name l $params $result
     if {$kind eq "pair"} {
         if {$nf % 2} {
             refuse $name "has nf = $nf, and a pair needs an even nf"
         }
+        set rows [dict get $result rows]
+        if {[dict get $result pattern] eq "centroid"} {
+            if {$rows < 2 || $rows % 2} {
+                refuse $name "has rows = $rows, and pattern = centroid needs an even number of rows, at least 2"
+            }
+            if {$nf % (2 * $rows)} {
+                refuse $name "has nf = $nf, and pattern = centroid with $rows rows needs a multiple of [expr {2 * $rows}]"
+            }
+        } else {
+            if {$rows != 1} {
+                refuse $name "has rows = $rows, and pattern = interdigitated needs rows = 1"
+            }
+            if {$nf < 4} {
+                refuse $name "has nf = $nf, below the 4 that pattern = interdigitated needs"
+            }
+        }
         if {[dict get $result w] % ($grid * $nf)} {
             refuse $name "has w = [dict get $params w] um, which does not split into $nf fingers on the 5 nm grid"
         }
+    }
+    return $result
+}
+
+proc agora::kit_length {name key params result} {
+    variable kit_models
+    variable kit_minimum_length
+    set type [dict get $result type]
+    set minimum [dict get $kit_minimum_length $type]
+    if {[dict get $result $key] < $minimum} {
+        refuse $name "has $key = [dict get $params $key] um, below the [microns $minimum] um minimum of [dict get $kit_models $type]"
+    }
+}
+
+proc agora::net_name {text} {
+    return [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $text]
+}
+
+proc agora::mirror_attributes {name nets params result} {
+    variable grid
+    foreach key {l lc} {
+        kit_length $name $key $params $result
+    }
+    foreach key {w wc} {
+        if {[dict get $result $key] % (2 * $grid)} {
+            refuse $name "has $key = [dict get $params $key] um, which does not split into 2 fingers on the 5 nm grid"
+        }
+    }
+
+    # drains, one per branch
+    set ratio [dict get $result ratio]
+    set drains [split [dict get $nets D] ,]
+    if {[llength $drains] != [llength $ratio]} {
+        refuse $name "has [llength $ratio] branches in ratio and [llength $drains] nets on D ([dict get $nets D])"
+    }
+    foreach net $drains {
+        if {![net_name $net]} {
+            refuse $name "has '$net' on D, not a net name"
+        }
+    }
+    if {[dict get $result diode] eq "reference" && [lindex $drains 0] ne [dict get $nets G]} {
+        refuse $name "has diode = reference, but its first net on D is [lindex $drains 0], not the G net [dict get $nets G]"
+    }
+
+    # Refuse a pin net named like an internal net, because the two would be
+    # joined in the reference without an error.
+    set pins [concat [lmap pin {S G GC B} {dict get $nets $pin}] $drains]
+    set k 0
+    foreach units $ratio {
+        for {set j 1} {$j <= $units} {incr j} {
+            set inner ${name}_m${k}_$j
+            if {![net_name $inner]} {
+                refuse $name "gives the internal net '$inner', not a plain SPICE name"
+            }
+            if {$inner in $pins} {
+                refuse $name "has the net $inner on a pin, which is the name of its internal net of unit $j of branch $k"
+            }
+        }
+        incr k
     }
     return $result
 }
@@ -183,12 +290,13 @@ proc agora::mim_attributes {name nets params result} {
 # NETLIST LINES
 
 proc agora::microns {size} {
-    return [string trimright [string trimright [format %d.%03d [expr {$size / 1000}] [expr {$size % 1000}]] 0] .]
+    # Write the whole micrometres with %s, because %d cuts a number wider than 64 bits.
+    return [string trimright [string trimright [format %s.%03d [expr {$size / 1000}] [expr {$size % 1000}]] 0] .]
 }
 
 proc agora::netlist {kind name nets params} {
     variable kit_models
-    if {$kind ni {device pair ring mimarray}} {
+    if {$kind ni {device pair mirror ring mimarray}} {
         error "agora::netlist: no symbol kind $kind"
     }
     set params [attributes $kind $name $nets $params]
@@ -211,12 +319,47 @@ proc agora::netlist {kind name nets params} {
                     [dict get $nets D$side] [dict get $nets G$side] [dict get $nets S] \
                     [dict get $nets B] $model [microns $w] $l $nf]
             }
-            set dummies [expr {2 * [dict get $params dummies]}]
+            set rows [expr {[dict get $params pattern] eq "centroid" ? [dict get $params rows] : 1}]
+            set dummies [expr {2 * [dict get $params dummies] * $rows}]
             if {$dummies > 0} {
                 set source [dict get $nets S]
                 lappend lines [format "X%s_DUM %s %s %s %s %s w=%su l=%su ng=%s" $name \
                     $source $source $source [dict get $nets B] $model \
                     [microns [expr {$dummies * $w / $nf}]] $l $dummies]
+            }
+        }
+        mirror {
+            set model [dict get $kit_models [dict get $params type]]
+            set w [dict get $params w]
+            set wc [dict get $params wc]
+            set l [microns [dict get $params l]]
+            set lc [microns [dict get $params lc]]
+            set source [dict get $nets S]
+            set bulk [dict get $nets B]
+            set lines {}
+
+            # Write one series stack per unit, because the layout joins each
+            # unit's mirror drain only to its own cascode source.
+            set k 0
+            foreach units [dict get $params ratio] drain [split [dict get $nets D] ,] {
+                for {set j 1} {$j <= $units} {incr j} {
+                    set inner ${name}_m${k}_$j
+                    lappend lines [format "X%s_M%s_%s %s %s %s %s %s w=%su l=%su ng=2" $name $k $j \
+                        $inner [dict get $nets G] $source $bulk $model [microns $w] $l]
+                    lappend lines [format "X%s_C%s_%s %s %s %s %s %s w=%su l=%su ng=2" $name $k $j \
+                        $drain [dict get $nets GC] $inner $bulk $model [microns $wc] $lc]
+                }
+                incr k
+            }
+            set dummies [dict get $params dummies]
+            if {$dummies > 0} {
+                lappend lines [format "X%s_DUM %s %s %s %s %s w=%su l=%su ng=%s" $name \
+                    $source $source $source $bulk $model \
+                    [microns [expr {$dummies * $w}]] $l [expr {2 * $dummies}]]
+                set cascode [dict get $nets GC]
+                lappend lines [format "X%s_DUMC %s %s %s %s %s w=%su l=%su ng=%s" $name \
+                    $cascode $cascode $cascode $bulk $model \
+                    [microns [expr {$dummies * $wc}]] $lc [expr {2 * $dummies}]]
             }
         }
         ring {

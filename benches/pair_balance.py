@@ -1,0 +1,232 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# cell: device type, ports
+CELLS = {
+    "pair_n_in": ("nmos", "INP INN DP DN TAIL VSS".split()),
+    "pair_p_in": ("pmos", "INP INN DP DN TAIL VDD VSS".split()),
+}
+DRAINS = ("DP", "DN")
+GATES = ("INP", "INN")
+NETS = DRAINS + GATES
+FREQUENCY = 1e6  # Hz
+
+# DC levels (V) away from the source rail: VSS for NMOS, VDD for PMOS. The
+# gates stand 1.1 V over the tail, past the threshold of either type, and the
+# drains 1.5 V past it, so each device conducts in saturation at every corner.
+LEVELS = {"TAIL": 0.5, "INP": 1.6, "INN": 1.6, "DP": 2.0, "DN": 2.0}
+
+# Suffixes as SPICE reads them, case aside, so a bare F is femto.
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:([fpanu])f?)?", re.IGNORECASE)
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def cell_table(cell):
+    if cell not in CELLS:
+        raise BenchError(f"no cell {cell}; the bench knows {', '.join(CELLS)}")
+    return CELLS[cell]
+
+
+# NETLIST
+# subcircuit lines, continuations joined
+def subcircuit(netlist, cell):
+    ports = cell_table(cell)[1]
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {netlist}: {error.strerror}")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if body is None:
+            if words[0].lower() == ".subckt" and len(words) >= 2 and words[1] == cell:
+                if words[2:] != ports:
+                    raise BenchError(f"{cell} has the ports {' '.join(words[2:])}, not {' '.join(ports)}")
+                body = []
+        elif words[0].lower() == ".ends":
+            return body
+        else:
+            body.append(line.strip())
+    if body is None:
+        raise BenchError(f"{netlist} has no subcircuit {cell}")
+    raise BenchError(f"the subcircuit {cell} in {netlist} has no .ends")
+
+
+def capacitance(text):
+    match = VALUE.fullmatch(text)
+    if not match:
+        return None
+    value = float(match.group(1)) * SCALES[(match.group(2) or "").lower()]
+    return value if math.isfinite(value) and value >= 0 else None
+
+
+# capacitors as (name, net, net, farads)
+def capacitors(body, cell):
+    found = []
+    for line in body:
+        words = line.split()
+        if words[0][0] not in "Cc":
+            continue
+        # Refuse any field after the value, since a multiplier or model there would change it.
+        if len(words) != 4:
+            raise BenchError(f"cannot read the capacitor '{line}' of {cell}: it takes two nets and a value")
+        value = capacitance(words[3])
+        if value is None:
+            raise BenchError(f"cannot read the value {words[3]} of the capacitor '{line}' of {cell}")
+        found.append((words[0], words[1], words[2], value))
+    return found
+
+
+# capacitance touching each net, names compared as SPICE does, case aside
+def net_capacitances(found, cell):
+    sums = {}
+    for net in NETS:
+        touching = [value for _, first, second, value in found if net.lower() in (first.lower(), second.lower())]
+        if not touching:
+            raise BenchError(f"no capacitor of {cell} touches {net}")
+        sums[net] = sum(touching)
+    return sums
+
+
+def mismatch(first, second):
+    mean = (first + second) / 2
+    if not mean > 0:
+        raise BenchError(f"no capacitance to compare: {first} F and {second} F")
+    return abs(first - second) / mean * 100
+
+
+# AC DECK
+# one copy per driven net
+def deck(header, netlist, cell, vdd):
+    kind, ports = cell_table(cell)
+    lines = [f"* {cell}: capacitance of each drain and gate at {FREQUENCY:g} Hz, devices biased",
+             f'.include "{header}"', f'.include "{netlist}"', f"VVDD VDD 0 dc {vdd:g}", "VVSS VSS 0 dc 0"]
+    for driven in NETS:
+        nodes = [f"{driven}_{port}" if port in LEVELS else port for port in ports]
+        lines.append(f"X{driven} {' '.join(nodes)} {cell}")
+        for port in ports:
+            if port in LEVELS:
+                level = LEVELS[port] if kind == "nmos" else vdd - LEVELS[port]
+                ac = " ac 1" if port == driven else ""
+                lines.append(f"V{driven}_{port} {driven}_{port} 0 dc {level:g}{ac}")
+    lines += [".control", "set numdgt=10", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+    for net in NETS:
+        name = f"c_{net.lower()}_total"
+        lines += [f"let {name} = -imag(i(v{net.lower()}_{net.lower()})) / (2 * pi * {FREQUENCY:g})", f"print {name}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def check_levels(cell, vdd):
+    kind = cell_table(cell)[0]
+    for port, level in LEVELS.items():
+        volts = level if kind == "nmos" else vdd - level
+        if not 0 < volts < vdd:
+            raise BenchError(f"{port} would sit at {volts:g} V, outside the supply of {vdd:g} V")
+
+
+def simulate(folder, text):
+    path = Path(folder) / "pair_balance.sp"
+    path.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"ngspice did not run: {error}")
+    (Path(folder) / "pair_balance.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice ended with {result.returncode}, see {folder}/pair_balance.out")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise BenchError(f"ngspice: {line.strip()}")
+    return result.stdout
+
+
+# total capacitance of each net (F)
+def read_totals(output):
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1).startswith("c_"):
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"cannot read {match.group(1)} in '{line.strip()}'")
+    totals = {}
+    for net in NETS:
+        name = f"c_{net.lower()}_total"
+        if name not in found:
+            raise BenchError(f"ngspice printed no {name}")
+        if not (math.isfinite(found[name]) and found[name] > 0):
+            raise BenchError(f"ngspice gave {net} a total capacitance of {found[name]}")
+        totals[net] = found[name]
+    return totals
+
+
+# COMMAND
+def run(folder, header, netlist, cell, vdd):
+    sums = net_capacitances(capacitors(subcircuit(netlist, cell), cell), cell)
+    check_levels(cell, vdd)
+    # Make the paths whole, since ngspice runs in the work folder.
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    totals = read_totals(simulate(folder, deck(header, netlist, cell, vdd)))
+    return {"sums": sums, "totals": totals, "drain": mismatch(*(sums[net] for net in DRAINS)),
+            "gate": mismatch(*(sums[net] for net in GATES))}
+
+
+def report(result):
+    for net in NETS:
+        print(f"c_{net.lower()}_ff = {result['sums'][net] * 1e15:.4f}")
+    print(f"drain_pct = {result['drain']:.4f}")
+    print(f"gate_pct = {result['gate']:.4f}")
+    for net in NETS:
+        print(f"c_{net.lower()}_total_ff = {result['totals'][net] * 1e15:.4f}")
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1:
+        print("pair_balance: give one cell, one of " + ", ".join(CELLS))
+        return 1
+    cell = arguments[0]
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"pair_balance: {', '.join(missing)} not set")
+        return 1
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        vdd = math.nan
+    if not (math.isfinite(vdd) and vdd > 0):
+        print(f"pair_balance: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']}, not a supply in volts")
+        return 1
+    try:
+        result = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     cell, vdd)
+    except BenchError as error:
+        print(f"pair_balance: {error}")
+        return 1
+    report(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

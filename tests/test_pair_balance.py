@@ -1,0 +1,281 @@
+import contextlib
+import io
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+from unittest import mock
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURES = ROOT / "tests" / "fixtures" / "pair_balance"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import pair_balance  # noqa: E402
+from pair_balance import BenchError  # noqa: E402
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+VDD = 3.3  # V, corner tt
+PORTS = "INP INN DP DN TAIL VSS"
+
+# hand sums of the copied pair_n_in (fF)
+N_IN = {"DP": 0.51409 + 0.00155 + 0.35626 + 1.27302 + 0.34014,
+        "DN": 0.51409 + 0.27427 + 0.04934 + 0.5221 + 0.57439,
+        "INP": 0.04934 + 0.35626 + 1.21793 + 0.44916 + 1.63389,
+        "INN": 0.27427 + 0.00155 + 1.21793 + 0.36989 + 2.09096}
+
+
+# header as the sign-off tool writes it at tt
+def tt_header():
+    sections = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"}
+    lines = [f".lib {MODELS}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".include {MODELS}/sg13g2_bondpad.lib", ".option seed=1", ".temp 27", f".param vdd={VDD}"]
+    return "* tt\n" + "\n".join(lines) + "\n"
+
+
+def spice_start():
+    osdi = sorted(OSDI.glob("*.osdi"))
+    if not osdi:
+        raise RuntimeError(f"no OSDI models in {OSDI}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    return "\n".join(lines + [f"osdi {path}" for path in osdi]) + "\n"
+
+
+def small_netlist(*capacitors, ports=PORTS, cell="pair_n_in"):
+    return f".subckt {cell} {ports}\n" + "".join(f"{line}\n" for line in capacitors) + f".ends {cell}\n"
+
+
+BALANCED = ("C0 DP VSS 2f", "C1 DN VSS 2f", "C2 INP VSS 3f", "C3 INN VSS 3f")
+
+
+class PairBalance(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        (ROOT / "build" / "test").mkdir(parents=True, exist_ok=True)
+        cls.folder = tempfile.TemporaryDirectory(prefix="pair_balance.", dir=ROOT / "build" / "test")
+        folder = Path(cls.folder.name)
+        (folder / ".spiceinit").write_text(spice_start())
+        cls.header = folder / "header_tt.spice"
+        cls.header.write_text(tt_header())
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def file(self, name, text):
+        path = Path(self.folder.name) / name
+        path.write_text(text)
+        return path
+
+    def sums(self, path, cell="pair_n_in"):
+        return pair_balance.net_capacitances(pair_balance.capacitors(pair_balance.subcircuit(path, cell), cell), cell)
+
+    # SUMS OF THE EXTRACTED CAPACITORS
+    def test_sums_of_real_extraction(self):
+        sums = self.sums(FIXTURES / "pair_n_in.spice")
+        for net, value in N_IN.items():
+            self.assertAlmostEqual(sums[net] * 1e15, value, places=9, msg=net)
+
+    def test_capacitor_between_pair_counts_for_both(self):
+        sums = self.sums(self.file("between.spice", small_netlist(*BALANCED, "C4 DP DN 1f", "C5 INN INP 0.5f")))
+        self.assertAlmostEqual(sums["DP"], 3e-15, delta=1e-24)
+        self.assertAlmostEqual(sums["DN"], 3e-15, delta=1e-24)
+        self.assertAlmostEqual(sums["INP"], 3.5e-15, delta=1e-24)
+        self.assertAlmostEqual(sums["INN"], 3.5e-15, delta=1e-24)
+
+    def test_net_names_case_aside(self):
+        sums = self.sums(self.file("case.spice", small_netlist(*BALANCED, "C4 dp vss 1f", "C5 Inn VSS 1f")))
+        self.assertAlmostEqual(sums["DP"], 3e-15, delta=1e-24)
+        self.assertAlmostEqual(sums["INN"], 4e-15, delta=1e-24)
+
+    def test_other_lines_ignored(self):
+        text = small_netlist("* comment", "X0 TAIL INP DP VSS sg13_hv_nmos ad=0.38p pd=2.38u w=2u l=1u",
+                             "+ pre_layout=0", *BALANCED, "C9 TAIL VSS 7f")
+        sums = self.sums(self.file("others.spice", text))
+        self.assertAlmostEqual(sums["DP"], 2e-15, delta=1e-24)
+
+    def test_suffix_values(self):
+        for text, value in (("5.1409e-16", 5.1409e-16), ("2f", 2e-15), ("2fF", 2e-15), ("2ff", 2e-15), ("2F", 2e-15),
+                            ("0.5p", 0.5e-12), ("0.5pF", 0.5e-12), ("300a", 3e-16), ("300aF", 3e-16),
+                            ("1e-3n", 1e-12), ("2nF", 2e-9), ("1u", 1e-6), ("1.5e-1f", 1.5e-16), (".5f", 0.5e-15)):
+            with self.subTest(text=text):
+                self.assertAlmostEqual(pair_balance.capacitance(text), value, delta=value * 1e-12)
+
+    def test_suffix_in_netlist(self):
+        sums = self.sums(self.file("suffix.spice", small_netlist("C0 DP VSS 1.5fF", "C1 DP INP 0.5f", "C2 DN VSS 2e-15",
+                                                                 "C3 INN VSS 0.003p", "C4 INP VSS 2500aF")))
+        self.assertAlmostEqual(sums["DP"], 2e-15, delta=1e-24)
+        self.assertAlmostEqual(sums["INN"], 3e-15, delta=1e-24)
+        self.assertAlmostEqual(sums["INP"], 3e-15, delta=1e-24)
+
+    def test_value_garbled(self):
+        for value in ("abc", "1.2.3", "2fFF", "2Ff2", "2m", "2meg", "2k", "-2f", "nan", "inf", "f", "2 f"):
+            with self.subTest(value=value):
+                path = self.file("garbled.spice", small_netlist(*BALANCED, f"C4 DP DN {value}"))
+                with self.assertRaisesRegex(BenchError, "cannot read"):
+                    self.sums(path)
+
+    def test_line_garbled(self):
+        for line in ("C4 DP DN", "C4 DP", "C4", "C4 DP DN 1f m=2", "C4 DP DN cmodel 1f"):
+            with self.subTest(line=line):
+                path = self.file("short.spice", small_netlist(*BALANCED, line))
+                with self.assertRaisesRegex(BenchError, "cannot read the capacitor"):
+                    self.sums(path)
+
+    def test_net_without_capacitor(self):
+        path = self.file("no_dn.spice", small_netlist("C0 DP VSS 2f", "C2 INP VSS 3f", "C3 INN VSS 3f"))
+        with self.assertRaisesRegex(BenchError, "touches DN"):
+            self.sums(path)
+
+    def test_net_missing_from_ports(self):
+        path = self.file("no_port.spice", small_netlist(*BALANCED, ports="INP INN DP TAIL VSS"))
+        with self.assertRaisesRegex(BenchError, "has the ports"):
+            self.sums(path)
+
+    def test_netlist_missing(self):
+        with self.assertRaisesRegex(BenchError, "cannot read the netlist"):
+            self.sums(Path(self.folder.name) / "none.spice")
+
+    def test_subcircuit_missing(self):
+        path = self.file("other.spice", small_netlist(*BALANCED, cell="pair_other"))
+        with self.assertRaisesRegex(BenchError, "no subcircuit pair_n_in"):
+            self.sums(path)
+
+    def test_subcircuit_unended(self):
+        path = self.file("unended.spice", f".subckt pair_n_in {PORTS}\n" + "\n".join(BALANCED) + "\n")
+        with self.assertRaisesRegex(BenchError, "no .ends"):
+            self.sums(path)
+
+    def test_unknown_cell(self):
+        with self.assertRaisesRegex(BenchError, "no cell pair_x"):
+            self.sums(FIXTURES / "pair_n_in.spice", "pair_x")
+
+    # MISMATCH
+    def test_mismatch_both_orders(self):
+        self.assertAlmostEqual(pair_balance.mismatch(2.1e-15, 1.9e-15), 10.0, places=9)
+        self.assertAlmostEqual(pair_balance.mismatch(1.9e-15, 2.1e-15), 10.0, places=9)
+
+    def test_drain_pct_unequal_both_orders(self):
+        first = self.sums(self.file("dp_more.spice", small_netlist("C0 DP VSS 2.2f", "C1 DN VSS 2f", *BALANCED[2:])))
+        second = self.sums(self.file("dn_more.spice", small_netlist("C0 DP VSS 2f", "C1 DN VSS 2.2f", *BALANCED[2:])))
+        drain = [pair_balance.mismatch(sums["DP"], sums["DN"]) for sums in (first, second)]
+        self.assertAlmostEqual(drain[0], 0.2 / 2.1 * 100, places=9)
+        self.assertAlmostEqual(drain[0], drain[1], places=12)
+
+    def test_mismatch_of_real_extraction(self):
+        self.assertAlmostEqual(pair_balance.mismatch(N_IN["DP"], N_IN["DN"]), 24.9305, places=3)
+
+    def test_mismatch_without_capacitance(self):
+        with self.assertRaisesRegex(BenchError, "no capacitance"):
+            pair_balance.mismatch(0.0, 0.0)
+
+    # NGSPICE OUTPUT
+    def test_totals_read(self):
+        text = "".join(f"c_{net.lower()}_total = {value:.10e}\n" for net, value in N_IN.items())
+        totals = pair_balance.read_totals("Circuit: pair\n" + text + "ngspice-45 done\n")
+        self.assertAlmostEqual(totals["INN"], N_IN["INN"], places=12)
+
+    def test_totals_garbled(self):
+        for value in ("abc", "nan", "0", "-1e-15"):
+            with self.subTest(value=value):
+                text = "".join(f"c_{net.lower()}_total = {value if net == 'DN' else '1e-15'}\n" for net in N_IN)
+                with self.assertRaisesRegex(BenchError, "c_dn_total|DN"):
+                    pair_balance.read_totals(text)
+
+    def test_totals_missing(self):
+        text = "".join(f"c_{net.lower()}_total = 1e-15\n" for net in ("DP", "DN", "INP"))
+        with self.assertRaisesRegex(BenchError, "no c_inn_total"):
+            pair_balance.read_totals(text)
+
+    # DECK
+    def test_deck_drives_one_net_per_copy(self):
+        text = pair_balance.deck("h.spice", "n.spice", "pair_p_in", VDD)
+        self.assertEqual(text.count(" ac 1"), 4)
+        self.assertIn("\nXDP DP_INP DP_INN DP_DP DP_DN DP_TAIL VDD VSS pair_p_in\n", text)
+        self.assertIn("\nVDP_DP DP_DP 0 dc 1.3 ac 1\n", text)
+        self.assertIn("\nVDP_TAIL DP_TAIL 0 dc 2.8\n", text)
+        self.assertIn("\nVINN_INN INN_INN 0 dc 1.7 ac 1\n", text)
+
+    def test_levels_within_supply(self):
+        for cell in pair_balance.CELLS:
+            with self.subTest(cell=cell):
+                self.assertIsNone(pair_balance.check_levels(cell, 3.1))
+                with self.assertRaisesRegex(BenchError, "outside the supply"):
+                    pair_balance.check_levels(cell, 1.8)
+
+    # SIMULATION AT TT
+    def simulate(self, name, netlist, cell):
+        work = Path(self.folder.name) / name
+        work.mkdir()
+        with mock.patch.dict(os.environ, {"SPICE_USERINIT_DIR": self.folder.name}):
+            return pair_balance.run(work, self.header, netlist, cell, VDD)
+
+    def test_real_extractions(self):
+        for cell in pair_balance.CELLS:
+            with self.subTest(cell=cell):
+                result = self.simulate(cell, FIXTURES / f"{cell}.spice", cell)
+                for net in pair_balance.NETS:
+                    self.assertGreater(result["totals"][net], result["sums"][net], net)
+                # The devices of both sides are alike, so the totals differ by the wiring alone.
+                wiring = result["sums"]["DP"] - result["sums"]["DN"]
+                self.assertAlmostEqual(result["totals"]["DP"] - result["totals"]["DN"], wiring, delta=abs(wiring) * 0.01)
+
+    def test_ngspice_fails(self):
+        path = self.file("unknown_device.spice", small_netlist(*BALANCED, "X0 DP INP TAIL VSS no_such_device w=2u l=1u"))
+        with self.assertRaisesRegex(BenchError, "ngspice"):
+            self.simulate("unknown_device", path, "pair_n_in")
+
+    # COMMAND
+    def command(self, arguments, environment):
+        output = io.StringIO()
+        with mock.patch.dict(os.environ, environment), contextlib.redirect_stdout(output):
+            for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+                if name not in environment:
+                    os.environ.pop(name, None)
+            code = pair_balance.main(arguments)
+        return code, output.getvalue()
+
+    def signoff_environment(self, name, netlist):
+        work = Path(self.folder.name) / name
+        work.mkdir()
+        return {"SIGNOFF_DIR": str(work), "SIGNOFF_HEADER": str(self.header), "SIGNOFF_NETLIST": str(netlist),
+                "SIGNOFF_VDD": str(VDD), "SPICE_USERINIT_DIR": self.folder.name}
+
+    def test_main_without_cell(self):
+        code, output = self.command([], self.signoff_environment("no_cell", FIXTURES / "pair_n_in.spice"))
+        self.assertEqual(code, 1)
+        self.assertIn("give one cell", output)
+
+    def test_main_without_signoff_netlist(self):
+        environment = self.signoff_environment("no_netlist", FIXTURES / "pair_n_in.spice")
+        del environment["SIGNOFF_NETLIST"]
+        code, output = self.command(["pair_n_in"], environment)
+        self.assertEqual(code, 1)
+        self.assertIn("SIGNOFF_NETLIST", output)
+
+    def test_main_netlist_missing(self):
+        code, output = self.command(["pair_n_in"], self.signoff_environment("missing", Path(self.folder.name) / "none.spice"))
+        self.assertEqual(code, 1)
+        self.assertIn("cannot read the netlist", output)
+        self.assertNotIn("=", output)
+
+    def test_main_prints_figures(self):
+        code, output = self.command(["pair_n_in"], self.signoff_environment("main", FIXTURES / "pair_n_in.spice"))
+        self.assertEqual(code, 0, output)
+        figures = {}
+        for line in output.splitlines():
+            name, value = (word.strip() for word in line.split("="))
+            figures[name] = float(value)
+        expected = ["c_dp_ff", "c_dn_ff", "c_inp_ff", "c_inn_ff", "drain_pct", "gate_pct",
+                    "c_dp_total_ff", "c_dn_total_ff", "c_inp_total_ff", "c_inn_total_ff"]
+        self.assertEqual(list(figures), expected)
+        self.assertAlmostEqual(figures["c_dp_ff"], N_IN["DP"], places=4)
+        self.assertAlmostEqual(figures["drain_pct"], 24.9305, places=3)
+        self.assertAlmostEqual(figures["gate_pct"], abs(N_IN["INP"] - N_IN["INN"]) / ((N_IN["INP"] + N_IN["INN"]) / 2) * 100,
+                               places=3)
+
+
+if __name__ == "__main__":
+    unittest.main()

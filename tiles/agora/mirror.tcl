@@ -1,0 +1,384 @@
+namespace eval agora::rule {
+    variable island_space 210         ;# Act.b between cascode islands
+}
+
+# INTERLEAVE
+#
+# Branch of each unit position along the row, for unit counts per branch.
+# Mirrored pairs of positions go to one branch each, so a branch of even
+# count sits on the row centre. The odd units take the centre position (the
+# smallest odd branch) and then the innermost pairs, split between two odd
+# branches. The other pairs go out from the centre in turn to the branch
+# furthest behind its share.
+proc agora::mirror_order {counts} {
+    set total [tcl::mathop::+ {*}$counts]
+    set slots [lrepeat $total -]
+    set inner [expr {($total - 1) / 2}]
+    set pairs {}
+    for {set i $inner} {$i >= 0} {incr i -1} {
+        if {$total - 1 - $i != $i} {
+            lappend pairs [list $i [expr {$total - 1 - $i}]]
+        }
+    }
+
+    # odd units
+    set odd {}
+    set branch 0
+    foreach count $counts {
+        if {$count % 2} {
+            lappend odd [list $count $branch]
+        }
+        incr branch
+    }
+    set odd [lmap item [lsort -integer -index 0 [lsort -integer -index 1 $odd]] {lindex $item 1}]
+    if {$total % 2} {
+        lset slots $inner [lindex $odd 0]
+        set odd [lrange $odd 1 end]
+    }
+    set flip 0
+    foreach {first second} $odd {
+        lassign [lindex $pairs 0] left right
+        set pairs [lrange $pairs 1 end]
+        if {$flip} {
+            lassign [list $first $second] second first
+        }
+        lset slots $left $first
+        lset slots $right $second
+        set flip [expr {!$flip}]
+    }
+
+    # mirrored pairs
+    set need {}
+    set given {}
+    set branch 0
+    foreach count $counts {
+        dict set need $branch [expr {$count / 2}]
+        dict set given $branch 0
+        incr branch
+    }
+    foreach pair $pairs {
+        set best -1
+        set best_key {}
+        dict for {branch wanted} $need {
+            set left [expr {$wanted - [dict get $given $branch]}]
+            if {$left <= 0} continue
+            set key [list [expr {double($left) / $wanted}] $wanted [expr {-$branch}]]
+            if {$best < 0 || [mirror_ahead $key $best_key]} {
+                set best $branch
+                set best_key $key
+            }
+        }
+        dict incr given $best
+        lassign $pair left right
+        lset slots $left $best
+        lset slots $right $best
+    }
+    return $slots
+}
+
+proc agora::mirror_ahead {key other} {
+    foreach a $key b $other {
+        if {$a > $b} {
+            return 1
+        }
+        if {$a < $b} {
+            return 0
+        }
+    }
+    return 0
+}
+
+# Centroid offset of each branch from the row centre, in unit positions.
+proc agora::order_offsets {order} {
+    set centre [expr {([llength $order] - 1) / 2.0}]
+    set sums {}
+    set position 0
+    foreach branch $order {
+        dict lappend sums $branch [expr {$position - $centre}]
+        incr position
+    }
+    set result {}
+    foreach branch [lsort -integer [dict keys $sums]] {
+        set values [dict get $sums $branch]
+        dict set result $branch [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    }
+    return $result
+}
+
+# Unit counts from "1,4,4" or a Tcl list.
+proc agora::mirror_ratio {text} {
+    if {[string first , $text] >= 0} {
+        set items [split $text ,]
+    } elseif {[catch {llength $text}]} {
+        fail mirror "parameter 'ratio' = '$text' is not a list"
+    } else {
+        set items $text
+    }
+    if {[llength $items] == 0} {
+        fail mirror "parameter 'ratio' is empty"
+    }
+    foreach item $items {
+        set item [string trim $item]
+        if {![regexp {^[1-9][0-9]*$} $item]} {
+            fail mirror "parameter 'ratio' holds '$item', which is not a whole number of units above 0"
+        }
+    }
+    if {[llength $items] < 2} {
+        fail mirror "parameter 'ratio' = '$text' has one branch, and a mirror needs a reference and an output"
+    }
+    return [lmap item $items {string trim $item}]
+}
+
+# CASCODED MIRROR
+#
+# Mirror units on a lower row, each two fingers of w/2 around its own drain
+# with the sources shared, and over each one its cascode on an island of its
+# own, two fingers of wc/2 around the branch drain. Between the rows, from
+# the bottom: the source bus S, the Metal1 jog of each unit from its mirror
+# drain to its cascode sources, and one drain bus per branch. The mirror
+# gates are strapped below the lower row (G), the cascode gates above the
+# upper row (GC). Dummy fingers end the lower row, tied to S, and dummy
+# islands end the upper row, tied to GC. A diode-connected reference drops
+# from its drain bus to the G strap on Metal3.
+proc agora::mirror {given} {
+    set params [params mirror {
+        {type type -}
+        {w length -}
+        {l length -}
+        {wc length -}
+        {lc length -}
+        {ratio list -}
+        {dummies count:0 =}
+        {sensitive flag =}
+        {diode choice:none,reference =}
+    } $given]
+    set counts [mirror_ratio [dict get $params ratio]]
+    set wf [device_checks mirror [dict merge $params {nf 2}]]
+    set wfc [device_checks mirror [dict merge $params {nf 2}] wc lc]
+    set dummies [dict get $params dummies]
+    set diode [expr {[dict get $params diode] eq "reference"}]
+
+    set name "agora_mirror_[dict get $params type]"
+    foreach key {w l wc lc} {
+        append name "_$key[name_number [dict get $params $key]]"
+    }
+    set list [join $counts x]
+    append name "_r$list"
+    if {[string length $name] > $::agora::rule::name_most} {
+        set name "[string range $name 0 end-[string length $list]][llength $counts]b[format %08x [zlib crc32 $list]]"
+    }
+    append name "_d$dummies"
+    if {$diode} {
+        append name "_ref"
+    }
+    if {[dict get $params sensitive]} {
+        append name "_sensitive"
+    }
+    if {![open_cell $name]} {
+        return $name
+    }
+
+    set type [dict get $params type]
+    set l [to_nm mirror l [dict get $params l]]
+    set lc [to_nm mirror lc [dict get $params lc]]
+    set order [mirror_order $counts]
+    set geometry [mirror_draw $type $wf $l $wfc $lc $order $dummies $diode]
+
+    set tags [expr {[dict get $params sensitive] ? "sensitive" : ""}]
+    set model [dict get $::agora::models $type]
+    set meant {}
+    set ports {S G GC}
+    set branch 0
+    foreach count $counts {
+        set drain [expr {$diode && $branch == 0 ? "G" : "D$branch"}]
+        if {$drain ne "G"} {
+            lappend ports $drain
+        }
+        for {set unit 1} {$unit <= $count} {incr unit} {
+            lappend meant [list M${branch}_$unit $model m${branch}_$unit G S B $tags]
+            lappend meant [list C${branch}_$unit $model $drain GC m${branch}_$unit B $tags]
+        }
+        incr branch
+    }
+    lappend ports B
+    if {$dummies > 0} {
+        lappend meant [list DUM $model S S S B dummy] [list DUMC $model GC GC GC B dummy]
+    }
+    set devices [collect mirror $meant]
+    set bbox [close_cell $name]
+    write_views $name mirror $params $ports $devices $bbox \
+        [dict merge [centroids] [net_summary] [dict create order $order \
+            offsets [mirror_offsets [dict get $geometry pitch]] pitch [dict get $geometry pitch]]]
+    return $name
+}
+
+# Centroid offset of each branch's mirror fingers from the centre of all
+# mirror fingers, in finger pitches (half the unit pitch, um).
+proc agora::mirror_offsets {pitch} {
+    variable fingers
+    set xs {}
+    foreach finger $fingers {
+        lassign $finger owner - - - - - x
+        if {[regexp {^M([0-9]+)_[0-9]+$} $owner -> branch]} {
+            dict lappend xs $branch $x
+        }
+    }
+    set all [concat {*}[dict values $xs]]
+    set centre [expr {[tcl::mathop::+ {*}$all] / double([llength $all])}]
+    set result {}
+    foreach branch [lsort -integer [dict keys $xs]] {
+        set values [dict get $xs $branch]
+        set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+        dict set result $branch [format %.4f [expr {($mean - $centre) / ($pitch * 500.0)}]]
+    }
+    return $result
+}
+
+# Paints both rows and their wiring. Returns the unit pitch (um).
+proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
+    namespace upvar ::agora::rule inner_strip inner end_strip end bus_clear clear \
+        bus bus bus_pitch pitch via via metal1_column column_width metal1_enclosure m1_enclosure \
+        diff_enclosure enclosure island_space island_space nwell_enclosure well \
+        track track contact contact metal2_least_length m2_least poly_contact_activ clear_gate \
+        row_pitch row_pitch
+    set island [expr {2 * $lc + 2 * $end + $inner}]
+    set unit_pitch [expr {max(2 * $l + 2 * $inner, $island + $island_space)}]
+    set source_strip [expr {$unit_pitch - 2 * $l - $inner}]
+    set branches [lsort -integer -unique $order]
+
+    # mirror row
+    set fingers [lrepeat $dummies {DUM S top}]
+    set strips [lrepeat [expr {$dummies + 1}] S]
+    set units {}
+    set seen {}
+    foreach branch $order {
+        dict incr seen $branch
+        set unit ${branch}_[dict get $seen $branch]
+        lappend units $unit
+        lappend fingers [list M$unit G 0] [list M$unit G 0]
+        lappend strips m$unit S
+    }
+    lappend fingers {*}[lrepeat $dummies {DUM S top}]
+    lappend strips {*}[lrepeat $dummies S]
+    set widths {}
+    foreach net [lrange $strips 1 end-1] {
+        lappend widths [expr {$net eq "S" ? $source_strip : $inner}]
+    }
+    set lower [fingers $type $wf $l $fingers $strips 0 0 below 0 $widths]
+    lassign [dict get $lower box] x0 y0 x1 y1
+    set unit_gates [lmap gate [dict get $lower gates] {lindex $gate 1}]
+    set half [expr {$contact / 2 + $m1_enclosure}]
+    set g_strap [strap G [expr {[tcl::mathfunc::min {*}$unit_gates] - $half}] \
+        [expr {[tcl::mathfunc::max {*}$unit_gates] + $half}] [gate_contact below $y0 $wf 0]]
+    pin G metal1 {*}$g_strap
+
+    # levels between the rows
+    set source_level [expr {$y1 + $clear}]
+    set dummy_top [expr {[lindex [gate_contact above $y0 $wf 0] 1] + $m1_enclosure}]
+    set jog_bottom [expr {max($source_level + $bus, $dummy_top) + 180}]
+    set jog_top [expr {$jog_bottom + $column_width}]
+    set lowest [expr {$jog_top + 180}]
+    set levels {}
+    set index 0
+    foreach branch [lreverse $branches] {
+        dict set levels $branch [expr {$lowest + $index * $pitch}]
+        incr index
+    }
+    set upper_y [expr {$lowest + ($index - 1) * $pitch + $bus + $clear}]
+
+    # source bus
+    set reach {}
+    foreach net $strips x [dict get $lower strips] {
+        if {$net eq "S"} {
+            column S $x [expr {$y0 + $enclosure - $m1_enclosure}] [expr {$source_level + $bus}]
+            via1 S $x [expr {$source_level + $bus / 2}]
+            lappend reach $x
+        } else {
+            column $net $x [expr {$y0 + $enclosure - $m1_enclosure}] $jog_top
+        }
+    }
+    set source_bus [bus S [expr {[tcl::mathfunc::min {*}$reach] - $via / 2 - 50}] \
+        [expr {[tcl::mathfunc::max {*}$reach] + $via / 2 + 50}] $source_level]
+    pin S metal2 {*}$source_bus
+
+    # cascode islands over the units, dummy islands beyond
+    set drains [lmap net $strips x [dict get $lower strips] {
+        if {[string match m* $net]} {list $net $x} else continue
+    }]
+    set gc_gates {}
+    set drain_reach {}
+    set islands {}
+    set top_cover [expr {$upper_y + $wfc - $enclosure + $m1_enclosure}]
+    foreach item $drains branch $order unit $units {
+        lassign $item net x
+        set drain [expr {$diode && $branch == 0 ? "G" : "D$branch"}]
+        set left [expr {$x - $inner / 2 - $lc - $end}]
+        set row [fingers $type $wfc $lc [lrepeat 2 [list C$unit GC 0]] [list $net $drain $net] \
+            $left $upper_y above]
+        lassign [dict get $row strips] source_left drain_x source_right
+        foreach xs [list $source_left $source_right] {
+            column $net $xs $jog_bottom $top_cover
+        }
+        wire $net metal1 [expr {$source_left - $column_width / 2}] $jog_bottom \
+            [expr {$source_right + $column_width / 2}] $jog_top
+        set level [dict get $levels $branch]
+        column $drain $drain_x $level $top_cover
+        via1 $drain $drain_x [expr {$level + $bus / 2}]
+        dict lappend drain_reach $branch $drain_x
+        lappend gc_gates {*}[lmap gate [dict get $row gates] {lindex $gate 1}]
+        lappend islands [dict get $row box]
+    }
+    set outer [list [lindex $islands 0 0] [lindex $islands end 2]]
+    if {$dummies > 0} {
+        set span [expr {2 * $end + $dummies * $lc + ($dummies - 1) * $inner}]
+        foreach left [list [expr {[lindex $outer 0] - $island_space - $span}] [expr {[lindex $outer 1] + $island_space}]] {
+            set row [fingers $type $wfc $lc [lrepeat $dummies {DUMC GC 0}] \
+                [lrepeat [expr {$dummies + 1}] GC] $left $upper_y above]
+            set strap_bottom [lindex [gate_contact above $upper_y $wfc 0] 0]
+            foreach xs [dict get $row strips] {
+                column GC $xs [expr {$upper_y + $enclosure - $m1_enclosure}] $strap_bottom
+            }
+            lappend gc_gates {*}[lmap gate [dict get $row gates] {lindex $gate 1}] {*}[dict get $row strips]
+            lappend islands [dict get $row box]
+        }
+    }
+    set gc_strap [strap GC [expr {[tcl::mathfunc::min {*}$gc_gates] - $half}] \
+        [expr {[tcl::mathfunc::max {*}$gc_gates] + $half}] [gate_contact above $upper_y $wfc 0]]
+    pin GC metal1 {*}$gc_strap
+
+    # drain buses
+    foreach branch $branches {
+        set xs [dict get $drain_reach $branch]
+        set drain [expr {$diode && $branch == 0 ? "G" : "D$branch"}]
+        set box [bus $drain [expr {[tcl::mathfunc::min {*}$xs] - $via / 2 - 50}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $via / 2 + 50}] [dict get $levels $branch]]
+        if {!($diode && $branch == 0)} {
+            pin D$branch metal2 {*}$box
+        }
+    }
+
+    # diode: reference drain bus down to the G strap
+    if {$diode} {
+        set x [lindex [dict get $drain_reach 0] 0]
+        set y_bus [expr {[dict get $levels 0] + $bus / 2}]
+        lassign $g_strap - strap_bottom - strap_top
+        set y_strap [expr {($strap_bottom + $strap_top) / 2}]
+        via1 G $x $y_strap
+        wire G metal2 [expr {$x - $bus / 2}] [expr {$y_strap - $m2_least / 2}] [expr {$x + $bus / 2}] [expr {$y_strap + $m2_least / 2}]
+        foreach y [list $y_strap $y_bus] {
+            cut G via2 [expr {$x - $via / 2}] [expr {$y - $via / 2}] [expr {$x + $via / 2}] [expr {$y + $via / 2}]
+        }
+        wire G metal3 [expr {$x - $track / 2}] [expr {$y_strap - $via / 2 - 50}] \
+            [expr {$x + $track / 2}] [expr {$y_bus + $via / 2 + 50}]
+    }
+
+    if {$type eq "pmos"} {
+        set top [lindex [gate_contact above $upper_y $wfc 0] 1]
+        set bottom [lindex [gate_contact below $y0 $wf 0] 0]
+        set left [tcl::mathfunc::min $x0 {*}[lmap box $islands {lindex $box 0}]]
+        set right [tcl::mathfunc::max $x1 {*}[lmap box $islands {lindex $box 2}]]
+        rect nwell [expr {$left - $well}] [expr {min($bottom - $m1_enclosure, $y0 - $well)}] \
+            [expr {$right + $well}] [expr {max($top + $m1_enclosure, $upper_y + $wfc + $well)}]
+    }
+    return [dict create pitch [um $unit_pitch]]
+}
