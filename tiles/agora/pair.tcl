@@ -175,9 +175,11 @@ proc agora::pair_single {type wf l sides dummies} {
         pin $net metal1 {*}[lindex [dict get $straps $net] 0]
     }
 
+    # The lowest bus stays clear of the poly ends, which only it could cross.
     set levels {}
+    set base [expr {$y1 + max($clear, $::agora::rule::gate_extension + 20)}]
     foreach net {DA S DB} index {0 1 2} {
-        dict set levels $net [expr {$y1 + $clear + $index * $pitch}]
+        dict set levels $net [expr {$base + $index * $pitch}]
     }
     set top [expr {[dict get $levels DB] + $bus}]
     set reach {}

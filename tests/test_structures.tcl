@@ -1,0 +1,509 @@
+# tcltest reads argv, which holds Magic's own options
+set argv {}
+
+# Magic carries on after a script error, so any error ends in exit 1 here.
+if {[catch {
+    package require tcltest
+    namespace import tcltest::*
+
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    lappend auto_path [file join $root tiles]
+    package require agora
+
+    set run [file join $root build test structures.[pid]]
+    set cells [file join $run cells]
+    set refused [file join $run refused]
+    file delete -force $run
+    file mkdir $cells $refused
+    set agora::outdir $cells
+
+    # HELPERS
+
+    # refused call, own folder
+    proc refusal {generator params} {
+        set agora::outdir $::refused
+        set failed [catch {agora::$generator $params} message options]
+        set agora::outdir $::cells
+        set files [glob -nocomplain -directory $::refused *.mag *.spice *.manifest]
+        file delete {*}$files
+        if {!$failed} {
+            return "accepted as $message"
+        }
+        set code [dict get $options -errorcode]
+        if {$code ne [list AGORA PARAM $generator]} {
+            return "errorcode '$code', not a refused parameter: $message"
+        }
+        return "[llength $files] files: $message"
+    }
+
+    # accepted call, views written
+    proc drawn {generator params} {
+        set name [agora::$generator $params]
+        llength [glob -nocomplain -directory $::cells $name.mag $name.spice $name.manifest]
+    }
+
+    proc drawn_manifest {name} {
+        agora::read_manifest [file join $::cells $name.manifest]
+    }
+
+    # ports, and name pins model w l ng of each device line
+    proc subcircuit {name} {
+        set channel [open [file join $::cells $name.spice]]
+        set lines [split [read $channel] \n]
+        close $channel
+        set ports {}
+        set devices {}
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            if {[lindex $words 0] eq ".subckt"} {
+                set ports [lrange $words 2 end]
+            } elseif {[string match X* [lindex $words 0]]} {
+                lassign [lrange $words end-3 end] model w l ng
+                if {![regexp {^w=([0-9.]+)u$} $w -> w] || ![regexp {^l=([0-9.]+)u$} $l -> l]
+                        || ![regexp {^ng=([0-9]+)$} $ng -> ng]} {
+                    error "cannot read the sizes of '$line'"
+                }
+                lappend devices [list [string range [lindex $words 0] 1 end] \
+                    [lrange $words 1 end-4] $model [format %g $w] [format %g $l] $ng]
+            } elseif {[lindex $words 0] ni {"" .ends}} {
+                error "cannot read the line '$line'"
+            }
+        }
+        return [list $ports $devices]
+    }
+
+    # A and B of a unit plan: equal unit counts and one centroid
+    proc centroid_problems {plan} {
+        set units {}
+        foreach row $plan {
+            foreach side $row {
+                dict incr units $side
+            }
+        }
+        foreach side {A B} {
+            if {![dict exists $units $side]} {
+                return "the plan holds no unit of $side"
+            }
+        }
+        set problems {}
+        if {[dict get $units A] != [dict get $units B]} {
+            lappend problems "A has [dict get $units A] units and B [dict get $units B]"
+        }
+        set centres [agora::plan_centroids $plan]
+        foreach axis {x y} index {0 1} unit {{unit pitches} rows} {
+            set a [lindex [dict get $centres A] $index]
+            set b [lindex [dict get $centres B] $index]
+            if {abs($a - $b) > 1e-9} {
+                lappend problems [format "A and B differ in %s: %.3f and %.3f %s" $axis $a $b $unit]
+            }
+        }
+        return [join $problems "; "]
+    }
+
+    # A and B of a drawn pair, from the manifest centroids (um)
+    proc centroid_gap {manifest} {
+        set centres [dict get $manifest centroids]
+        lassign [dict get $centres A] xa ya
+        lassign [dict get $centres B] xb yb
+        if {abs($xa - $xb) > 1e-3 || abs($ya - $yb) > 1e-3} {
+            return "A at $xa $ya um and B at $xb $yb um"
+        }
+        return {}
+    }
+
+    proc swap {net} {
+        string map {GA GB GB GA DA DB DB DA} $net
+    }
+
+    # GA against GB and DA against DB: length and cuts per layer, and the
+    # crossings of every other net with the roles of A and B swapped
+    proc balance_problems {summary} {
+        set nets [dict get $summary nets]
+        set crossings [dict get $summary crossings]
+        set problems {}
+        foreach {a b} {GA GB DA DB} {
+            foreach net [list $a $b] {
+                if {![dict exists $nets $net]} {
+                    lappend problems "no net $net"
+                }
+            }
+            if {![dict exists $nets $a] || ![dict exists $nets $b]} continue
+            foreach field {length cuts} {
+                set values_a [dict get $nets $a $field]
+                set values_b [dict get $nets $b $field]
+                foreach layer [lsort -unique [concat [dict keys $values_a] [dict keys $values_b]]] {
+                    set value_a 0
+                    set value_b 0
+                    if {[dict exists $values_a $layer]} {
+                        set value_a [dict get $values_a $layer]
+                    }
+                    if {[dict exists $values_b $layer]} {
+                        set value_b [dict get $values_b $layer]
+                    }
+                    if {abs($value_a - $value_b) > 1e-6} {
+                        lappend problems "$a has $field $value_a on $layer and $b $value_b"
+                    }
+                }
+            }
+            set over_a [expr {[dict exists $crossings $a] ? [dict get $crossings $a] : {}}]
+            set over_b [expr {[dict exists $crossings $b] ? [dict get $crossings $b] : {}}]
+            set others [concat [dict keys $over_a] [lmap net [dict keys $over_b] {swap $net}]]
+            foreach other [lsort -unique $others] {
+                set count_a [expr {[dict exists $over_a $other] ? [dict get $over_a $other] : 0}]
+                set twin [swap $other]
+                set count_b [expr {[dict exists $over_b $twin] ? [dict get $over_b $twin] : 0}]
+                if {$count_a != $count_b} {
+                    lappend problems "$a crosses $other $count_a times and $b crosses $twin $count_b times"
+                }
+            }
+        }
+        return $problems
+    }
+
+    # branches whose offset is off by more than 1e-3
+    proc offset_misses {got want} {
+        set misses {}
+        if {[lsort [dict keys $got]] ne [lsort [dict keys $want]]} {
+            return [list "branches [dict keys $got], not [dict keys $want]"]
+        }
+        dict for {branch value} $want {
+            if {abs([dict get $got $branch] - $value) > 1e-3} {
+                lappend misses "branch $branch at [dict get $got $branch], not $value"
+            }
+        }
+        return $misses
+    }
+
+    test tech-name {Magic has loaded the kit the generators draw for} -body {
+        agora::check_tech [tech name]
+    } -result {}
+
+    # CENTROID PLAN
+    foreach rows {2 4 6} {
+        foreach m {1 2 3} {
+            set nf [expr {2 * $rows * $m}]
+            test plan-centroid-rows$rows-nf$nf {A and B of the plan share one centroid} -body {
+                set plan [agora::pair_plan centroid [expr {$nf / 2}] $rows]
+                list [llength $plan] [lsort -unique [lmap row $plan {llength $row}]] \
+                    [centroid_problems $plan]
+            } -result [list $rows [expr {$nf / $rows}] {}]
+        }
+    }
+
+    # CENTROID DRAWN
+    # Every finger is 0.5 um wide.
+    foreach type {nmos pmos} {
+        foreach {rows nf} {2 4 2 8 4 8 4 16} {
+            foreach dummies {0 1} {
+                test drawn-centroid-$type-rows$rows-nf$nf-dummies$dummies {A and B of the drawn pair share one centroid} -body {
+                    centroid_gap [drawn_manifest [agora::pair [list type $type w [expr {$nf * 0.5}] \
+                        l 0.45 nf $nf pattern centroid rows $rows dummies $dummies]]]
+                } -result {}
+            }
+        }
+    }
+
+    # CENTROID CHECK
+    test centroid-check-real {the plan of rows 2, nf 12 passes} -body {
+        centroid_problems [agora::pair_plan centroid 6 2]
+    } -result {}
+
+    test centroid-check-row-copied {the second row a copy of the first} -body {
+        set plan [agora::pair_plan centroid 6 2]
+        centroid_problems [lreplace $plan 1 1 [lindex $plan 0]]
+    } -result {A and B differ in x: 2.333 and 2.667 unit pitches}
+
+    test centroid-check-row-swapped {A and B swapped in the third of four rows} -body {
+        set plan [agora::pair_plan centroid 4 4]
+        centroid_problems [lreplace $plan 2 2 [string map {A B B A} [lindex $plan 2]]]
+    } -result {A and B differ in x: 0.750 and 0.250 unit pitches}
+
+    test centroid-check-row-swapped-six {A and B swapped in the first row of six units} -body {
+        set plan [agora::pair_plan centroid 6 2]
+        centroid_problems [lreplace $plan 0 0 [string map {A B B A} [lindex $plan 0]]]
+    } -result {A and B differ in x: 2.667 and 2.333 unit pitches}
+
+    # A row of ABBA is its own mirror image, so swapping A and B in it
+    # leaves both centroids where they were.
+    test centroid-check-row-swapped-symmetric {A and B swapped in a row of ABBA} -body {
+        set plan [agora::pair_plan centroid 8 4]
+        centroid_problems [lreplace $plan 0 0 [string map {A B B A} [lindex $plan 0]]]
+    } -result {}
+
+    test centroid-check-rows-split {A all in the lower row, B in the upper} -body {
+        centroid_problems {{A A} {B B}}
+    } -result {A and B differ in y: 0.000 and 1.000 rows}
+
+    test centroid-check-unit-turned {a unit of A turned to B} -body {
+        centroid_problems {{A B} {B B}}
+    } -result {A has 1 units and B 3; A and B differ in x: 0.000 and 0.667 unit pitches; A and B differ in y: 0.000 and 0.667 rows}
+
+    test centroid-check-side-missing {a plan with no A} -body {
+        centroid_problems {{B B} {B B}}
+    } -result {the plan holds no unit of A}
+
+    # INTERDIGITATED CENTROIDS
+    # A unit is two gates and two inner strips (its drain and its share of
+    # the sources), so the unit pitch is 2 x (0.45 + 0.38) = 1.66 um.
+    set unit_pitch [format %.3f [expr {2 * (450 + $agora::rule::inner_strip) / 1000.0}]]
+    foreach type {nmos pmos} {
+        foreach nf {4 6} {
+            test drawn-interdigitated-$type-nf$nf {B sits one unit pitch right of A, at the same height} -body {
+                set centres [dict get [drawn_manifest [agora::pair [list type $type w [expr {$nf * 0.5}] \
+                    l 0.45 nf $nf pattern interdigitated rows 1 dummies 1]]] centroids]
+                lassign [dict get $centres A] xa ya
+                lassign [dict get $centres B] xb yb
+                list [format %.3f [expr {$xb - $xa}]] [format %.3f [expr {abs($yb - $ya)}]]
+            } -result [list $unit_pitch 0.000]
+        }
+    }
+
+    # STRAP AND BUS BALANCE
+    foreach type {nmos pmos} {
+        foreach {pattern rows nf} {interdigitated 1 4 interdigitated 1 6 centroid 2 4 centroid 2 8 centroid 4 8} {
+            foreach dummies {0 1 2} {
+                test balance-$type-$pattern$rows-nf$nf-dummies$dummies {GA matches GB and DA matches DB} -body {
+                    balance_problems [drawn_manifest [agora::pair [list type $type w [expr {$nf * 0.5}] \
+                        l 0.45 nf $nf pattern $pattern rows $rows dummies $dummies]]]
+                } -result {}
+            }
+        }
+    }
+
+    # MIRROR INTERLEAVE
+    # Expected orders from the rule: pairs of positions mirrored about the
+    # centre go to one branch each; the smallest odd branch takes the centre
+    # of an odd row, two odd branches split the innermost pair, and the other
+    # pairs go out in turn to the branch furthest behind its share.
+    # Offsets of the manifest are in finger pitches, twice the unit positions.
+    foreach {ratio order positions fingers} {
+        {1 4}   {1 1 0 1 1}         {0 0.0 1 0.0}            {0 0 1 0}
+        {1 4 4} {2 1 2 1 0 1 2 1 2} {0 0.0 1 0.0 2 0.0}      {0 0 1 0 2 0}
+        {2 1 1} {0 1 2 0}           {0 0.0 1 -0.5 2 0.5}     {0 0 1 -1 2 1}
+        {1 1}   {0 1}               {0 -0.5 1 0.5}           {0 -1 1 1}
+        {3 5}   {1 0 1 0 1 1 0 1}   {0 -0.166667 1 0.1}      {0 -0.333333 1 0.2}
+    } {
+        set label [join $ratio x]
+        test mirror-order-$label {the branch of each unit position} -body {
+            agora::mirror_order $ratio
+        } -result $order
+
+        test mirror-order-offsets-$label {the centroid offset of each branch, in unit positions} -body {
+            offset_misses [agora::order_offsets [agora::mirror_order $ratio]] $positions
+        } -result {}
+
+        test mirror-drawn-$label {the drawn order and finger offsets} -body {
+            set manifest [drawn_manifest [agora::mirror [list type nmos w 0.6 l 0.45 wc 0.6 lc 0.45 \
+                ratio $ratio]]]
+            list [dict get $manifest order] [offset_misses [dict get $manifest offsets] $fingers]
+        } -result [list $order {}]
+    }
+
+    test mirror-drawn-comma-ratio {the ratio 2,1,1 given as text} -body {
+        dict get [drawn_manifest [agora::mirror {type pmos w 0.6 l 0.45 wc 0.6 lc 0.45 ratio 2,1,1}]] offsets
+    } -result {0 0.0000 1 -1.0000 2 1.0000}
+
+    # MIRROR VIEWS
+    # Expected lines of a 1,4,4 mirror, M then C of each unit by branch.
+    proc mirror_lines {drain0} {
+        set lines {}
+        foreach branch {0 1 2} count {1 4 4} {
+            set drain [expr {$branch == 0 ? $drain0 : "D$branch"}]
+            for {set unit 1} {$unit <= $count} {incr unit} {
+                lappend lines [list M${branch}_$unit [list m${branch}_$unit G S B] sg13_hv_nmos 0.6 0.45 2]
+                lappend lines [list C${branch}_$unit [list $drain GC m${branch}_$unit B] sg13_hv_nmos 0.6 0.45 2]
+            }
+        }
+        return $lines
+    }
+    set small {type nmos w 0.6 l 0.45 wc 0.6 lc 0.45 ratio 1,4,4}
+
+    test mirror-spice-reference {ports and units of a 1,4,4 mirror with a diode reference} -body {
+        subcircuit [agora::mirror [dict merge $small {diode reference dummies 0}]]
+    } -result [list {S G GC D1 D2 B} [mirror_lines G]]
+
+    test mirror-spice-reference-drain {C0_1 has its drain on G} -body {
+        lindex [lsearch -index 0 -inline [lindex [subcircuit [agora::mirror [dict merge $small {diode reference dummies 0}]]] 1] C0_1] 1 0
+    } -result G
+
+    test mirror-spice-none {ports and units of a 1,4,4 mirror without a diode} -body {
+        subcircuit [agora::mirror [dict merge $small {diode none dummies 0}]]
+    } -result [list {S G GC D0 D1 D2 B} [mirror_lines D0]]
+
+    test mirror-spice-dummies {dummy fingers tied to S and dummy islands tied to GC} -body {
+        lassign [subcircuit [agora::mirror [dict merge $small {diode reference dummies 1}]]] ports devices
+        list $ports [lrange $devices 0 end-2] [lmap device [lrange $devices end-1 end] {lrange $device 0 2}]
+    } -result [list {S G GC D1 D2 B} [mirror_lines G] {{DUM {S S S B} sg13_hv_nmos} {DUMC {GC GC GC B} sg13_hv_nmos}}]
+
+    # MIRROR LIMITS
+    set base {type nmos w 0.6 l 0.45 wc 0.6 lc 0.45 ratio 1,4 dummies 0}
+    foreach {label change pattern} {
+        ratio-empty       {ratio {}}            {*'ratio' is empty}
+        ratio-gap         {ratio 1,,4}          {*'ratio' holds '', which is not a whole number*}
+        ratio-text        {ratio 1,x,4}         {*'ratio' holds 'x', which is not a whole number*}
+        ratio-zero        {ratio 0,4}           {*'ratio' holds '0', which is not a whole number*}
+        ratio-leading     {ratio 01,4}          {*'ratio' holds '01', which is not a whole number*}
+        ratio-one-branch  {ratio 4}             {*'ratio' = '4' has one branch*}
+        length-nmos       {l 0.445}             {*'l' = 0.445 um is below the sg13_hv_nmos minimum of 0.45 um}
+        length-pmos       {type pmos l 0.395}   {*'l' = 0.395 um is below the sg13_hv_pmos minimum of 0.4 um}
+        cascode-nmos      {lc 0.445}            {*'lc' = 0.445 um is below the sg13_hv_nmos minimum of 0.45 um}
+        cascode-pmos      {type pmos lc 0.395}  {*'lc' = 0.395 um is below the sg13_hv_pmos minimum of 0.4 um}
+        finger-narrow     {w 0.59}              {*'w' gives 0.295 um a finger, below the 0.300 um*}
+        cascode-narrow    {wc 0.59}             {*'wc' gives 0.295 um a finger, below the 0.300 um*}
+        finger-split      {w 0.605}             {*'w' = 0.605 um does not split into 2 fingers on the 5 nm grid}
+        cascode-split     {wc 0.605}            {*'wc' = 0.605 um does not split into 2 fingers on the 5 nm grid}
+        diode-unknown     {diode yes}           {*'diode' must be one of none, reference, not 'yes'}
+    } {
+        test mirror-refused-$label {one step past the limit} -body {
+            refusal mirror [dict merge $base $change]
+        } -match glob -result "0 files: agora::mirror: parameter $pattern"
+    }
+
+    test mirror-refused-key-unknown {an unknown key} -body {
+        refusal mirror [dict merge $base {nf 2}]
+    } -match glob -result {0 files: agora::mirror: unknown parameter 'nf'*}
+
+    test mirror-refused-not-dict {parameters that are not a dict} -body {
+        refusal mirror {type nmos w}
+    } -match glob -result {0 files: agora::mirror: parameters are not a dict*}
+
+    foreach {label change} {
+        ratio-two         {ratio 1,4}
+        ratio-list        {ratio {1 4}}
+        ratio-three       {ratio 1,4,4}
+        ratio-ten         {ratio 10,4}
+        ratio-two-branch  {ratio 4,1}
+        length-nmos       {l 0.45}
+        length-pmos       {type pmos l 0.4}
+        cascode-nmos      {lc 0.45}
+        cascode-pmos      {type pmos lc 0.4}
+        finger-contact    {w 0.6}
+        cascode-contact   {wc 0.6}
+        finger-split      {w 0.61}
+        cascode-split     {wc 0.61}
+        diode-none        {diode none}
+    } {
+        test mirror-drawn-limit-$label {at the limit} -body {
+            drawn mirror [dict merge $base $change]
+        } -result 3
+    }
+
+    # PAIR LIMITS
+    foreach {label params pattern} {
+        rows-odd          {nf 12 pattern centroid rows 3}       {parameter 'rows' = 3 must be even and at least 2 with pattern centroid}
+        rows-one          {nf 4 pattern centroid rows 1}        {parameter 'rows' = 1 must be even and at least 2 with pattern centroid}
+        rows-zero         {nf 4 pattern centroid rows 0}        {parameter 'rows' must be at least 1, not 0}
+        fingers-rows      {nf 6 pattern centroid rows 2}        {parameter 'nf' = 6 must be a multiple of 2 x rows = 4 with pattern centroid}
+        fingers-rows-four {nf 12 pattern centroid rows 4}       {parameter 'nf' = 12 must be a multiple of 2 x rows = 8 with pattern centroid}
+        rows-two          {nf 4 pattern interdigitated rows 2}  {parameter 'rows' = 2 must be 1 with pattern interdigitated*}
+        fingers-two       {nf 2 pattern interdigitated rows 1}  {parameter 'nf' = 2 *pattern interdigitated*}
+        pattern-unknown   {nf 4 pattern spiral rows 1}          {parameter 'pattern' must be one of interdigitated, centroid, not 'spiral'}
+    } {
+        test pair-refused-$label {one step past the limit} -body {
+            refusal pair [dict merge {type nmos w 6 l 0.45} $params]
+        } -match glob -result "0 files: agora::pair: $pattern"
+    }
+
+    foreach {label params} {
+        rows-two          {nf 4 pattern centroid rows 2}
+        rows-four         {nf 8 pattern centroid rows 4}
+        fingers-rows      {nf 8 pattern centroid rows 2}
+        rows-one          {nf 4 pattern interdigitated rows 1}
+    } {
+        test pair-drawn-limit-$label {at the limit} -body {
+            drawn pair [dict merge {type nmos l 0.45} [list w [expr {[dict get $params nf] * 0.5}]] $params]
+        } -result 3
+    }
+
+    # SHORT DETECTOR
+    proc summary {wires} {
+        set agora::wires $wires
+        set agora::cuts {}
+        agora::net_summary
+    }
+
+    test short-edge {two nets touching edge to edge on metal1} -body {
+        summary {{GA metal1 0 0 100 100} {GB metal1 100 0 200 100}}
+    } -returnCodes error -result {agora: GA and GB touch on metal1 at 0.000 0.000 0.100 0.100}
+
+    test short-edge-reversed {the same two shapes listed the other way round} -body {
+        summary {{GB metal1 100 0 200 100} {GA metal1 0 0 100 100}}
+    } -returnCodes error -result {agora: GB and GA touch on metal1 at 0.100 0.000 0.200 0.100}
+
+    test short-corner {two nets touching corner to corner} -body {
+        summary {{S metal2 0 0 100 100} {DA metal2 100 100 200 200}}
+    } -returnCodes error -result {agora: S and DA touch on metal2 at 0.000 0.000 0.100 0.100}
+
+    test short-apart {two nets 5 nm apart on one layer} -body {
+        dict get [summary {{GA metal1 0 0 100 100} {GB metal1 105 0 205 100}}] crossings
+    } -result {}
+
+    test short-same-net {two shapes of one net touching} -body {
+        dict get [summary {{GA metal1 0 0 100 100} {GA metal1 100 0 200 100}}] crossings
+    } -result {}
+
+    test crossing-layers {two nets overlapping on different layers} -body {
+        dict get [summary {{GA metal1 0 0 100 100} {S metal2 50 50 150 150}}] crossings
+    } -result {GA {S 1} S {GA 1}}
+
+    test crossing-abutting {two nets that only abut on different layers} -body {
+        dict get [summary {{GA metal1 0 0 100 100} {S metal2 100 0 200 100}}] crossings
+    } -result {}
+
+    # BALANCE CHECK ON HAND-MADE SHAPES
+    # Straps GA and GB, buses DA and DB, each net with a poly stub over a bus.
+    set straps {
+        {GA metal1 0 0 1000 200}
+        {GB metal1 0 400 1000 600}
+        {DA metal2 0 1000 1000 1300}
+        {DB metal2 0 1500 1000 1800}
+    }
+
+    test balance-hand-equal {GA over DA as GB over DB} -body {
+        balance_problems [summary [concat $straps {{GA poly 100 1050 200 1250} {GB poly 100 1550 200 1750}}]]
+    } -result {}
+
+    test balance-hand-ga-longer {GA longer than GB} -body {
+        balance_problems [summary [lreplace $straps 0 0 {GA metal1 0 0 1200 200}]]
+    } -result {{GA has length 1.200 on metal1 and GB 1.000}}
+
+    test balance-hand-gb-longer {GB longer than GA} -body {
+        balance_problems [summary [lreplace $straps 1 1 {GB metal1 0 400 1200 600}]]
+    } -result {{GA has length 1.000 on metal1 and GB 1.200}}
+
+    test balance-hand-da-more-cuts {DA with a via more than DB} -body {
+        set agora::wires $straps
+        set agora::cuts {{DA via1 100 1050 300 1250}}
+        balance_problems [agora::net_summary]
+    } -result {{DA has cuts 1 on via1 and DB 0}}
+
+    test balance-hand-db-more-cuts {DB with a via more than DA} -body {
+        set agora::wires $straps
+        set agora::cuts {{DB via1 100 1550 300 1750}}
+        balance_problems [agora::net_summary]
+    } -result {{DA has cuts 0 on via1 and DB 1}}
+
+    test balance-hand-ga-crosses {S crosses GA only} -body {
+        balance_problems [summary [concat $straps {{S poly 100 -50 200 250}}]]
+    } -result {{GA crosses S 1 times and GB crosses S 0 times}}
+
+    test balance-hand-gb-crosses {S crosses GB only} -body {
+        balance_problems [summary [concat $straps {{S poly 100 350 200 650}}]]
+    } -result {{GA crosses S 0 times and GB crosses S 1 times}}
+
+    test balance-hand-same-bus {GA and GB both over DA} -body {
+        balance_problems [summary [concat $straps {{GA poly 100 1050 200 1250} {GB poly 300 1050 400 1250}}]]
+    } -result {{GA crosses DA 1 times and GB crosses DB 0 times} {GA crosses DB 0 times and GB crosses DA 1 times} {DA crosses GA 1 times and DB crosses GB 0 times} {DA crosses GB 1 times and DB crosses GA 0 times}}
+
+    test balance-hand-net-missing {no DB at all} -body {
+        balance_problems [summary [lrange $straps 0 2]]
+    } -result {{no net DB}}
+
+    # TOTALS
+    set failed $tcltest::numTests(Failed)
+    cleanupTests
+} message]} {
+    puts stderr "test_structures.tcl: $message"
+    exit 1
+}
+exit [expr {$failed > 0}]
