@@ -1,11 +1,22 @@
 # CI time
 
-`.ci/run` was run on a clean clone of main at commit 9e8ca8f, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds pair_n_in, pair_p_in, edge_n, edge_p, cdac_side and edge_mim, checks the MIM units of cdac_side, runs the unit tests (407 passed) and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the six cells, the cdac_ratio row met at the three corners (worst 0.128 LSB at ff_cold) and the four faults caught: drop_pair_finger and resize_mim_unit by lvs, split_pair_blocks by the matching tests and resize_mim_unit_msb by the uniformity check.
+`.ci/run` was run on a clean clone of main at commit cce089d, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds the eight cells (pair_n_in, pair_p_in, mirror_n_bias, mirror_p_bias, edge_n, edge_p, cdac_side, edge_mim), checks the MIM units of cdac_side, runs the unit tests (736 passed) and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the eight cells, the rows cdac_ratio, mirror_n_ratio, mirror_p_ratio and the four balance rows met at the three corners, and the four faults caught.
+
+| machine | command | time | signoff drc / lvs / pex / spec / faults |
+|---|---|---|---|
+| 8 cores | `bash .ci/run` | 28 s | 8 s / 2 s / 1 s / 4 s / 5 s |
+| 2 cores | `taskset -c 0,1 bash .ci/run` | 38 s | 15 s / 8 s / 8 s / 15 s / 8 s |
+
+The spec step now runs five benches at three corners (cdac_ratio, both mirrors and both balance benches). Each mirror bench runs two operating points and four more for the saturation check, and each balance bench one AC analysis.
+
+## Earlier run, commit 9e8ca8f
 
 | machine | command | time |
 |---|---|---|
 | 8 cores | `bash .ci/run` | 18 s |
 | 2 cores | `taskset -c 0,1 bash .ci/run` | 27 s |
+
+That run built six cells and ran 407 unit tests.
 
 ## cdac_side
 
