@@ -1,5 +1,6 @@
 namespace eval agora::rule {
     variable island_space 210         ;# Act.b between cascode islands
+    variable metal1_space 180         ;# M1.b
 }
 
 # INTERLEAVE
@@ -182,7 +183,7 @@ proc agora::mirror {given} {
     set l [to_nm mirror l [dict get $params l]]
     set lc [to_nm mirror lc [dict get $params lc]]
     set order [mirror_order $counts]
-    set geometry [mirror_draw $type $wf $l $wfc $lc $order $dummies $diode]
+    set pitch [mirror_draw $type $wf $l $wfc $lc $order $dummies $diode]
 
     set tags [expr {[dict get $params sensitive] ? "sensitive" : ""}]
     set model [dict get $::agora::models $type]
@@ -207,8 +208,8 @@ proc agora::mirror {given} {
     set devices [collect mirror $meant]
     set bbox [close_cell $name]
     write_views $name mirror $params $ports $devices $bbox \
-        [dict merge [centroids] [net_summary] [dict create order $order \
-            offsets [mirror_offsets [dict get $geometry pitch]] pitch [dict get $geometry pitch]]]
+        [dict merge [centroids] [net_summary] \
+            [dict create order $order offsets [mirror_offsets $pitch] pitch $pitch]]
     return $name
 }
 
@@ -239,8 +240,7 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
     namespace upvar ::agora::rule inner_strip inner end_strip end bus_clear clear \
         bus bus bus_pitch pitch via via metal1_column column_width metal1_enclosure m1_enclosure \
         diff_enclosure enclosure island_space island_space nwell_enclosure well \
-        track track contact contact metal2_least_length m2_least poly_contact_activ clear_gate \
-        row_pitch row_pitch
+        track track contact contact metal2_least_length m2_least metal1_space m1_space
     set island [expr {2 * $lc + 2 * $end + $inner}]
     set unit_pitch [expr {max(2 * $l + 2 * $inner, $island + $island_space)}]
     set source_strip [expr {$unit_pitch - 2 * $l - $inner}]
@@ -275,9 +275,9 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
     # levels between the rows
     set source_level [expr {$y1 + $clear}]
     set dummy_top [expr {[lindex [gate_contact above $y0 $wf 0] 1] + $m1_enclosure}]
-    set jog_bottom [expr {max($source_level + $bus, $dummy_top) + 180}]
+    set jog_bottom [expr {max($source_level + $bus, $dummy_top) + $m1_space}]
     set jog_top [expr {$jog_bottom + $column_width}]
-    set lowest [expr {$jog_top + 180}]
+    set lowest [expr {$jog_top + $m1_space}]
     set levels {}
     set index 0
     foreach branch [lreverse $branches] {
@@ -380,5 +380,5 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
         rect nwell [expr {$left - $well}] [expr {min($bottom - $m1_enclosure, $y0 - $well)}] \
             [expr {$right + $well}] [expr {max($top + $m1_enclosure, $upper_y + $wfc + $well)}]
     }
-    return [dict create pitch [um $unit_pitch]]
+    return [um $unit_pitch]
 }
