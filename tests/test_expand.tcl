@@ -207,9 +207,25 @@ test expand-width-negative {w = -8 fails} -body {
     agora::expand_line [device_with w -8 l 0.1]
 } -returnCodes error -result {agora::netlist: m1 has w = '-8', not a positive length}
 
-test expand-width-one-step {w of one grid step passes} -body {
+test expand-width-one-step {w of one grid step gives a finger with no room for a contact} -body {
     agora::expand_line [device_with w 0.005 nf 1]
-} -result {Xm1_M OUT IN VSS VSS sg13_hv_nmos w=0.005u l=1u ng=1}
+} -returnCodes error -result {agora::netlist: m1 has w = 0.005 um, which gives fingers under the 0.3 um that a contact needs}
+
+test expand-width-least-finger {a finger of 0.3 um passes} -body {
+    agora::expand_line [device_with w 0.6 nf 2]
+} -result {Xm1_M OUT IN VSS VSS sg13_hv_nmos w=0.6u l=1u ng=2}
+
+test expand-width-finger-under {fingers of 0.295 um fail} -body {
+    agora::expand_line [device_with w 0.59 nf 2]
+} -returnCodes error -result {agora::netlist: m1 has w = 0.59 um, which gives fingers under the 0.3 um that a contact needs}
+
+test expand-pair-finger-least {pair fingers of 0.3 um pass} -body {
+    lindex [split [agora::expand_line [pair_with w 1.2 nf 4]] \n] 0
+} -result {Xx1_A DP INP TAIL VSS sg13_hv_nmos w=1.2u l=1u ng=4}
+
+test expand-pair-finger-under {pair fingers of 0.275 um fail} -body {
+    agora::expand_line [pair_with w 1.1 nf 4]
+} -returnCodes error -result {agora::netlist: x1 has w = 1.1 um, which gives fingers under the 0.3 um that a contact needs}
 
 test expand-width-on-grid {w on the 5 nm grid passes} -body {
     agora::expand_line [device_with w 8.005 nf 1]
@@ -586,9 +602,17 @@ test expand-mirror-width-split-half-step {w of 4.005 um fails} -body {
     agora::expand_line [mirror_with w 4.005]
 } -returnCodes error -result {agora::netlist: x1 has w = 4.005 um, which does not split into 2 fingers on the 5 nm grid}
 
-test expand-mirror-width-least {w of 10 nm passes} -body {
-    lindex [split [agora::expand_line [mirror_with w 0.01]] \n] 0
-} -result {Xx1_M0_1 x1_m0_1 IREF VSS VSS sg13_hv_nmos w=0.01u l=2u ng=2}
+test expand-mirror-width-least {w of 0.6 um gives fingers of 0.3 um and passes} -body {
+    lindex [split [agora::expand_line [mirror_with w 0.6]] \n] 0
+} -result {Xx1_M0_1 x1_m0_1 IREF VSS VSS sg13_hv_nmos w=0.6u l=2u ng=2}
+
+test expand-mirror-width-under {w of 0.59 um gives fingers under 0.3 um and fails} -body {
+    agora::expand_line [mirror_with w 0.59]
+} -returnCodes error -result {agora::netlist: x1 has w = 0.59 um, which gives fingers under the 0.3 um that a contact needs}
+
+test expand-mirror-cascode-width-under {wc of 0.59 um gives fingers under 0.3 um and fails} -body {
+    agora::expand_line [mirror_with wc 0.59]
+} -returnCodes error -result {agora::netlist: x1 has wc = 0.59 um, which gives fingers under the 0.3 um that a contact needs}
 
 test expand-mirror-width-one-step {w of 5 nm fails} -body {
     agora::expand_line [mirror_with w 0.005]

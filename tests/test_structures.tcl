@@ -342,7 +342,8 @@ if {[catch {
         ratio-gap         {ratio 1,,4}          {*'ratio' holds '', which is not a whole number*}
         ratio-text        {ratio 1,x,4}         {*'ratio' holds 'x', which is not a whole number*}
         ratio-zero        {ratio 0,4}           {*'ratio' holds '0', which is not a whole number*}
-        ratio-leading     {ratio 01,4}          {*'ratio' holds '01', which is not a whole number*}
+        ratio-leading     {ratio 01,4}          {*'ratio' holds '01', a count with a leading zero}
+        ratio-leading-two {ratio 1,02}          {*'ratio' holds '02', a count with a leading zero}
         ratio-one-branch  {ratio 4}             {*'ratio' = '4' has one branch*}
         length-nmos       {l 0.445}             {*'l' = 0.445 um is below the sg13_hv_nmos minimum of 0.45 um}
         length-pmos       {type pmos l 0.395}   {*'l' = 0.395 um is below the sg13_hv_pmos minimum of 0.4 um}
@@ -387,6 +388,25 @@ if {[catch {
             drawn mirror [dict merge $base $change]
         } -result 3
     }
+
+    test mirror-name-long {a long ratio goes into the name as its count and checksum, within the limit} -body {
+        set name [agora::mirror [dict merge $base {ratio 1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1 dummies 3 diode reference sensitive 1}]]
+        list [string length $name] <= $agora::rule::name_most [regexp {_r30b[0-9a-f]{8}_d3_ref_sensitive$} $name]
+    } -match glob -result {* <= 100 1}
+
+    test mirror-name-at-limit {a name of exactly 100 characters keeps its ratio} -body {
+        set name [agora::mirror [dict merge $base {ratio 1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1 dummies 10 diode reference sensitive 1}]]
+        list [string length $name] [string match *_r1x1x1*_d10_ref_sensitive $name]
+    } -result {100 1}
+
+    test mirror-name-past-limit {one branch more gives the count and checksum} -body {
+        set name [agora::mirror [dict merge $base {ratio 1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1,1 dummies 10 diode reference sensitive 1}]]
+        regexp {_r21b[0-9a-f]{8}_d10_ref_sensitive$} $name
+    } -result 1
+
+    test mirror-name-short {a short ratio stays in the name} -body {
+        agora::mirror [dict merge $base {ratio 2,1,1 diode none}]
+    } -result agora_mirror_nmos_w0p6_l0p45_wc0p6_lc0p45_r2x1x1_d0
 
     # PAIR LIMITS
     foreach {label params pattern} {

@@ -120,6 +120,9 @@ proc agora::mirror_ratio {text} {
     }
     foreach item $items {
         set item [string trim $item]
+        if {[regexp {^0+[0-9]+$} $item]} {
+            fail mirror "parameter 'ratio' holds '$item', a count with a leading zero"
+        }
         if {![regexp {^[1-9][0-9]*$} $item]} {
             fail mirror "parameter 'ratio' holds '$item', which is not a whole number of units above 0"
         }
@@ -159,21 +162,22 @@ proc agora::mirror {given} {
     set dummies [dict get $params dummies]
     set diode [expr {[dict get $params diode] eq "reference"}]
 
-    set name "agora_mirror_[dict get $params type]"
+    # A long ratio goes into the name as its count and checksum.
+    set head "agora_mirror_[dict get $params type]"
     foreach key {w l wc lc} {
-        append name "_$key[name_number [dict get $params $key]]"
+        append head "_$key[name_number [dict get $params $key]]"
     }
-    set list [join $counts x]
-    append name "_r$list"
-    if {[string length $name] > $::agora::rule::name_most} {
-        set name "[string range $name 0 end-[string length $list]][llength $counts]b[format %08x [zlib crc32 $list]]"
-    }
-    append name "_d$dummies"
+    set tail "_d$dummies"
     if {$diode} {
-        append name "_ref"
+        append tail "_ref"
     }
     if {[dict get $params sensitive]} {
-        append name "_sensitive"
+        append tail "_sensitive"
+    }
+    set list [join $counts x]
+    set name "${head}_r$list$tail"
+    if {[string length $name] > $::agora::rule::name_most} {
+        set name "${head}_r[llength $counts]b[format %08x [zlib crc32 $list]]$tail"
     }
     if {![open_cell $name]} {
         return $name

@@ -2,6 +2,7 @@ namespace eval agora {
     variable grid 5                                  ;# nm
     variable kit_models {nmos sg13_hv_nmos pmos sg13_hv_pmos}
     variable kit_minimum_length {nmos 450 pmos 400}   ;# nm
+    variable least_finger 300                         ;# nm, a contact and Cnt.c both sides
     variable symbol_pins {
         device {D G S B} pair {DA DB GA GB S B} mirror {S G GC D B} ring {TIE} mimarray {TOP BOT DUM}
     }
@@ -199,7 +200,15 @@ proc agora::attributes {kind name nets params} {
             refuse $name "has w = [dict get $params w] um, which does not split into $nf fingers on the 5 nm grid"
         }
     }
+    least_finger $name w [dict get $params w] [dict get $result w] $nf
     return $result
+}
+
+proc agora::least_finger {name key text width fingers} {
+    variable least_finger
+    if {$width < $least_finger * $fingers} {
+        refuse $name "has $key = $text um, which gives fingers under the [microns $least_finger] um that a contact needs"
+    }
 }
 
 proc agora::kit_length {name key params result} {
@@ -225,6 +234,7 @@ proc agora::mirror_attributes {name nets params result} {
         if {[dict get $result $key] % (2 * $grid)} {
             refuse $name "has $key = [dict get $params $key] um, which does not split into 2 fingers on the 5 nm grid"
         }
+        least_finger $name $key [dict get $params $key] [dict get $result $key] 2
     }
 
     # drains, one per branch

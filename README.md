@@ -19,7 +19,7 @@ The other tools are the machine's own: Magic, xschem, netgen, KLayout, ngspice a
 
 Every cell has an xschem schematic and a Magic layout script in `cells/NAME/`. The schematic places agora symbols (`tiles/xschem/agora_*.sym`) whose attributes are the generator parameters. Two paths start from these attributes:
 
-- `tiles/xschem/expand.tcl` turns each agora instance of the xschem netlist into kit device lines. This netlist is the LVS reference. The script refuses attributes that no generator could draw, such as an odd nf for a pair or an l below the kit minimum. It keeps its own copy of these limits, apart from the drawing package.
+- `tiles/xschem/expand.tcl` turns each agora instance of the xschem netlist into kit device lines. This netlist is the LVS reference. The script refuses attributes that no generator could draw, such as an odd nf for a pair, an l below the kit minimum or a finger too narrow for its contact. It keeps its own copy of these limits, apart from the drawing package.
 - The layout script reads the same attributes from the schematic and calls the generators in `tiles/agora/`. Each generator draws a variant cell in `build/tiles/` and writes its subcircuit, counted from the fingers it painted, and a manifest beside it.
 
 The schematic reader (`tiles/agora/schematic.tcl`) reads xschem's own record and property syntax, so attribute blocks may span lines and quoted values may hold spaces. On the layout path every attribute that the symbol's netlist format uses must be set in the schematic, because xschem would otherwise fill it from the template and the layout could differ from the netlist. Attributes that are neither generator parameters nor xschem's own are refused, and so are `spice_ignore` and `lvs_ignore`, which would take the device out of the LVS reference. A generator parameter left out of a direct Tcl call takes the default from the template of its symbol, which is the one list of defaults.
@@ -38,7 +38,7 @@ The manifests of pairs and mirrors also hold the centroid of every device from i
 | `agora::ring` | substrate ring (HV p+ tap) or n-well ring (HV n+ tap in an n-well that covers the box); a box under the Act.b width or the Act.e hole area, or for a substrate ring the pSD.l hole area, is refused | kind, box, width, net |
 | `agora::mimarray` | cap_cmim units in common-centroid groups with rings of dummy units; TOP on TopMetal1 strips and TopMetal2 spines, one Metal2 bus per group under a Metal4 shield on the dummy net; a unit under MIM.a or MIM.f or over MIM.g is refused, and so are the sizes below that the shield cannot take | w, l, groups, dummy, rings, pitch (auto, or x,y) |
 
-A centroid pair has an even number of rows, and nf must be a multiple of 2 x rows so that each row holds whole units of both devices. Each pair of rows puts A and B on the same centroid in x and in y. The gates of a row are strapped below it (lower row of a pair) or above it (upper row), each gate net on a strap over the whole row, and every gate's poly runs out to the far strap. The GA straps are joined on the left and the GB straps on the right. Between the two rows lie five Metal2 buses, DA and DB of the lower row, S, and DA and DB of the upper row, and each drain's two buses are joined on Metal3. Stacked pairs of rows join their buses on Metal3 outside the gate links. The interdigitated pattern is one row with both gate straps below and the buses DA, S, DB above. It is refused with fewer than two units per device (nf under 4), where it would draw the devices side by side. In both patterns A and B have equal wire lengths, contacts, vias and crossings, and runs/pair-balance.md gives the capacitance figures.
+A centroid pair has an even number of rows, and nf must be a multiple of 2 x rows so that each row holds whole units of both devices. Each pair of rows puts A and B on the same centroid in x and in y. The gates of a row are strapped below it (lower row of a pair) or above it (upper row), each gate net on a strap over the whole row, and every gate's poly runs out to the far strap. The GA straps are joined on the left and the GB straps on the right. Between the two rows lie five Metal2 buses, DA and DB of the lower row, S, and DA and DB of the upper row, and each drain's two buses are joined on Metal3. Stacked pairs of rows join their buses on Metal3 outside the gate links. The interdigitated pattern is one row with both gate straps below and the buses DA, S, DB above. It is refused with fewer than two units per device (nf under 4), where it would draw the devices side by side. In both patterns A and B have equal wire lengths, contacts, vias and crossings, and runs/pair-balance.md gives the capacitance figures. The generators draw no substrate or well ties inside a pair or a mirror. A variant whose middle lies more than 20 um from its ring fails LU.a or LU.b in signoff's drc (a PMOS centroid pair of 43.6 um x 49.9 um alone in its ring does), so larger structures will need inner ties.
 
 A mirror unit is two fingers of w/2 around its own drain. Its cascode, two fingers of wc/2, stands on its own island above it, and the mirror drain meets the cascode sources on a Metal1 jog, so each unit is a series stack of its own, which is also how expand.tcl writes it. The units go out from the row centre: mirrored pairs of positions go to one branch, the odd units take the centre and the innermost pairs, and the rest follow in turn, so an even branch sits on the row centre. The manifest holds the order and each branch's centroid offset in finger pitches. The source bus lies next to the mirror row, one drain bus per branch next to the cascode row, G is strapped below and GC above. Dummies of the mirror row are tied to S and those of the cascode row to GC. With diode reference the reference drain is joined to G on Metal3, and the symbol's D bus must carry the G net first. The symbol agora_mirror has the pins S, G, GC, D (a bus label with one net per branch) and B.
 
