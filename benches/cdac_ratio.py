@@ -1,9 +1,9 @@
 import math
 import os
 import re
-import subprocess
 import sys
-from pathlib import Path
+
+from spice import BenchError, check_ports as check_subcircuit, simulate
 
 CELL = "cdac_side"
 PORTS = "TOP B256 B128 B64 B32 B16 B8 B4 B2 B1 B1X VSS".split()
@@ -13,10 +13,6 @@ UNIT_GROUPS = ("B1", "B1X")
 FREQUENCY = 1e6  # Hz; the 55 mOhm of each unit is negligible here
 
 FIGURE = re.compile(r"^c_(b\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-class BenchError(Exception):
-    pass
 
 
 def deck(header, netlist):
@@ -38,19 +34,8 @@ quit
 """
 
 
-# The ports of the extracted subcircuit, which must be the bench's.
 def check_ports(netlist):
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist {netlist}: {error.strerror}")
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == CELL:
-            if words[2:] != PORTS:
-                raise BenchError(f"{CELL} has the ports {' '.join(words[2:])}, not {' '.join(PORTS)}")
-            return
-    raise BenchError(f"{netlist} has no subcircuit {CELL}")
+    check_subcircuit(netlist, CELL, PORTS)
 
 
 # Group capacitances (F) from ngspice's printed vectors.
@@ -90,20 +75,7 @@ def worst(devs):
 
 def run(folder, header, netlist):
     check_ports(netlist)
-    path = Path(folder) / "cdac_ratio.sp"
-    path.write_text(deck(header, netlist))
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"ngspice did not run: {error}")
-    (Path(folder) / "cdac_ratio.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice ended with {result.returncode}, see {folder}/cdac_ratio.out")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise BenchError(f"ngspice: {line.strip()}")
-    return read_capacitances(result.stdout)
+    return read_capacitances(simulate(folder, "cdac_ratio", deck(header, netlist)))
 
 
 def main():

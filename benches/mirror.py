@@ -1,9 +1,10 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from spice import BenchError, check_ports as check_subcircuit, simulate, supply
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -31,10 +32,6 @@ RATIO = re.compile(r'(?:^|\s)ratio=(?:"([^"]*)"|(\S*))')
 MIRROR = re.compile(r"^C \{(?:[^}]*/)?agora_mirror\.sym\}[^{\n]*\{([^}]*)\}", re.MULTILINE)
 
 
-class BenchError(Exception):
-    pass
-
-
 def cell_table(cell):
     if cell not in CELLS:
         raise BenchError(f"no cell {cell}; the bench knows {', '.join(CELLS)}")
@@ -42,20 +39,8 @@ def cell_table(cell):
 
 
 # SCHEMATIC AND NETLIST
-# ports of the extracted subcircuit
 def check_ports(netlist, cell):
-    ports = cell_table(cell)[1]
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist {netlist}: {error.strerror}")
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            if words[2:] != ports:
-                raise BenchError(f"{cell} has the ports {' '.join(words[2:])}, not {' '.join(ports)}")
-            return
-    raise BenchError(f"{netlist} has no subcircuit {cell}")
+    check_subcircuit(netlist, cell, cell_table(cell)[1])
 
 
 # units from the agora_mirror instance
@@ -135,23 +120,6 @@ def measured_names():
 
 
 # NGSPICE
-def simulate(folder, name, text):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"ngspice did not run: {error}")
-    (Path(folder) / f"{name}.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice ended with {result.returncode}, see {folder}/{name}.out")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise BenchError(f"ngspice: {line.strip()}")
-    return result.stdout
-
-
 # printed vectors, all finite
 def read_figures(output, names):
     found = {}
@@ -249,15 +217,9 @@ def main(arguments=None):
     if missing:
         print(f"mirror: {', '.join(missing)} not set")
         return 1
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        vdd = math.nan
-    if not (math.isfinite(vdd) and vdd > 0):
-        print(f"mirror: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']}, not a supply in volts")
-        return 1
     schematic = ROOT / "cells" / cell / f"{cell}.sch"
     try:
+        vdd = supply()
         result = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                      cell, vdd, schematic)
     except BenchError as error:

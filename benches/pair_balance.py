@@ -1,9 +1,10 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from spice import BenchError, simulate, supply
 
 # cell: device type, ports
 CELLS = {
@@ -24,10 +25,6 @@ LEVELS = {"TAIL": 0.5, "INP": 1.6, "INN": 1.6, "DP": 2.0, "DN": 2.0}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:([fpanu])f?)?", re.IGNORECASE)
 SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(Exception):
-    pass
 
 
 def cell_table(cell):
@@ -142,23 +139,6 @@ def check_levels(cell, vdd):
             raise BenchError(f"{port} would sit at {volts:g} V, outside the supply of {vdd:g} V")
 
 
-def simulate(folder, text):
-    path = Path(folder) / "pair_balance.sp"
-    path.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"ngspice did not run: {error}")
-    (Path(folder) / "pair_balance.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice ended with {result.returncode}, see {folder}/pair_balance.out")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise BenchError(f"ngspice: {line.strip()}")
-    return result.stdout
-
-
 # total capacitance of each net (F)
 def read_totals(output):
     found = {}
@@ -186,7 +166,7 @@ def run(folder, header, netlist, cell, vdd):
     check_levels(cell, vdd)
     # Make the paths whole, since ngspice runs in the work folder.
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    totals = read_totals(simulate(folder, deck(header, netlist, cell, vdd)))
+    totals = read_totals(simulate(folder, "pair_balance", deck(header, netlist, cell, vdd)))
     return {"sums": sums, "totals": totals, "drain": mismatch(*(sums[net] for net in DRAINS)),
             "gate": mismatch(*(sums[net] for net in GATES))}
 
@@ -212,13 +192,7 @@ def main(arguments=None):
         print(f"pair_balance: {', '.join(missing)} not set")
         return 1
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        vdd = math.nan
-    if not (math.isfinite(vdd) and vdd > 0):
-        print(f"pair_balance: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']}, not a supply in volts")
-        return 1
-    try:
+        vdd = supply()
         result = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                      cell, vdd)
     except BenchError as error:

@@ -12,32 +12,14 @@ from unittest import mock
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "mirror"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
+from kit_spice import VDD, spice_start, tt_header  # noqa: E402
 import mirror  # noqa: E402
 from mirror import BenchError  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-VDD = 3.3  # V, corner tt
 PORTS = {"mirror_n_bias": "IREF OUT1 OUT2 VCASC VSS", "mirror_p_bias": "IREF OUT1 OUT2 VCASC VDD VSS"}
 SCHEMATIC_TOP = "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-
-
-# header as the sign-off tool writes it at tt
-def tt_header():
-    sections = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"}
-    lines = [f".lib {MODELS}/corner{name}.lib {section}" for name, section in sections.items()]
-    lines += [f".include {MODELS}/sg13g2_bondpad.lib", ".option seed=1", ".temp 27", f".param vdd={VDD}"]
-    return "* tt\n" + "\n".join(lines) + "\n"
-
-
-def spice_start():
-    osdi = sorted(OSDI.glob("*.osdi"))
-    if not osdi:
-        raise RuntimeError(f"no OSDI models in {OSDI}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    return "\n".join(lines + [f"osdi {path}" for path in osdi]) + "\n"
 
 
 def figures_text(values, **texts):

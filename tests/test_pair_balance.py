@@ -10,14 +10,12 @@ from unittest import mock
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests" / "fixtures" / "pair_balance"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
+from kit_spice import VDD, spice_start, tt_header  # noqa: E402
 import pair_balance  # noqa: E402
 from pair_balance import BenchError  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-VDD = 3.3  # V, corner tt
 PORTS = "INP INN DP DN TAIL VSS"
 
 # hand sums of the copied pair_n_in (fF)
@@ -25,22 +23,6 @@ N_IN = {"DP": 0.51409 + 0.00155 + 0.35626 + 1.27302 + 0.34014,
         "DN": 0.51409 + 0.27427 + 0.04934 + 0.5221 + 0.57439,
         "INP": 0.04934 + 0.35626 + 1.21793 + 0.44916 + 1.63389,
         "INN": 0.27427 + 0.00155 + 1.21793 + 0.36989 + 2.09096}
-
-
-# header as the sign-off tool writes it at tt
-def tt_header():
-    sections = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"}
-    lines = [f".lib {MODELS}/corner{name}.lib {section}" for name, section in sections.items()]
-    lines += [f".include {MODELS}/sg13g2_bondpad.lib", ".option seed=1", ".temp 27", f".param vdd={VDD}"]
-    return "* tt\n" + "\n".join(lines) + "\n"
-
-
-def spice_start():
-    osdi = sorted(OSDI.glob("*.osdi"))
-    if not osdi:
-        raise RuntimeError(f"no OSDI models in {OSDI}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    return "\n".join(lines + [f"osdi {path}" for path in osdi]) + "\n"
 
 
 def small_netlist(*capacitors, ports=PORTS, cell="pair_n_in"):
