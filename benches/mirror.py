@@ -1,10 +1,9 @@
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from spice import BenchError, check_ports as check_subcircuit, simulate, supply
+from spice import BenchError, cell_inputs, check_ports as check_subcircuit, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -208,20 +207,9 @@ def report(result):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 1:
-        print("mirror: give one cell, one of " + ", ".join(CELLS))
-        return 1
-    cell = arguments[0]
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"mirror: {', '.join(missing)} not set")
-        return 1
-    schematic = ROOT / "cells" / cell / f"{cell}.sch"
     try:
-        vdd = supply()
-        result = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                     cell, vdd, schematic)
+        cell, folder, header, netlist, vdd = cell_inputs(arguments, CELLS)
+        result = run(folder, header, netlist, cell, vdd, ROOT / "cells" / cell / f"{cell}.sch")
     except BenchError as error:
         print(f"mirror: {error}")
         return 1

@@ -1,10 +1,9 @@
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from spice import BenchError, simulate, supply
+from spice import BenchError, cell_inputs, simulate
 
 # cell: device type, ports
 CELLS = {
@@ -182,19 +181,9 @@ def report(result):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 1:
-        print("pair_balance: give one cell, one of " + ", ".join(CELLS))
-        return 1
-    cell = arguments[0]
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"pair_balance: {', '.join(missing)} not set")
-        return 1
     try:
-        vdd = supply()
-        result = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                     cell, vdd)
+        cell, folder, header, netlist, vdd = cell_inputs(arguments, CELLS)
+        result = run(folder, header, netlist, cell, vdd)
     except BenchError as error:
         print(f"pair_balance: {error}")
         return 1

@@ -43,6 +43,19 @@ def simulate(folder, name, text):
     return result.stdout
 
 
+# A bench of one cell, as signoff runs it: the cell named on the command
+# line and the work folder, header, netlist and supply of the corner.
+def cell_inputs(arguments, cells):
+    if len(arguments) != 1:
+        raise BenchError("give one cell, one of " + ", ".join(cells))
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    return (arguments[0], os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], supply())
+
+
 # Supply of the corner from SIGNOFF_VDD, in volts.
 def supply():
     text = os.environ.get("SIGNOFF_VDD", "")

@@ -1,5 +1,9 @@
 import os
+import tempfile
+import unittest
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # A run without PDK_ROOT stops here, as run.sh does for the Magic tests.
 PDK_ROOT = Path(os.environ["PDK_ROOT"])
@@ -23,3 +27,27 @@ def spice_start():
         raise RuntimeError(f"no OSDI models in {OSDI}")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     return "\n".join(lines + [f"osdi {path}" for path in osdi]) + "\n"
+
+
+# Bench tests in a folder of their own under build/test, with the tt header
+# and the .spiceinit that ngspice reads from SPICE_USERINIT_DIR.
+class SpiceTest(unittest.TestCase):
+    prefix = "spice."
+
+    @classmethod
+    def setUpClass(cls):
+        (ROOT / "build" / "test").mkdir(parents=True, exist_ok=True)
+        cls.folder = tempfile.TemporaryDirectory(prefix=cls.prefix, dir=ROOT / "build" / "test")
+        folder = Path(cls.folder.name)
+        (folder / ".spiceinit").write_text(spice_start())
+        cls.header = folder / "header_tt.spice"
+        cls.header.write_text(tt_header())
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def file(self, name, text):
+        path = Path(self.folder.name) / name
+        path.write_text(text)
+        return path

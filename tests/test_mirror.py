@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "mirror"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
-from kit_spice import VDD, spice_start, tt_header  # noqa: E402
+from kit_spice import VDD, SpiceTest  # noqa: E402
 import mirror  # noqa: E402
 from mirror import BenchError  # noqa: E402
 
@@ -34,24 +34,8 @@ def good_figures():
     return values
 
 
-class Mirror(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        (ROOT / "build" / "test").mkdir(parents=True, exist_ok=True)
-        cls.folder = tempfile.TemporaryDirectory(prefix="mirror.", dir=ROOT / "build" / "test")
-        folder = Path(cls.folder.name)
-        (folder / ".spiceinit").write_text(spice_start())
-        cls.header = folder / "header_tt.spice"
-        cls.header.write_text(tt_header())
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
-
-    def file(self, name, text):
-        path = Path(self.folder.name) / name
-        path.write_text(text)
-        return path
+class Mirror(SpiceTest):
+    prefix = "mirror."
 
     def schematic(self, name, attributes, symbol="agora_mirror.sym"):
         return self.file(name, SCHEMATIC_TOP + f"C {{{symbol}}} 0 0 0 0 {{{attributes}}}\n")

@@ -2,7 +2,6 @@ import contextlib
 import io
 import os
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -12,7 +11,7 @@ FIXTURES = ROOT / "tests" / "fixtures" / "pair_balance"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
-from kit_spice import VDD, spice_start, tt_header  # noqa: E402
+from kit_spice import VDD, SpiceTest  # noqa: E402
 import pair_balance  # noqa: E402
 from pair_balance import BenchError  # noqa: E402
 
@@ -32,24 +31,8 @@ def small_netlist(*capacitors, ports=PORTS, cell="pair_n_in"):
 BALANCED = ("C0 DP VSS 2f", "C1 DN VSS 2f", "C2 INP VSS 3f", "C3 INN VSS 3f")
 
 
-class PairBalance(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        (ROOT / "build" / "test").mkdir(parents=True, exist_ok=True)
-        cls.folder = tempfile.TemporaryDirectory(prefix="pair_balance.", dir=ROOT / "build" / "test")
-        folder = Path(cls.folder.name)
-        (folder / ".spiceinit").write_text(spice_start())
-        cls.header = folder / "header_tt.spice"
-        cls.header.write_text(tt_header())
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
-
-    def file(self, name, text):
-        path = Path(self.folder.name) / name
-        path.write_text(text)
-        return path
+class PairBalance(SpiceTest):
+    prefix = "pair_balance."
 
     def sums(self, path, cell="pair_n_in"):
         return pair_balance.net_capacitances(pair_balance.capacitors(pair_balance.subcircuit(path, cell), cell), cell)
