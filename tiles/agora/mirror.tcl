@@ -301,8 +301,7 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
             column $net $x [expr {$y0 + $enclosure - $m1_enclosure}] $jog_top
         }
     }
-    set source_bus [bus S [expr {[tcl::mathfunc::min {*}$reach] - $via / 2 - 50}] \
-        [expr {[tcl::mathfunc::max {*}$reach] + $via / 2 + 50}] $source_level]
+    set source_bus [bus_over S $reach $source_level]
     pin S metal2 {*}$source_bus
 
     # cascode islands over the units, dummy islands beyond
@@ -354,8 +353,7 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
     foreach branch $branches {
         set xs [dict get $drain_reach $branch]
         set drain [expr {$diode && $branch == 0 ? "G" : "D$branch"}]
-        set box [bus $drain [expr {[tcl::mathfunc::min {*}$xs] - $via / 2 - 50}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + $via / 2 + 50}] [dict get $levels $branch]]
+        set box [bus_over $drain $xs [dict get $levels $branch]]
         if {!($diode && $branch == 0)} {
             pin D$branch metal2 {*}$box
         }
@@ -370,7 +368,7 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
         via1 G $x $y_strap
         wire G metal2 [expr {$x - $bus / 2}] [expr {$y_strap - $m2_least / 2}] [expr {$x + $bus / 2}] [expr {$y_strap + $m2_least / 2}]
         foreach y [list $y_strap $y_bus] {
-            cut G via2 [expr {$x - $via / 2}] [expr {$y - $via / 2}] [expr {$x + $via / 2}] [expr {$y + $via / 2}]
+            via2 G $x $y
         }
         wire G metal3 [expr {$x - $track / 2}] [expr {$y_strap - $via / 2 - 50}] \
             [expr {$x + $track / 2}] [expr {$y_bus + $via / 2 + 50}]

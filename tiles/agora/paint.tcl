@@ -119,10 +119,14 @@ proc agora::column {net x y1 y2} {
     wire $net metal1 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-# Via1 centred on x y.
-proc agora::via1 {net x y} {
+# Via1 or via2 centred on x y.
+proc agora::via1 {net x y {layer via1}} {
     set half [expr {$::agora::rule::via / 2}]
-    cut $net via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    cut $net $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc agora::via2 {net x y} {
+    via1 $net $x $y via2
 }
 
 # Metal2 bus from x1 to x2 with its bottom at y, widened to M2.d.
@@ -131,6 +135,32 @@ proc agora::bus {net x1 x2 y} {
     lassign [least_span $x1 $x2 $least] x1 x2
     wire $net metal2 $x1 $y $x2 [expr {$y + $bus}]
     return [list $x1 $y $x2 [expr {$y + $bus}]]
+}
+
+# Metal2 bus at y over the via columns at xs.
+proc agora::bus_over {net xs y} {
+    set half [expr {$::agora::rule::via / 2 + 50}]
+    return [bus $net [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {[tcl::mathfunc::max {*}$xs] + $half}] $y]
+}
+
+# Strips of a row joined on Metal2 buses above it, a pinned bus for each net
+# of levels {net y}. Each column runs up to its own bus, or to top if given.
+proc agora::buses_above {row levels {top {}}} {
+    namespace upvar ::agora::rule bus bus diff_enclosure enclosure metal1_enclosure metal1_enclosure
+    lassign [dict get $row box] - y0
+    set reach {}
+    foreach net [dict get $row nets] x [dict get $row strips] {
+        if {![dict exists $levels $net]} {
+            error "agora: strip net $net has no bus"
+        }
+        set level [dict get $levels $net]
+        column $net $x [expr {$y0 + $enclosure - $metal1_enclosure}] [expr {$top eq "" ? $level + $bus : $top}]
+        via1 $net $x [expr {$level + $bus / 2}]
+        dict lappend reach $net $x
+    }
+    dict for {net level} $levels {
+        pin $net metal2 {*}[bus_over $net [dict get $reach $net] $level]
+    }
 }
 
 # Metal1 strap over a row of gate contacts {bottom top}, widened to M1.d.
@@ -255,7 +285,7 @@ proc agora::fingers {type wf l fingers strips x0 y0 side {reach 0} {widths {}}} 
         cut $net [dict get $layer contact] [expr {$centre - $contact / 2}] [expr {$y0 + $diff_enclosure}] \
             [expr {$centre + $contact / 2}] [expr {$y1 - $diff_enclosure}]
     }
-    return [dict create strips $centres gates $gates box [list $x0 $y0 $x1 $y1]]
+    return [dict create strips $centres nets $strips gates $gates box [list $x0 $y0 $x1 $y1]]
 }
 
 # Metal1 straps of the gates of one finger row, one per depth, each from x1
@@ -280,9 +310,8 @@ proc agora::gate_straps {row side x1 x2} {
 # Single row of a device: gates strapped below, strips joined on Metal2
 # buses above, nearest first.
 proc agora::row {type wf l fingers strips buses} {
-    namespace upvar ::agora::rule bus_start bus_start bus_pitch bus_pitch via via \
-        diff_enclosure diff_enclosure metal1_enclosure metal1_enclosure \
-        nwell_enclosure nwell_enclosure bus bus contact contact
+    namespace upvar ::agora::rule bus_start bus_start bus_pitch bus_pitch \
+        metal1_enclosure metal1_enclosure nwell_enclosure nwell_enclosure contact contact
     set row [fingers $type $wf $l $fingers $strips 0 0 below]
     lassign [dict get $row box] x0 y0 x1 y1
     set xs [lmap gate [dict get $row gates] {lindex $gate 1}]
@@ -300,21 +329,7 @@ proc agora::row {type wf l fingers strips buses} {
         dict set levels $net [expr {$y1 + $bus_start + $index * $bus_pitch}]
         incr index
     }
-    set reach {}
-    foreach net $strips x [dict get $row strips] {
-        if {![dict exists $levels $net]} {
-            error "agora: strip net $net has no bus"
-        }
-        set level [dict get $levels $net]
-        column $net $x [expr {$y0 + $diff_enclosure - $metal1_enclosure}] [expr {$level + $bus}]
-        via1 $net $x [expr {$level + $bus / 2}]
-        dict lappend reach $net $x
-    }
-    foreach net $buses {
-        set xs [dict get $reach $net]
-        pin $net metal2 {*}[bus $net [expr {[tcl::mathfunc::min {*}$xs] - $via / 2 - 50}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + $via / 2 + 50}] [dict get $levels $net]]
-    }
+    buses_above $row $levels
     if {$type eq "pmos"} {
         set depths [llength [lsort -unique [lmap gate [dict get $row gates] {lindex $gate 2}]]]
         set bottom [expr {$y0 - $::agora::rule::poly_contact_activ - $depths * $::agora::rule::row_pitch}]

@@ -165,8 +165,8 @@ proc agora::pair_span {row} {
 
 # Interdigitated row. Returns the n-well box.
 proc agora::pair_single {type wf l sides dummies} {
-    namespace upvar ::agora::rule bus_clear clear bus_pitch pitch bus bus via via \
-        diff_enclosure enclosure metal1_enclosure metal1_enclosure nwell_enclosure well
+    namespace upvar ::agora::rule bus_clear clear bus_pitch pitch bus bus \
+        metal1_enclosure metal1_enclosure nwell_enclosure well
     lassign [pair_row $sides $dummies {A 0 B 1}] fingers strips
     set row [fingers $type $wf $l $fingers $strips 0 0 below 1]
     lassign [dict get $row box] x0 y0 x1 y1
@@ -182,18 +182,7 @@ proc agora::pair_single {type wf l sides dummies} {
         dict set levels $net [expr {$base + $index * $pitch}]
     }
     set top [expr {[dict get $levels DB] + $bus}]
-    set reach {}
-    foreach net $strips x [dict get $row strips] {
-        set level [dict get $levels $net]
-        column $net $x [expr {$y0 + $enclosure - $metal1_enclosure}] $top
-        via1 $net $x [expr {$level + $bus / 2}]
-        dict lappend reach $net $x
-    }
-    foreach net {S DA DB} {
-        set xs [dict get $reach $net]
-        pin $net metal2 {*}[bus $net [expr {[tcl::mathfunc::min {*}$xs] - $via / 2 - 50}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + $via / 2 + 50}] [dict get $levels $net]]
-    }
+    buses_above $row $levels $top
     set bottom [lindex [gate_contact below $y0 $wf 1] 0]
     return [list [expr {$x0 - $well}] [expr {min($bottom - $metal1_enclosure, $y0 - $well)}] \
         [expr {$x1 + $well}] [expr {max($top, $y1 + $well)}]]
@@ -284,23 +273,19 @@ proc agora::pair_stacked {type wf l plan dummies} {
         # drain buses over every unit, joined on Metal3 at the outer sources
         set sources [lindex [dict get $row_lower strips] $dummies]
         set sources [list $sources [lindex [dict get $row_lower strips] end-$dummies]]
-        set x1_bus [expr {[lindex $sources 0] - $via / 2 - 50}]
-        set x2_bus [expr {[lindex $sources 1] + $via / 2 + 50}]
         set buses {}
         foreach key {DA.below DB.below DA.above DB.above} {
             set net [lindex [split $key .] 0]
-            dict set buses $key [bus $net $x1_bus $x2_bus [dict get $levels $key]]
+            dict set buses $key [bus_over $net $sources [dict get $levels $key]]
         }
-        set xs [dict get $reach S]
-        dict set buses S [bus S [expr {[tcl::mathfunc::min {*}$xs] - $via / 2 - 50}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + $via / 2 + 50}] [dict get $levels S]]
+        dict set buses S [bus_over S [dict get $reach S] [dict get $levels S]]
         foreach net {DA DB} x $sources {
             set y1_jumper [expr {[dict get $levels $net.below] + ($bus - $via) / 2 - 50}]
             set y2_jumper [expr {[dict get $levels $net.above] + ($bus + $via) / 2 + 50}]
             wire $net metal3 [expr {$x - $track / 2}] $y1_jumper [expr {$x + $track / 2}] $y2_jumper
             foreach side {below above} {
                 set y [expr {[dict get $levels $net.$side] + $bus / 2}]
-                cut $net via2 [expr {$x - $via / 2}] [expr {$y - $via / 2}] [expr {$x + $via / 2}] [expr {$y + $via / 2}]
+                via2 $net $x $y
             }
         }
         if {$pair == 0} {
@@ -341,7 +326,7 @@ proc agora::pair_bus_links {buses_all left right} {
             } else {
                 wire $net metal2 [expr {$x2 - $via}] $y1 [expr {$x + $via / 2 + 50}] $y2
             }
-            cut $net via2 [expr {$x - $via / 2}] [expr {$y - $via / 2}] [expr {$x + $via / 2}] [expr {$y + $via / 2}]
+            via2 $net $x $y
         }
         wire $net metal3 [expr {$x - $track / 2}] [expr {[tcl::mathfunc::min {*}$ys] - $via / 2 - 50}] \
             [expr {$x + $track / 2}] [expr {[tcl::mathfunc::max {*}$ys] + $via / 2 + 50}]
