@@ -1,11 +1,13 @@
 # CI time
 
-`.ci/run` was run on a clean clone of main at commit cce089d, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds the eight cells (pair_n_in, pair_p_in, mirror_n_bias, mirror_p_bias, edge_n, edge_p, cdac_side, edge_mim), checks the MIM units of cdac_side, runs the unit tests (736 passed) and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the eight cells, the rows cdac_ratio, mirror_n_ratio, mirror_p_ratio and the four balance rows met at the three corners, and the four faults caught.
+`.ci/run` was run on a clean clone of main at commit 5f35553, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds the eight cells (pair_n_in, pair_p_in, mirror_n_bias, mirror_p_bias, edge_n, edge_p, cdac_side, edge_mim), checks the MIM units of cdac_side, runs the unit tests (747 passed) and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the eight cells, the rows cdac_ratio, mirror_n_ratio, mirror_p_ratio and the four balance rows met at the three corners, and the four faults caught.
 
 | machine | command | time | signoff drc / lvs / pex / spec / faults |
 |---|---|---|---|
-| 8 cores | `bash .ci/run` | 28 s | 8 s / 2 s / 1 s / 4 s / 5 s |
-| 2 cores | `taskset -c 0,1 bash .ci/run` | 38 s | 15 s / 8 s / 8 s / 15 s / 8 s |
+| 8 cores | `bash .ci/run` | 26 s | 7 s / 1 s / 1 s / 3 s / 4 s |
+| 2 cores | `taskset -c 0,1 bash .ci/run` | 33 s | 14 s / 7 s / 7 s / 12 s / 7 s |
+
+The same runs at commit cce089d took 28 s and 38 s.
 
 The spec step now runs five benches at three corners (cdac_ratio, both mirrors and both balance benches). Each mirror bench runs two operating points and four more for the saturation check, and each balance bench one AC analysis.
 
