@@ -324,9 +324,7 @@ proc agora::mim_centroids {map geometry rows columns} {
     }
     set result {}
     foreach group [lsort -integer [dict keys $sums]] {
-        set points [dict get $sums $group]
-        set x [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 0}]] / [llength $points]}]
-        set y [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 1}]] / [llength $points]}]
+        lassign [mean_point [dict get $sums $group]] x y
         lappend result [list $group [format %.4f [expr {$x / 1000.0}]] [format %.4f [expr {$y / 1000.0}]]]
     }
     set centre [list [format %.4f [expr {(($columns - 1) * $px + $w) / 2000.0}]] \

@@ -101,7 +101,7 @@ proc agora::order_offsets {order} {
     set result {}
     foreach branch [lsort -integer [dict keys $sums]] {
         set values [dict get $sums $branch]
-        dict set result $branch [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+        dict set result $branch [mean $values]
     }
     return $result
 }
@@ -228,13 +228,11 @@ proc agora::mirror_offsets {pitch} {
             dict lappend xs $branch $x
         }
     }
-    set all [concat {*}[dict values $xs]]
-    set centre [expr {[tcl::mathop::+ {*}$all] / double([llength $all])}]
+    set centre [mean [concat {*}[dict values $xs]]]
     set result {}
     foreach branch [lsort -integer [dict keys $xs]] {
-        set values [dict get $xs $branch]
-        set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-        dict set result $branch [format %.4f [expr {($mean - $centre) / ($pitch * 500.0)}]]
+        set offset [expr {([mean [dict get $xs $branch]] - $centre) / ($pitch * 500.0)}]
+        dict set result $branch [format %.4f $offset]
     }
     return $result
 }
@@ -244,7 +242,7 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
     namespace upvar ::agora::rule inner_strip inner end_strip end bus_clear clear \
         bus bus bus_pitch pitch via via metal1_column column_width metal1_enclosure m1_enclosure \
         diff_enclosure enclosure island_space island_space nwell_enclosure well \
-        track track contact contact metal2_least_length m2_least metal1_space m1_space
+        track track metal2_least_length m2_least metal1_space m1_space
     set island [expr {2 * $lc + 2 * $end + $inner}]
     set unit_pitch [expr {max(2 * $l + 2 * $inner, $island + $island_space)}]
     set source_strip [expr {$unit_pitch - 2 * $l - $inner}]
@@ -271,9 +269,7 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
     set lower [fingers $type $wf $l $fingers $strips 0 0 below 0 $widths]
     lassign [dict get $lower box] x0 y0 x1 y1
     set unit_gates [lmap gate [dict get $lower gates] {lindex $gate 1}]
-    set half [expr {$contact / 2 + $m1_enclosure}]
-    set g_strap [strap G [expr {[tcl::mathfunc::min {*}$unit_gates] - $half}] \
-        [expr {[tcl::mathfunc::max {*}$unit_gates] + $half}] [gate_contact below $y0 $wf 0]]
+    set g_strap [strap G {*}[strap_span $unit_gates] [gate_contact below $y0 $wf 0]]
     pin G metal1 {*}$g_strap
 
     # levels between the rows
@@ -345,8 +341,7 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
             lappend islands [dict get $row box]
         }
     }
-    set gc_strap [strap GC [expr {[tcl::mathfunc::min {*}$gc_gates] - $half}] \
-        [expr {[tcl::mathfunc::max {*}$gc_gates] + $half}] [gate_contact above $upper_y $wfc 0]]
+    set gc_strap [strap GC {*}[strap_span $gc_gates] [gate_contact above $upper_y $wfc 0]]
     pin GC metal1 {*}$gc_strap
 
     # drain buses

@@ -163,6 +163,12 @@ proc agora::buses_above {row levels {top {}}} {
     }
 }
 
+# Extent {x1 x2} of a strap over gate contacts centred at xs.
+proc agora::strap_span {xs} {
+    set half [expr {$::agora::rule::contact / 2 + $::agora::rule::metal1_enclosure}]
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {[tcl::mathfunc::max {*}$xs] + $half}]]
+}
+
 # Metal1 strap over a row of gate contacts {bottom top}, widened to M1.d.
 proc agora::strap {net x1 x2 contact} {
     namespace upvar ::agora::rule metal1_enclosure enclosure metal1_least_length least
@@ -311,14 +317,12 @@ proc agora::gate_straps {row side x1 x2} {
 # buses above, nearest first.
 proc agora::row {type wf l fingers strips buses} {
     namespace upvar ::agora::rule bus_start bus_start bus_pitch bus_pitch \
-        metal1_enclosure metal1_enclosure nwell_enclosure nwell_enclosure contact contact
+        nwell_enclosure nwell_enclosure
     set row [fingers $type $wf $l $fingers $strips 0 0 below]
     lassign [dict get $row box] x0 y0 x1 y1
     set xs [lmap gate [dict get $row gates] {lindex $gate 1}]
     if {[llength $xs]} {
-        set half [expr {$contact / 2 + $metal1_enclosure}]
-        set straps [gate_straps $row below [expr {[tcl::mathfunc::min {*}$xs] - $half}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + $half}]]
+        set straps [gate_straps $row below {*}[strap_span $xs]]
         dict for {net boxes} $straps {
             pin $net metal1 {*}[lindex $boxes 0]
         }

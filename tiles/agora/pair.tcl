@@ -48,10 +48,7 @@ proc agora::plan_centroids {plan} {
     }
     set result {}
     dict for {side points} $sums {
-        set n [llength $points]
-        set x [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 0}]] / double($n)}]
-        set y [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 1}]] / double($n)}]
-        dict set result $side [list $x $y]
+        dict set result $side [mean_point $points]
     }
     return $result
 }
@@ -156,13 +153,6 @@ proc agora::pair_row {sides dummies depths} {
     return [list $fingers $strips]
 }
 
-# Extent of the gates of a row that are no dummy, with the straps' overhang.
-proc agora::pair_span {row} {
-    set xs [lmap gate [dict get $row gates] {lindex $gate 1}]
-    set half [expr {$::agora::rule::contact / 2 + $::agora::rule::metal1_enclosure}]
-    return [list [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {[tcl::mathfunc::max {*}$xs] + $half}]]
-}
-
 # Interdigitated row. Returns the n-well box.
 proc agora::pair_single {type wf l sides dummies} {
     namespace upvar ::agora::rule bus_clear clear bus_pitch pitch bus bus \
@@ -170,7 +160,7 @@ proc agora::pair_single {type wf l sides dummies} {
     lassign [pair_row $sides $dummies {A 0 B 1}] fingers strips
     set row [fingers $type $wf $l $fingers $strips 0 0 below 1]
     lassign [dict get $row box] x0 y0 x1 y1
-    set straps [gate_straps $row below {*}[pair_span $row]]
+    set straps [gate_straps $row below {*}[strap_span [lmap gate [dict get $row gates] {lindex $gate 1}]]]
     foreach net {GA GB} {
         pin $net metal1 {*}[lindex [dict get $straps $net] 0]
     }

@@ -111,6 +111,15 @@ proc agora::read_manifest {path} {
 
 # MANIFEST FIGURES OF ROUTED CELLS
 
+proc agora::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Mean {x y} of a list of points.
+proc agora::mean_point {points} {
+    return [list [mean [lmap point $points {lindex $point 0}]] [mean [lmap point $points {lindex $point 1}]]]
+}
+
 # Centroid {x y} (um) of each device, from the centres of its painted fingers.
 proc agora::centroids {} {
     variable fingers
@@ -121,9 +130,7 @@ proc agora::centroids {} {
     }
     set result {}
     dict for {owner points} $sums {
-        set n [llength $points]
-        set x [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 0}]] / double($n)}]
-        set y [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 1}]] / double($n)}]
+        lassign [mean_point $points] x y
         dict set result $owner [list [format %.4f [expr {$x / 1000.0}]] [format %.4f [expr {$y / 1000.0}]]]
     }
     return [dict create centroids $result]
