@@ -749,9 +749,17 @@ if {[catch {
 
     test collect-normal {two fingers of each device} -body {
         lmap device [collect_fingers {
-            {A GA S DA 1000 1000} {A GA DA S 1000 1000} {B GB S DB 1000 1000} {B GB DB S 1000 1000}
+            {A GA S DA 1000 1000 500 500 {0 0 4000 1000}} {A GA DA S 1000 1000 1500 500 {0 0 4000 1000}}
+            {B GB S DB 1000 1000 2500 500 {0 0 4000 1000}} {B GB DB S 1000 1000 3500 500 {0 0 4000 1000}}
         } $pair_devices] {dict get $device ng}
     } -result {2 2}
+
+    test collect-extent {a device on two diffusions spans both} -body {
+        lmap device [collect_fingers {
+            {A GA S DA 1000 1000 500 500 {0 0 2000 1000}} {A GA DA S 1000 1000 5500 2500 {5000 2000 7000 3000}}
+            {B GB S DB 1000 1000 1500 500 {0 0 2000 1000}} {B GB DB S 1000 1000 6500 2500 {5000 2000 7000 3000}}
+        } $pair_devices] {dict get $device extent}
+    } -result {{0 0 7000 3000} {0 0 7000 3000}}
 
     test collect-gate-wrong {a finger of A on the gate of B} -body {
         collect_fingers {{A GB S DA 1000 1000} {B GB S DB 1000 1000}} $pair_devices

@@ -280,7 +280,8 @@ proc agora::fingers {type wf l fingers strips x0 y0 side {reach 0} {widths {}}} 
         rect [dict get $layer fet] $gate_left $y0 $gate_right $y1
         set left_strip [lindex $strips $i]
         set right_strip [lindex $strips $i+1]
-        lappend drawn [list $device $gate $left_strip $right_strip $wf $l $centre [expr {$y0 + $wf / 2}]]
+        lappend drawn [list $device $gate $left_strip $right_strip $wf $l $centre [expr {$y0 + $wf / 2}] \
+            [list $x0 $y0 $x1 $y1]]
         lappend recorded [list $device $gate $left_strip $right_strip]
         incr i
     }

@@ -8,6 +8,7 @@ proc agora::spice_number {nm} {
 }
 
 # devices: list of {name model d g s b tags}, the terminals each device is meant to have.
+# The extent of a device is the box of the diffusions its fingers sit on.
 proc agora::collect {generator devices} {
     variable fingers
     set result {}
@@ -16,8 +17,9 @@ proc agora::collect {generator devices} {
         set count 0
         set width 0
         set length {}
+        set diffusions {}
         foreach finger $fingers {
-            lassign $finger owner gate left right wf l
+            lassign $finger owner gate left right wf l - - diffusion
             if {$owner ne $name} continue
             if {$gate ne $g || [lsort [list $left $right]] ne [lsort [list $d $s]]} {
                 error "agora::$generator: a finger of $name joins $gate, $left and $right, not $g, $d and $s"
@@ -28,12 +30,13 @@ proc agora::collect {generator devices} {
             set length $l
             incr count
             incr width $wf
+            lappend diffusions $diffusion
         }
         if {$count == 0} {
             error "agora::$generator: device $name has no finger"
         }
         lappend result [dict create name $name model $model pins [list $d $g $s $b] \
-            w $width l $length ng $count tags $tags]
+            w $width l $length ng $count extent [union $diffusions] tags $tags]
     }
     set owners [lsort -unique [lmap finger $fingers {lindex $finger 0}]]
     foreach owner $owners {
@@ -79,6 +82,9 @@ proc agora::write_views {name generator params ports devices bbox {extra {}}} {
                 pins [dict get $device pins] w [um [dict get $device w]] l [um [dict get $device l]]]
             if {[dict exists $device ng]} {
                 dict set record ng [dict get $device ng]
+            }
+            if {[dict exists $device extent]} {
+                dict set record extent [lmap value [dict get $device extent] {um $value}]
             }
             dict set record tags [dict get $device tags]
         }] \
