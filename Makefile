@@ -1,6 +1,6 @@
 KIT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(KIT_MAGICRC)
-CELLS := pair_n_in pair_p_in mirror_n_bias mirror_p_bias edge_n edge_p cdac_side edge_mim
+CELLS := pair_n_in pair_p_in mirror_n_bias mirror_p_bias edge_n edge_p cdac_side edge_mim sense_route open_route edge_route
 TILES := $(wildcard tiles/agora/*.tcl)
 SYMBOLS := $(wildcard tiles/xschem/*)
 
@@ -16,17 +16,21 @@ AGREE := $(CELLS:%=build/cells/%.agree)
 # MIM arrays and the drawn size of their unit (w l, um)
 MIM_UNIT_cdac_side := 1.6 1.6
 UNIFORM := $(patsubst MIM_UNIT_%,build/cells/%.uniform,$(filter MIM_UNIT_%,$(.VARIABLES)))
+RINGS := $(CELLS:%=build/cells/%.rings)
 
-.PHONY: all layouts netlists uniformity unit test clean
+.PHONY: all layouts netlists uniformity rings unit test clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
-.SECONDARY: $(UNIFORM:.uniform=.gds)
+.SECONDARY: $(UNIFORM:.uniform=.gds) $(RINGS:.rings=.gds)
 
 all: layouts netlists $(AGREE) $(UNIFORM)
 
 layouts: $(LAYOUTS)
 
 netlists: $(NETLISTS)
+
+# open_route draws the signal of sense_route's route without its shields
+build/cells/open_route.mag: cells/sense_route/sense_route.sch
 
 build/cells/%.mag: cells/%/layout.tcl cells/$$*/$$*.sch $(TILES) tiles/run_layout.tcl
 	@mkdir -p build/cells build/tiles
@@ -52,10 +56,18 @@ build/cells/%.uniform: build/cells/%.gds rules/mim_uniformity.py
 
 uniformity: $(UNIFORM)
 
+# Every sensitive device lies in its closed ring. Kept out of all, because the
+# fault delete_substrate_ring builds a layout that must fail here.
+build/cells/%.rings: build/cells/%.gds rules/ring_check.py
+	@status=0; "$(PYTHON_EXE)" rules/ring_check.py $< build/cells/$*.variants build/tiles > $@.out 2>&1 || status=$$?; \
+	cat $@.out; [ $$status -eq 0 ] && mv $@.out $@
+
+rings: $(RINGS)
+
 unit:
 	bash tests/run.sh
 
-test: all unit
+test: all unit rings
 	@status=0; signoff run signoff/refdrv.toml -v || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -4,6 +4,10 @@ import re
 import subprocess
 from pathlib import Path
 
+# Suffixes as SPICE reads them, case aside, so a bare F is femto.
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:([fpanu])f?)?", re.IGNORECASE)
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
+
 
 class BenchError(Exception):
     pass
@@ -66,3 +70,60 @@ def supply():
     if not (math.isfinite(vdd) and vdd > 0):
         raise BenchError(f"SIGNOFF_VDD is {text}, not a supply in volts")
     return vdd
+
+
+# EXTRACTED NETLIST
+# subcircuit lines, continuations joined
+def netlist_body(netlist, cell, ports):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {netlist}: {error.strerror}")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if body is None:
+            if words[0].lower() == ".subckt" and len(words) >= 2 and words[1] == cell:
+                if words[2:] != ports:
+                    raise BenchError(f"{cell} has the ports {' '.join(words[2:])}, not {' '.join(ports)}")
+                body = []
+        elif words[0].lower() == ".ends":
+            return body
+        else:
+            body.append(line.strip())
+    if body is None:
+        raise BenchError(f"{netlist} has no subcircuit {cell}")
+    raise BenchError(f"the subcircuit {cell} in {netlist} has no .ends")
+
+
+def capacitance(text):
+    match = VALUE.fullmatch(text)
+    if not match:
+        return None
+    value = float(match.group(1)) * SCALES[(match.group(2) or "").lower()]
+    return value if math.isfinite(value) and value >= 0 else None
+
+
+# capacitors as (name, net, net, farads)
+def capacitors(body, cell):
+    found = []
+    for line in body:
+        words = line.split()
+        if words[0][0] not in "Cc":
+            continue
+        # Refuse any field after the value, since a multiplier or model there would change it.
+        if len(words) != 4:
+            raise BenchError(f"cannot read the capacitor '{line}' of {cell}: it takes two nets and a value")
+        value = capacitance(words[3])
+        if value is None:
+            raise BenchError(f"cannot read the value {words[3]} of the capacitor '{line}' of {cell}")
+        found.append((words[0], words[1], words[2], value))
+    return found

@@ -784,6 +784,72 @@ test expand-command-usage {the command wants two arguments} -body {
     exit_code only.xschem
 } -result 2
 
+# ROUTES
+set route_attributes {layer metal3 width 0.5 length 200 spacing min shield_width min below 1 above 0 direction horizontal}
+
+proc route_with {args} {
+    set text [attribute_text [dict merge $::route_attributes $args]]
+    return "*agora route x3 SIG=?1 SIG  SHIELD=?1 VSS  | $text"
+}
+
+test expand-route {a route gives a comment only} -body {
+    agora::expand_line [route_with]
+} -result {* x3 metal3 route of SIG, 200 um, shielded on VSS}
+
+test expand-route-given-sizes {a route with its spacing and shield width given} -body {
+    agora::expand_line [route_with spacing 0.3 shield_width 0.4 length 12.5]
+} -result {* x3 metal3 route of SIG, 12.5 um, shielded on VSS}
+
+foreach {layer width space} {metal2 0.2 0.21 metal5 0.2 0.21 topmetal1 1.64 1.64} {
+    test expand-route-$layer-least {the least width, shield and space of the layer pass} -body {
+        agora::expand_line [route_with layer $layer width $width shield_width $width spacing $space]
+    } -match glob -result "* x3 $layer route of SIG, *"
+}
+
+foreach {key value least} {width 0.195 0.2 shield_width 0.195 0.2 spacing 0.205 0.21} {
+    test expand-route-$key-under {a step under the least $key of metal3 fails} -body {
+        agora::expand_line [route_with $key $value]
+    } -returnCodes error -result "agora::netlist: x3 has $key = $value um, under the $least um of metal3"
+}
+
+test expand-route-topmetal1-under {a TopMetal1 signal a step under TM1.a fails} -body {
+    agora::expand_line [route_with layer topmetal1 width 1.635]
+} -returnCodes error -result {agora::netlist: x3 has width = 1.635 um, under the 1.64 um of topmetal1}
+
+foreach layer {metal1 topmetal2 m3} {
+    test expand-route-layer-$layer {a layer that no route is drawn on fails} -body {
+        agora::expand_line [route_with layer $layer]
+    } -returnCodes error -result "agora::netlist: x3 has layer = '$layer', not metal2 or metal3 or metal4 or metal5 or topmetal1"
+}
+
+test expand-route-plane-flag {a plane flag other than 0 or 1 fails} -body {
+    agora::expand_line [route_with above 2]
+} -returnCodes error -result {agora::netlist: x3 has above = '2', not 0 or 1}
+
+test expand-route-direction {a direction other than horizontal or vertical fails} -body {
+    agora::expand_line [route_with direction diagonal]
+} -returnCodes error -result {agora::netlist: x3 has direction = 'diagonal', not horizontal or vertical}
+
+test expand-route-spacing-word {a spacing that is neither min nor a length fails} -body {
+    agora::expand_line [route_with spacing least]
+} -returnCodes error -result {agora::netlist: x3 has spacing = 'least', not a number}
+
+test expand-route-length-zero {a route of no length fails} -body {
+    agora::expand_line [route_with length 0]
+} -returnCodes error -result {agora::netlist: x3 has length = '0', not a positive length}
+
+test expand-route-one-net {a signal on its own shield net fails} -body {
+    agora::expand_line {*agora route x3 SIG=?1 VSS  SHIELD=?1 VSS  | layer=metal3 width=0.5 length=200 spacing=min shield_width=min below=1 above=0 direction=horizontal}
+} -returnCodes error -result {agora::netlist: x3 has its signal and its shield on one net, VSS}
+
+test expand-route-pin-missing {a route without SHIELD fails} -body {
+    agora::expand_line {*agora route x3 SIG=?1 SIG  | layer=metal3 width=0.5 length=200 spacing=min shield_width=min below=1 above=0 direction=horizontal}
+} -returnCodes error -result {agora::netlist: x3 lacks the pin SHIELD}
+
+test expand-route-attribute-missing {a route without direction fails} -body {
+    agora::expand_line [string map {" direction=horizontal" ""} [route_with]]
+} -returnCodes error -result {agora::netlist: x3 lacks the attribute direction}
+
 # TOTALS
 set failed $tcltest::numTests(Failed)
 cleanupTests

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 from kit_spice import VDD, SpiceTest  # noqa: E402
 import pair_balance  # noqa: E402
+import spice  # noqa: E402
 from pair_balance import BenchError  # noqa: E402
 
 PORTS = "INP INN DP DN TAIL VSS"
@@ -66,7 +67,7 @@ class PairBalance(SpiceTest):
                             ("0.5p", 0.5e-12), ("0.5pF", 0.5e-12), ("300a", 3e-16), ("300aF", 3e-16),
                             ("1e-3n", 1e-12), ("2nF", 2e-9), ("1u", 1e-6), ("1.5e-1f", 1.5e-16), (".5f", 0.5e-15)):
             with self.subTest(text=text):
-                self.assertAlmostEqual(pair_balance.capacitance(text), value, delta=value * 1e-12)
+                self.assertAlmostEqual(spice.capacitance(text), value, delta=value * 1e-12)
 
     def test_suffix_in_netlist(self):
         sums = self.sums(self.file("suffix.spice", small_netlist("C0 DP VSS 1.5fF", "C1 DP INP 0.5f", "C2 DN VSS 2e-15",

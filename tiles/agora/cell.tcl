@@ -114,3 +114,97 @@ proc agora::tie {variant pin offset x} {
     box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     paint via1
 }
+
+# CELLS AROUND A ROUTE
+# These take the geometry of a horizontal route placed at the origin, as
+# agora::route_geometry gives it (nm).
+
+proc agora::route_box {geometry key} {
+    if {[dict get $geometry planes] ne "" && $key eq "planes"} {
+        return [lmap value [lindex [dict get $geometry planes] 0 1] {expr {$value / 1000.0}}]
+    }
+    return [lmap value [dict get $geometry $key] {expr {$value / 1000.0}}]
+}
+
+# The signal of the route alone, as the route draws it, without its shields.
+proc agora::bare_signal {geometry} {
+    box values {*}[route_box $geometry signal]
+    paint [dict get $::agora::rule::metals [dict get $geometry layer] type]
+}
+
+# An unshielded wire as wide and as long as the signal, on its layer, outside
+# the upper shield at the least space beside it, labelled as the port name.
+proc agora::aggressor {name geometry} {
+    set layer [dict get $geometry layer]
+    lassign [dict get $geometry signal] - y1 length y2
+    set width [expr {$y2 - $y1}]
+    set space [route_space $layer [list $width [dict get $geometry shield]] $length]
+    set bottom [expr {[dict get $geometry total] + $space}]
+    set type [dict get $::agora::rule::metals $layer type]
+    box values 0 [um $bottom] [um $length] [um [expr {$bottom + $width}]]
+    paint $type
+    box values 0 [um $bottom] [um [expr {min($width, $length / 2)}]] [um [expr {$bottom + $width}]]
+    label $name c $type
+    port make
+}
+
+# Offset of a device variant that ends the signal on its gate: 3 um right of
+# the route's end, with its gate strap at the height of the signal.
+proc agora::load_offset {device geometry} {
+    variable outdir
+    lassign [route_box $geometry signal] - y1 end y2
+    set manifest [read_manifest [file join $outdir $device.manifest]]
+    set gate [lsearch -inline -index 0 [dict get $manifest pins] G]
+    lassign [lrange $gate 2 5] - gy1 - gy2
+    lassign [dict get $manifest bbox] x1
+    set dy [expr {round((($y1 + $y2) - ($gy1 + $gy2)) / 2.0 * 200) / 200.0}]
+    return [list [format %.3f [expr {$end + 3.0 - $x1}]] [format %.3f $dy]]
+}
+
+# Wiring of the load placed at offset inside its ring (hole inner, um): the
+# signal runs on Metal3 past the route's end, drops on Via2 before the ring
+# and reaches the gate strap on Metal2 and Via1. Drain and source run out to
+# the ring's sides, so the device is a gate capacitor to the ring's net.
+# With shield, a Metal2 strap along the bottom of the plane below the route
+# ties the shield to the ring as well.
+proc agora::load_wiring {device offset inner ring_width geometry shield} {
+    variable outdir
+    if {[dict get $geometry layer] ne "metal3"} {
+        error "agora: load_wiring joins a metal3 route, not [dict get $geometry layer]"
+    }
+    lassign [route_box $geometry signal] - y1 end y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    set manifest [read_manifest [file join $outdir $device.manifest]]
+    set gate [lsearch -inline -index 0 [dict get $manifest pins] G]
+    lassign [shift [lrange $gate 2 5] $offset] gx1 - gx2
+    set gate_x [expr {round(($gx1 + $gx2) / 2.0 * 200) / 200.0}]
+    lassign $inner left bottom right
+    set via_x [expr {$end + 0.6}]
+
+    # signal to the gate
+    box values $end $y1 [expr {$via_x + 0.15}] $y2
+    paint metal3
+    box values [expr {$via_x - 0.1}] [expr {$y - 0.1}] [expr {$via_x + 0.1}] [expr {$y + 0.1}]
+    paint via2
+    box values [expr {$via_x - 0.15}] [expr {$y - 0.15}] [expr {$gate_x + 0.15}] [expr {$y + 0.15}]
+    paint metal2
+    box values [expr {$gate_x - 0.1}] [expr {$y - 0.1}] [expr {$gate_x + 0.1}] [expr {$y + 0.1}]
+    paint via1
+
+    # drain and source to the ring
+    set half [expr {$ring_width / 2.0}]
+    tie $device S $offset [expr {$left - $half}]
+    tie $device D $offset [expr {$right + $half}]
+
+    # shield to the ring
+    if {$shield} {
+        lassign [route_box $geometry planes] - plane_bottom
+        if {$bottom - $ring_width > $plane_bottom} {
+            error "agora: the ring's left side does not reach the bottom of the shield plane"
+        }
+        box values $end $plane_bottom [expr {$left - $half + 0.15}] [expr {$plane_bottom + 0.2}]
+        paint metal2
+        box values [expr {$left - $half - 0.1}] $plane_bottom [expr {$left - $half + 0.1}] [expr {$plane_bottom + 0.2}]
+        paint via1
+    }
+}

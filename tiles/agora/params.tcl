@@ -69,6 +69,11 @@ proc agora::check_value {generator key kind value} {
             }
             to_nm $generator $key $value
         }
+        length_or_min {
+            if {$value ne "min"} {
+                return [check_value $generator $key length $value]
+            }
+        }
         count* {
             set least [lindex [split $kind :] 1]
             if {![regexp {^-?[0-9]+$} $value]} {

@@ -8,6 +8,7 @@ package ifneeded agora 0.1 [list apply {{dir} {
     source [file join $dir pair.tcl]
     source [file join $dir mirror.tcl]
     source [file join $dir ring.tcl]
+    source [file join $dir route.tcl]
     source [file join $dir mimshape.tcl]
     source [file join $dir mimarray.tcl]
     source [file join $dir cell.tcl]

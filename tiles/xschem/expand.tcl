@@ -5,6 +5,7 @@ namespace eval agora {
     variable least_finger 300                         ;# nm, a contact and Cnt.c both sides
     variable symbol_pins {
         device {D G S B} pair {DA DB GA GB S B} mirror {S G GC D B} ring {TIE} mimarray {TOP BOT DUM}
+        route {SIG SHIELD}
     }
     variable symbol_keys {
         device {type w l nf sensitive}
@@ -12,9 +13,15 @@ namespace eval agora {
         mirror {type w l wc lc ratio dummies sensitive diode}
         ring {kind width}
         mimarray {w l groups rings pitch}
+        route {layer width length spacing shield_width below above direction}
     }
     variable mim_least 1140                ;# MIM.a, nm
     variable mim_area {1300000 5625000000} ;# MIM.f and MIM.g, nm2
+
+    # least width and space of each route layer (Mn.a, Mn.b, TM1.a, TM1.b), nm
+    variable route_metals {
+        metal2 {200 210} metal3 {200 210} metal4 {200 210} metal5 {200 210} topmetal1 {1640 1640}
+    }
 }
 source [file join [file dirname [file normalize [info script]]] .. agora mimshape.tcl]
 
@@ -138,7 +145,15 @@ proc agora::attributes {kind name nets params} {
     dict for {key value} $params {
         switch -- $key {
             type {set value [choice $name $key $value [dict keys $kit_models]]}
-            w - l - wc - lc - width {set value [nanometres $name $key $value]}
+            w - l - wc - lc - width - length {set value [nanometres $name $key $value]}
+            spacing - shield_width {
+                if {$value ne "min"} {
+                    set value [nanometres $name $key $value]
+                }
+            }
+            layer {set value [choice $name $key $value [dict keys $::agora::route_metals]]}
+            below - above {set value [choice $name $key $value {0 1}]}
+            direction {set value [choice $name $key $value {horizontal vertical}]}
             nf - rows - dummies {set value [count $name $key $value]}
             pattern {set value [choice $name $key $value {interdigitated centroid}]}
             ratio {set value [ratio $name $value]}
@@ -168,6 +183,7 @@ proc agora::attributes {kind name nets params} {
         ring {return $result}
         mimarray {return [mim_attributes $name $nets $params $result]}
         mirror {return [mirror_attributes $name $nets $params $result]}
+        route {return [route_attributes $name $nets $params $result]}
     }
 
     # device sizes
@@ -297,6 +313,23 @@ proc agora::mim_attributes {name nets params result} {
     return $result
 }
 
+# A route draws no device, so only its sizes against the layer's least
+# width and space are checked here. The wide-line spaces are the layout's.
+proc agora::route_attributes {name nets params result} {
+    variable route_metals
+    lassign [dict get $route_metals [dict get $result layer]] width space
+    foreach {key least} [list width $width shield_width $width spacing $space] {
+        set value [dict get $result $key]
+        if {$value ne "min" && $value < $least} {
+            refuse $name "has $key = [dict get $params $key] um, under the [microns $least] um of [dict get $result layer]"
+        }
+    }
+    if {[dict get $nets SIG] eq [dict get $nets SHIELD]} {
+        refuse $name "has its signal and its shield on one net, [dict get $nets SIG]"
+    }
+    return $result
+}
+
 # NETLIST LINES
 
 proc agora::microns {size} {
@@ -306,7 +339,7 @@ proc agora::microns {size} {
 
 proc agora::netlist {kind name nets params} {
     variable kit_models
-    if {$kind ni {device pair mirror ring mimarray}} {
+    if {$kind ni {device pair mirror ring mimarray route}} {
         error "agora::netlist: no symbol kind $kind"
     }
     set params [attributes $kind $name $nets $params]
@@ -374,6 +407,10 @@ proc agora::netlist {kind name nets params} {
         }
         ring {
             set lines [list "* $name [dict get $params kind] ring on [dict get $nets TIE]"]
+        }
+        route {
+            set lines [list "* $name [dict get $params layer] route of [dict get $nets SIG],\
+                [microns [dict get $params length]] um, shielded on [dict get $nets SHIELD]"]
         }
         mimarray {
             set size "w=[microns [dict get $params w]]u l=[microns [dict get $params l]]u"
