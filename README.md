@@ -1,6 +1,6 @@
 # agora-tiles
 
-agora-tiles is a Tcl library of Magic generators for matched sg13_hv_nmos and sg13_hv_pmos structures, guard rings, cap_cmim unit arrays and, later, shielded routes on IHP SG13G2. With it we build the reference driver of a 10-bit SAR ADC (VREFT = 1.35 V, VREFB = 0.45 V) and its 512-unit CDAC, after "A 10-bit 10-MS/s SAR ADC with a Reference Driver" (reference generator section), moved to 3.3 V thick-oxide devices.
+agora-tiles is a Tcl library of Magic generators for matched sg13_hv_nmos and sg13_hv_pmos structures, guard rings, cap_cmim unit arrays and shielded routes on IHP SG13G2. With it we build the reference driver of a 10-bit SAR ADC (VREFT = 1.35 V, VREFB = 0.45 V) and its 512-unit CDAC, after "A 10-bit 10-MS/s SAR ADC with a Reference Driver" (reference generator section), moved to 3.3 V thick-oxide devices.
 
 ## Set-up
 
@@ -8,7 +8,7 @@ Two commands, from the repository root:
 
 ```
 make        # builds every layout and netlist into build/
-make test   # unit tests, then signoff on what make built, then signoff/pending
+make test   # unit tests, the ring check, then signoff on what make built, then signoff/pending
 ```
 
 `make test` needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which `make test` prints after the run.
@@ -36,11 +36,14 @@ The manifests of pairs and mirrors also hold the centroid of every device from i
 | `agora::pair` | two devices of units around their drains with a common source, dummy fingers at both ends of every row tied to the source; pattern centroid (the default) stacks rows ABBA... over BAAB..., pattern interdigitated draws one row ABAB... | type, w, l, nf (fingers per device), pattern, rows, dummies, sensitive |
 | `agora::mirror` | cascoded mirror: units of every branch interleaved on one row, their cascodes above in the same order, dummies at both ends of both rows, the reference diode-connected or not | type, w, l, wc, lc, ratio (unit counts, reference first), dummies, sensitive, diode (none or reference) |
 | `agora::ring` | substrate ring (HV p+ tap) or n-well ring (HV n+ tap in an n-well that covers the box); a box under the Act.b width or the Act.e hole area, or for a substrate ring the pSD.l hole area, is refused | kind, box, width, net |
+| `agora::route` | straight signal on Metal2 to Metal5 or TopMetal1 between two side shields of its layer, with optional shield planes on the layers below and above; the shields are joined by a row of vias under each side shield, or without planes by straps on the layer below at both ends; spacing and shield width default to the least that the layer, the wide-line rules and the vias allow | layer, width, length, spacing, shield_width, below, above, shield_net, direction |
 | `agora::mimarray` | cap_cmim units in common-centroid groups with rings of dummy units; TOP on TopMetal1 strips and TopMetal2 spines, one Metal2 bus per group under a Metal4 shield on the dummy net; a unit under MIM.a or MIM.f or over MIM.g is refused, and so are the sizes below that the shield cannot take | w, l, groups, dummy, rings, pitch (auto, or x,y) |
 
 A centroid pair has an even number of rows, and nf must be a multiple of 2 x rows so that each row holds whole units of both devices. Each pair of rows puts A and B on the same centroid in x and in y. The gates of a row are strapped below it (lower row of a pair) or above it (upper row), each gate net on a strap over the whole row, and every gate's poly runs out to the far strap. The GA straps are joined on the left and the GB straps on the right. Between the two rows lie five Metal2 buses, DA and DB of the lower row, S, and DA and DB of the upper row, and each drain's two buses are joined on Metal3. Stacked pairs of rows join their buses on Metal3 outside the gate links. The interdigitated pattern is one row with both gate straps below and the buses DA, S, DB above. It is refused with fewer than two units per device (nf under 4), where it would draw the devices side by side. In both patterns A and B have equal wire lengths, contacts, vias and crossings, and runs/pair-balance.md gives the capacitance figures. The generators draw no substrate or well ties inside a pair or a mirror. A variant whose middle lies more than 20 um from its ring fails LU.a or LU.b in signoff's drc (a PMOS centroid pair of 43.6 um x 49.9 um alone in its ring does), so larger structures will need inner ties.
 
 A mirror unit is two fingers of w/2 around its own drain. Its cascode, two fingers of wc/2, stands on its own island above it, and the mirror drain meets the cascode sources on a Metal1 jog, so each unit is a series stack of its own, which is also how expand.tcl writes it. The units go out from the row centre: mirrored pairs of positions go to one branch, the odd units take the centre and the innermost pairs, and the rest follow in turn, so an even branch sits on the row centre. The manifest holds the order and each branch's centroid offset in finger pitches. The source bus lies next to the mirror row, one drain bus per branch next to the cascode row, G is strapped below and GC above. Dummies of the mirror row are tied to S and those of the cascode row to GC. With diode reference the reference drain is joined to G on Metal3, and the symbol's D bus must carry the G net first. The symbol agora_mirror has the pins S, G, GC, D (a bus label with one net per branch) and B.
+
+A route is drawn along x from its origin (or along y with direction vertical): the lower shield, the signal and the upper shield, and under or over them planes as wide as the three. The vias of the shield net sit in slots of one via pitch along each side shield, alternating between the two planes when both are drawn, so no two vias stack. The pitch is the via's size with its space or with its end margins, whichever is larger (0.41 um for Via1 to Via4, 1.26 um for TopVia1 and 1.96 um for TopVia2), and a route shorter than one pitch (two with both planes) is refused, as are a plane below Metal1 or above TopMetal2, a signal or shield under the layer's least width, a spacing under the least space beside the wider of the two lines (Mn.e and Mn.f over the route's length), a length that leaves a line under the least area, planes wider than the 30 um of Slt.c, and end straps closer than the least space of their layer. Its manifest holds the drawn length, spacing and shield width, the figures it moves (`moves`) and `estimate`, the capacitance of the signal to the shield net in fF from the nominal sidewall, overlap and fringe values of the kit's Magic extraction rules. The symbol agora_route has the pins SIG and SHIELD, and expand.tcl writes only a comment for it, so the route adds no element to a schematic simulation and LVS sees the signal and the shield as plain nets. Its capacitance is read from the extracted netlist, which is the figure that the route bench prints.
 
 A MIM array has as many rows as possible up to the square root of the unit count that divide it. Groups large enough take whole pairs of columns, mirrored about the centre and interleaved outwards, and the rest fill the centre columns in point-symmetric pairs. The centroid of a group of even size is the array centre, and that of an odd group of three or more units lies within half a pitch of it. Groups of one unit take the positions next to the centre, and a list with more of them than there are such positions is refused. The Metal4 shield has a hole under every plate. To keep its solid parts within Slt.c, the generator refuses units wider than 20 um, pitches that leave more than 29.5 um of shield between holes (an l above 28.39 um at the automatic pitch) and more than 40 groups. The manifest holds the placement map, the centroids and the pitch. The symbol agora_mimarray has the pins TOP, BOT and DUM, where BOT takes a bus label with one net per group in order, and expand.tcl writes one cap_cmim line per unit and per dummy, top plate first.
 
@@ -55,9 +58,12 @@ A MIM array has as many rows as possible up to the square root of the unit count
 | edge_n | edge variants for signoff's drc: an NMOS device with nf 1 and W = 0.3 um, the least centroid pair (nf 4 of 0.3 um fingers, no dummies), an interdigitated pair with nf 6 and 2 dummies, a centroid pair of four rows with 2 dummies, a 2:1:1 mirror of the least unit without dummies or diode, a 3:5 diode mirror whose 3 um cascodes set the unit pitch, with 2 dummies, all at L = 0.45 um in a substrate ring, and substrate rings around the least holes (0.21 x 0.715, 0.43 x 0.43 and 0.56 x 0.56 um); 2,089.9 um2 | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4A D4B D4C G5 C5 S5 D5B VSS |
 | edge_p | the same in PMOS at L = 0.4 um, in an n-well ring and a substrate ring, and n-well rings around the least holes (0.21 x 0.715 and 0.435 x 0.435 um); 2,679.3 um2 | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4A D4B D4C G5 C5 S5 D5B VDD VSS |
 | edge_mim | edge variants of the MIM array for signoff's drc: the least unit (1.14 um x 1.145 um) in groups 2, 1, 1 with two rings of dummies, four 1.6 um units without dummies, a 5 um x 3 um unit in the odd groups 5, 3, 1 at a given pitch of 7 um x 6 um, a 1.14 um x 10 um unit in one row of seven, one unit of the widest size (20 um x 20 um), the tallest unit at the automatic pitch (1.14 um x 28.39 um) with two rings, and the widest column pitch (30.28 um) | T1 A1 B1 C1 T2 A2 T3 A3 B3 C3 T4 A4 B4 C4 D4 T5 A5 T6 A6 B6 C6 D6 T7 A7 B7 C7 VSS |
+| sense_route | a 200 um Metal3 signal of 0.5 um between side shields over a Metal2 plane, shield on VSS, and an unshielded Metal3 wire AGG of the same size outside the upper shield at 0.24 um; SIG ends 3 um past the route on the gate of an NMOS of 1 um / 0.45 um tied as a gate capacitor to a substrate ring on VSS, so the cell holds a device for LVS; 1,030.9 um2; SIG to AGG 0 fF, SIG to VSS 87.00 fF | SIG AGG VSS |
+| open_route | SIG, AGG and the load of sense_route at the same places, without shields and plane; 1,030.9 um2; SIG to AGG 11.78 fF | SIG AGG VSS |
+| edge_route | edge variants of the route for signoff's drc: a Metal2 route over Metal1 at the least length, a Metal3 route joined by end straps only, Metal3 signals of 0.39 um and 0.395 um, a 12 um Metal4 signal, a Metal4 plane of 30 um, a Metal5 route between two planes and a vertical TopMetal1 route between Metal5 and TopMetal2 planes, with an NMOS in a substrate ring; 4,843.8 um2 | SIG1 to SIG8 D0 G0 S0 VSS |
 | cdac_side | one side of the CDAC, capacitors only: 512 units of cap_cmim, 1.6 um x 1.6 um at a pitch of 3.4 um x 3.74 um, in groups of 256 to 1 and 1 (B256 to B1X), 16 rows of 32 with one ring of 100 dummies on VSS; 126.8 um x 74.0 um, 9,383.6 um2 | TOP B256 B128 B64 B32 B16 B8 B4 B2 B1 B1X VSS |
 
-Areas are signoff's figures on commit 9191630. The centroids from the manifests, in the variants' own coordinates, are:
+Areas are signoff's figures on commit 9191630, and those of the route cells and the route figures on commit 82b1127 (`make test`, every corner, as the extraction does not change with it). The centroids from the manifests, in the variants' own coordinates, are:
 
 | cell | variant | centroids |
 |---|---|---|
@@ -67,9 +73,15 @@ Areas are signoff's figures on commit 9191630. The centroids from the manifests,
 | edge_n, edge_p | 2:1:1 mirror, order 0 1 2 0 | offsets 0, -1 and +1 finger pitches |
 | edge_n, edge_p | 3:5 mirror, order 1 0 1 0 1 1 0 1 | offsets -0.3333 and +0.2 finger pitches |
 
-The rings around the least holes in edge_n and edge_p are separate pieces of VSS or VDD, each with its own label, and signoff takes them as joined by the level above (`joined` in signoff/refdrv.toml). The seven arrays of edge_mim have their dummy nets apart in the same way.
+The rings around the least holes in edge_n and edge_p are separate pieces of VSS or VDD, each with its own label, and signoff takes them as joined by the level above (`joined` in signoff/refdrv.toml). The seven arrays of edge_mim and the shields of the eight routes of edge_route are apart in the same way.
 
 The bench cdac_ratio (`benches/cdac_ratio.py`) reads the extracted netlist of cdac_side and prints each group's capacitance to TOP, the unit capacitance and the worst deviation of a group from its binary weight, in LSB of the mean of B1 and B1X. Its row asks for at most 0.25 LSB at every corner. The figures, a hand calculation of the unit and a second simulation are in runs/cdac-side.md. `make` also writes the GDS of cdac_side and runs `rules/mim_uniformity.py` on it, which fails when any MIM shape of the flattened cell differs from the unit's drawn size and prints the worst one with its position.
+
+The route bench (`benches/route.py`) sums the capacitors between SIG and AGG and between SIG and VSS in the extracted netlist of sense_route (bench route) and of open_route (bench route_open). The row route_coupling asks for at most 0.2 fF (1 aF per um) from SIG to AGG in sense_route, and the stretch row route_open_coupling prints the same figure without shields, so what the shields buy stays on record. The extraction is one for all corners, so both benches run with `no_corners`. Magic couples wires on one layer only through facing edges, so with a shield between them SIG and AGG get no capacitor, and the row reads 0 fF. runs/route.md compares the signal-to-shield figure with the manifest's estimate (87.00 fF against 103.83 fF) and the open_route coupling with the kit's sidewall value by hand (11.78 fF against 11.87 fF).
+
+## Ring check
+
+`rules/ring_check.py` (run by PYTHON_EXE as `make rings`, and by `make test` before signoff) reads the GDS of every cell, its `.variants` file and the manifests of its variants. Each device tagged sensitive carries in its manifest the box of the diffusions that its fingers sit on (`extent`), which the check moves to every placement of its variant in the cell. An sg13_hv_nmos passes only inside the hole of a closed substrate ring, p+ Activ outside NWell, and an sg13_hv_pmos only inside a closed n-well ring, n+ Activ in NWell. The ring must have contacts, and the Metal1 over them must carry a label, the net of the ring's pin. A device outside every such hole fails with the reason: no ring, a ring of the other kind, a gap (with its width and place), sides that meet only at corners, a device reaching out of the hole (by how much), a ring without contacts or without a label. A missing or garbled input stops the check with exit 2. The check takes 0.2 s a cell, most of it the start of Python and KLayout. It is kept out of `make` and `make all`, because the fault delete_substrate_ring builds a layout that must fail it.
 
 The mirror bench (`benches/mirror.py`) puts 5 uA into IREF of the extracted mirror_n_bias or mirror_p_bias, holds the outputs at VDD/2 and VCASC 0.5 V beyond the gate, and prints each output current and its error against the ratio in the schematic. Its rows ask for at most 0.5 % at every corner (runs/mirror.md). The balance bench (`benches/pair_balance.py`) sums the extracted capacitors on DP and DN and on INP and INN of pair_n_in and pair_p_in and prints each difference in percent of the mean, with rows of at most 2 % (runs/pair-balance.md).
 
@@ -91,8 +103,11 @@ The mirror bench (`benches/mirror.py`) puts 5 uA into IREF of the extracted mirr
 | test_cdac_ratio.py | PYTHON_EXE | deviations and worst group of the ratio bench, its reading of ngspice output and netlist ports |
 | test_mirror.py | PYTHON_EXE | the mirror bench on stand-in mirrors, with a unit left out and swapped branches; ratio, ports and output reading |
 | test_pair_balance.py | PYTHON_EXE | the balance bench's reading of capacitor lines and ngspice output, and both orders of unequal values |
+| test_routes.tcl | Magic | route refusals a step past each limit, widths, spaces and lengths at the limits, via rows and end straps, vertical routes, views and the estimate against the kit's values by hand |
+| test_route.py | PYTHON_EXE | the route bench on the two extracted cells and on small netlists, sums in both node orders, missing and garbled input |
+| test_ring_check.py | PYTHON_EXE | the ring check on small drawn layouts: rings of both kinds, a 5 nm gap, a device 5 nm out of the hole, the wrong kind, one of two devices ringed in both orders, rings without contacts or label, turned and repeated placements, missing and garbled input |
 
-Planted faults are patches in `tests/faults/`, listed as `[[fault]]` in signoff/refdrv.toml. signoff applies each to a copy of the project: `drop_pair_finger` (the first unit of B drawn as dummies) must fail LVS of pair_n_in, `split_pair_blocks` must fail the matching tests, `resize_mim_unit` (B1X drawn 10 % wider) must fail LVS of cdac_side, and `resize_mim_unit_msb` (one unit of B256 drawn 10 % wider, which LVS lets through) must fail the uniformity check.
+Planted faults are patches in `tests/faults/`, listed as `[[fault]]` in signoff/refdrv.toml. signoff applies each to a copy of the project: `drop_pair_finger` (the first unit of B drawn as dummies) must fail LVS of pair_n_in, `split_pair_blocks` must fail the matching tests, `resize_mim_unit` (B1X drawn 10 % wider) must fail LVS of cdac_side, and `resize_mim_unit_msb` (one unit of B256 drawn 10 % wider, which LVS lets through) must fail the uniformity check, and `delete_substrate_ring` (pair_n_in without its substrate ring and the VSS port labelled on it) must fail the ring check. That patch also fails the view comparison of `make all` (the ring instance has no variant), lvs (no VSS port) and drc (LU.b), which were each run once on a patched copy and are not part of the fault entry.
 
 ## Folders
 
@@ -100,7 +115,7 @@ Planted faults are patches in `tests/faults/`, listed as `[[fault]]` in signoff/
 |---|---|
 | tiles/ | the agora package, xschem symbols, netlist expansion and the view comparison |
 | benches/ | own benches that signoff runs |
-| rules/ | own layout checks |
+| rules/ | own layout checks: the MIM uniformity check and the ring check |
 | cells/ | schematic and layout script of each cell |
 | signoff/ | refdrv.toml, the locked limits and the pending list |
 | doc/ | design notes and the design review record |

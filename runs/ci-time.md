@@ -1,5 +1,34 @@
 # CI time
 
+`.ci/run` was run on a clean clone of main at commit 82b1127, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds the eleven cells (pair_n_in, pair_p_in, mirror_n_bias, mirror_p_bias, edge_n, edge_p, cdac_side, edge_mim, sense_route, open_route and edge_route), checks the MIM units of cdac_side, runs the unit tests (865 passed), the ring check on every cell and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the eleven cells, the row route_coupling met (0 fF, the same at every corner), the earlier rows met as before, and the five faults caught, delete_substrate_ring by the ring check.
+
+| machine | command | time | signoff drc / lvs / pex / spec / faults |
+|---|---|---|---|
+| 8 cores | `bash .ci/run` | 65 s | 12 s / 2 s / 2 s / 4 s / 10 s |
+| 2 cores | `taskset -c 0,1 bash .ci/run` | 78 s | 20 s / 10 s / 10 s / 22 s / 16 s |
+
+The unit tests grew by 118 cases, most of them in Magic (test_routes.tcl) and in KLayout (test_ring_check.py, which draws and reads a GDS file for each case). Those three files took 12 s together on the loaded machine.
+
+## Ring check
+
+Time of `rules/ring_check.py` on each built cell at commit 82b1127, one run each on the 8-core machine, Python and KLayout start included:
+
+| cell | sensitive devices | time (s) |
+|---|---|---|
+| pair_n_in | 2 | 0.23 |
+| pair_p_in | 2 | 0.27 |
+| mirror_n_bias | 18 | 0.24 |
+| mirror_p_bias | 18 | 0.25 |
+| edge_n | 0 | 0.16 |
+| edge_p | 0 | 0.16 |
+| cdac_side | 0 | 0.18 |
+| edge_mim | 0 | 0.29 |
+| sense_route | 1 | 0.25 |
+| open_route | 1 | 0.24 |
+| edge_route | 0 | 0.26 |
+
+## Earlier run, commit 5f35553
+
 `.ci/run` was run on a clean clone of main at commit 5f35553, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds the eight cells (pair_n_in, pair_p_in, mirror_n_bias, mirror_p_bias, edge_n, edge_p, cdac_side, edge_mim), checks the MIM units of cdac_side, runs the unit tests (747 passed) and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the eight cells, the rows cdac_ratio, mirror_n_ratio, mirror_p_ratio and the four balance rows met at the three corners, and the four faults caught.
 
 | machine | command | time | signoff drc / lvs / pex / spec / faults |
@@ -9,7 +38,7 @@
 
 The same runs at commit cce089d took 28 s and 38 s.
 
-The spec step now runs five benches at three corners (cdac_ratio, both mirrors and both balance benches). Each mirror bench runs two operating points and four more for the saturation check, and each balance bench one AC analysis.
+The spec step then ran five benches at three corners (cdac_ratio, both mirrors and both balance benches). Each mirror bench runs two operating points and four more for the saturation check, and each balance bench one AC analysis.
 
 ## Earlier run, commit 9e8ca8f
 
