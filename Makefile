@@ -49,7 +49,7 @@ build/cells/%.gds: build/cells/%.mag
 	AGORA_CELL=$< AGORA_GDS=$@ $(MAGIC) tiles/write_gds.tcl > build/cells/$*.gds.log 2>&1 || { tail -20 build/cells/$*.gds.log; exit 1; }
 
 # every MIM shape of an array has the unit's drawn size
-build/cells/%.uniform: build/cells/%.gds rules/mim_uniformity.py
+build/cells/%.uniform: build/cells/%.gds rules/mim_uniformity.py rules/gds_file.py
 	@test -n "$(MIM_UNIT_$*)" || { echo "no MIM_UNIT_$* in the Makefile"; exit 1; }
 	@status=0; "$(PYTHON_EXE)" rules/mim_uniformity.py $< $* $(MIM_UNIT_$*) > $@.out 2>&1 || status=$$?; \
 	cat $@.out; [ $$status -eq 0 ] && mv $@.out $@
@@ -58,7 +58,7 @@ uniformity: $(UNIFORM)
 
 # Every sensitive device lies in its closed ring. Kept out of all, because the
 # fault delete_substrate_ring builds a layout that must fail here.
-build/cells/%.rings: build/cells/%.gds rules/ring_check.py
+build/cells/%.rings: build/cells/%.gds rules/ring_check.py rules/gds_file.py
 	@status=0; "$(PYTHON_EXE)" rules/ring_check.py $< build/cells/$*.variants build/tiles > $@.out 2>&1 || status=$$?; \
 	cat $@.out; [ $$status -eq 0 ] && mv $@.out $@
 

@@ -1,12 +1,12 @@
 import math
-import os
 import sys
 from decimal import Decimal
 
 import klayout.db as db
 
+from gds_file import read_gds
+
 MIM_LAYER = (36, 0)
-GDS_HEADER = b"\x00\x06\x00\x02"  # first record of every GDS stream
 
 
 def stop(message):
@@ -41,24 +41,9 @@ unit_width = size_argument("W", sys.argv[3])
 unit_length = size_argument("L", sys.argv[4])
 
 # READ LAYOUT
-if not os.path.isfile(path):
-    stop(f"no file {path}")
-
-# KLayout also reads OASIS, CIF, DXF and Magic files, so check the GDS
-# header before handing the file over.
-try:
-    with open(path, "rb") as stream:
-        header = stream.read(4)
-except OSError as error:
-    stop(f"cannot read {path}: {error.strerror}")
-if header != GDS_HEADER:
-    stop(f"{path} is not a GDS file")
-
-layout = db.Layout()
-try:
-    layout.read(path)
-except RuntimeError as error:
-    stop(f"cannot read {path}: {str(error).splitlines()[0]}")
+layout, problem = read_gds(path)
+if problem:
+    stop(problem)
 dbu = layout.dbu
 
 cell = layout.cell(cell_name)

@@ -6,7 +6,8 @@ from decimal import Decimal
 
 import klayout.db as db
 
-GDS_HEADER = b"\x00\x06\x00\x02"  # first record of every GDS stream
+from gds_file import read_gds
+
 NAME_PROPERTY = 61  # Magic writes each instance name as GDS property 61
 
 ACTIV = (1, 0)
@@ -264,24 +265,9 @@ path, variants_path, tiles = sys.argv[1:]
 cell_name = os.path.splitext(os.path.basename(path))[0]
 
 # READ LAYOUT
-if not os.path.isfile(path):
-    stop(f"no file {path}")
-
-# KLayout also reads OASIS, CIF, DXF and Magic files, so check the GDS
-# header before handing the file over.
-try:
-    with open(path, "rb") as stream:
-        header = stream.read(4)
-except OSError as error:
-    stop(f"cannot read {path}: {error.strerror}")
-if header != GDS_HEADER:
-    stop(f"{path} is not a GDS file")
-
-layout = db.Layout()
-try:
-    layout.read(path)
-except RuntimeError as error:
-    stop(f"cannot read {path}: {str(error).splitlines()[0]}")
+layout, problem = read_gds(path)
+if problem:
+    stop(problem)
 dbu = layout.dbu
 
 top = layout.cell(cell_name)

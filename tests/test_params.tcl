@@ -66,6 +66,22 @@ test check-value-length-on-grid {a length on the grid comes back as given} -body
     agora::check_value device w length 8.005
 } -result 8.005
 
+test check-value-least-word {min stands for the least length a generator allows} -body {
+    agora::check_value route spacing length_or_min min
+} -result min
+
+test check-value-least-length {a length in place of min is checked as a length} -body {
+    agora::check_value route spacing length_or_min 0.24
+} -result 0.24
+
+test check-value-least-off-grid {a length in place of min off the grid is refused} -body {
+    agora::check_value route spacing length_or_min 0.242
+} -returnCodes error -result {agora::route: parameter 'spacing' = 0.242 um is off the 5 nm grid}
+
+test check-value-least-other-word {a word other than min is refused as a length} -body {
+    agora::check_value route spacing length_or_min MIN
+} -returnCodes error -result {agora::route: parameter 'spacing' must be a length in um, not 'MIN'}
+
 test check-value-count-below {a count below its least is refused} -body {
     agora::check_value device nf count:1 0
 } -returnCodes error -match glob -result {*parameter 'nf' must be at least 1*}

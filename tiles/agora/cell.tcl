@@ -148,6 +148,18 @@ proc agora::aggressor {name geometry} {
     port make
 }
 
+# Variants of a device that ends the signal on its gate and of the ring
+# around it, made before the top cell is opened: load and ring by name, the
+# offset of the load, the ring's hole and its width.
+proc agora::gate_load {geometry device_params ring_params} {
+    set load [device $device_params]
+    set offset [load_offset $load $geometry]
+    set inner [grow [shift [bbox $load] $offset] 0.25]
+    set ring [ring_around $ring_params $inner]
+    return [dict create load $load offset $offset inner $inner ring $ring \
+        ring_width [dict get $ring_params width]]
+}
+
 # Offset of a device variant that ends the signal on its gate: 3 um right of
 # the route's end, with its gate strap at the height of the signal.
 proc agora::load_offset {device geometry} {
@@ -161,14 +173,18 @@ proc agora::load_offset {device geometry} {
     return [list [format %.3f [expr {$end + 3.0 - $x1}]] [format %.3f $dy]]
 }
 
-# Wiring of the load placed at offset inside its ring (hole inner, um): the
+# Wiring of the load of agora::gate_load, placed inside its ring: the
 # signal runs on Metal3 past the route's end, drops on Via2 before the ring
 # and reaches the gate strap on Metal2 and Via1. Drain and source run out to
 # the ring's sides, so the device is a gate capacitor to the ring's net.
 # With shield, a Metal2 strap along the bottom of the plane below the route
 # ties the shield to the ring as well.
-proc agora::load_wiring {device offset inner ring_width geometry shield} {
+proc agora::load_wiring {gate_load geometry shield} {
     variable outdir
+    set device [dict get $gate_load load]
+    set offset [dict get $gate_load offset]
+    set inner [dict get $gate_load inner]
+    set ring_width [dict get $gate_load ring_width]
     if {[dict get $geometry layer] ne "metal3"} {
         error "agora: load_wiring joins a metal3 route, not [dict get $geometry layer]"
     }
