@@ -18,7 +18,7 @@ agora::place [dict get $load load] x1 {*}[dict get $load offset]
 set at_ring [agora::place [dict get $load ring] x2 {*}[lrange [dict get $load inner] 0 1]]
 agora::load_wiring $load $geometry 0
 agora::aggressor AGG $geometry
-lassign [agora::route_box $geometry signal] x1 y1 - y2
+lassign [agora::microns_box [dict get $geometry signal]] x1 y1 - y2
 box values $x1 $y1 [expr {$x1 + $y2 - $y1}] $y2
 label SIG c metal3
 port make

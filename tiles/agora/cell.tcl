@@ -8,16 +8,21 @@ proc agora::place {variant instance x y} {
     return [list $x $y]
 }
 
-# Labels a port of the top cell over a pin of a placed variant, on a pad of
-# the pin's own layer, so the label has metal of the top cell under it.
-proc agora::port_over {name variant pin offset} {
+# The pin {net layer x1 y1 x2 y2} (um) of a variant, from its manifest.
+proc agora::variant_pin {variant pin} {
     variable outdir
     set manifest [read_manifest [file join $outdir $variant.manifest]]
     set found [lsearch -inline -index 0 [dict get $manifest pins] $pin]
     if {$found eq ""} {
         error "agora: $variant has no pin $pin"
     }
-    lassign $found net layer x1 y1 x2 y2
+    return $found
+}
+
+# Labels a port of the top cell over a pin of a placed variant, on a pad of
+# the pin's own layer, so the label has metal of the top cell under it.
+proc agora::port_over {name variant pin offset} {
+    lassign [variant_pin $variant $pin] net layer x1 y1 x2 y2
     lassign $offset dx dy
     box values [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
     paint $layer
@@ -97,10 +102,7 @@ proc agora::end_cell {name folder variants} {
 # Runs a Metal2 pin of a placed variant sideways to x (um), the centre of a
 # ring side, and drops it there on a via1.
 proc agora::tie {variant pin offset x} {
-    variable outdir
-    set manifest [read_manifest [file join $outdir $variant.manifest]]
-    set found [lsearch -inline -index 0 [dict get $manifest pins] $pin]
-    if {$found eq "" || [lindex $found 1] ne "metal2"} {
+    if {[catch {variant_pin $variant $pin} found] || [lindex $found 1] ne "metal2"} {
         error "agora: $variant has no Metal2 pin $pin"
     }
     lassign [shift [lrange $found 2 5] $offset] x1 y1 x2 y2
@@ -119,16 +121,13 @@ proc agora::tie {variant pin offset x} {
 # These take the geometry of a horizontal route placed at the origin, as
 # agora::route_geometry gives it (nm).
 
-proc agora::route_box {geometry key} {
-    if {[dict get $geometry planes] ne "" && $key eq "planes"} {
-        return [lmap value [lindex [dict get $geometry planes] 0 1] {expr {$value / 1000.0}}]
-    }
-    return [lmap value [dict get $geometry $key] {expr {$value / 1000.0}}]
+proc agora::microns_box {box} {
+    return [lmap value $box {expr {$value / 1000.0}}]
 }
 
 # The signal of the route alone, as the route draws it, without its shields.
 proc agora::bare_signal {geometry} {
-    box values {*}[route_box $geometry signal]
+    box values {*}[microns_box [dict get $geometry signal]]
     paint [dict get $::agora::rule::metals [dict get $geometry layer] type]
 }
 
@@ -150,25 +149,24 @@ proc agora::aggressor {name geometry} {
 
 # Variants of a device that ends the signal on its gate and of the ring
 # around it, made before the top cell is opened: load and ring by name, the
-# offset of the load, the ring's hole and its width.
+# offset of the load, its gate strap where it is placed, the ring's hole and
+# its width.
 proc agora::gate_load {geometry device_params ring_params} {
     set load [device $device_params]
-    set offset [load_offset $load $geometry]
+    set gate [lrange [variant_pin $load G] 2 5]
+    set offset [load_offset $load $gate $geometry]
     set inner [grow [shift [bbox $load] $offset] 0.25]
     set ring [ring_around $ring_params $inner]
-    return [dict create load $load offset $offset inner $inner ring $ring \
-        ring_width [dict get $ring_params width]]
+    return [dict create load $load offset $offset gate [shift $gate $offset] inner $inner \
+        ring $ring ring_width [dict get $ring_params width]]
 }
 
-# Offset of a device variant that ends the signal on its gate: 3 um right of
-# the route's end, with its gate strap at the height of the signal.
-proc agora::load_offset {device geometry} {
-    variable outdir
-    lassign [route_box $geometry signal] - y1 end y2
-    set manifest [read_manifest [file join $outdir $device.manifest]]
-    set gate [lsearch -inline -index 0 [dict get $manifest pins] G]
-    lassign [lrange $gate 2 5] - gy1 - gy2
-    lassign [dict get $manifest bbox] x1
+# Offset of a device variant that ends the signal on its gate strap (box in
+# the variant): 3 um right of the route's end, the strap at the signal's height.
+proc agora::load_offset {device gate geometry} {
+    lassign [microns_box [dict get $geometry signal]] - y1 end y2
+    lassign $gate - gy1 - gy2
+    lassign [bbox $device] x1
     set dy [expr {round((($y1 + $y2) - ($gy1 + $gy2)) / 2.0 * 200) / 200.0}]
     return [list [format %.3f [expr {$end + 3.0 - $x1}]] [format %.3f $dy]]
 }
@@ -180,7 +178,6 @@ proc agora::load_offset {device geometry} {
 # With shield, a Metal2 strap along the bottom of the plane below the route
 # ties the shield to the ring as well.
 proc agora::load_wiring {gate_load geometry shield} {
-    variable outdir
     set device [dict get $gate_load load]
     set offset [dict get $gate_load offset]
     set inner [dict get $gate_load inner]
@@ -188,11 +185,9 @@ proc agora::load_wiring {gate_load geometry shield} {
     if {[dict get $geometry layer] ne "metal3"} {
         error "agora: load_wiring joins a metal3 route, not [dict get $geometry layer]"
     }
-    lassign [route_box $geometry signal] - y1 end y2
+    lassign [microns_box [dict get $geometry signal]] - y1 end y2
     set y [expr {($y1 + $y2) / 2.0}]
-    set manifest [read_manifest [file join $outdir $device.manifest]]
-    set gate [lsearch -inline -index 0 [dict get $manifest pins] G]
-    lassign [shift [lrange $gate 2 5] $offset] gx1 - gx2
+    lassign [dict get $gate_load gate] gx1 - gx2
     set gate_x [expr {round(($gx1 + $gx2) / 2.0 * 200) / 200.0}]
     lassign $inner left bottom right
     set via_x [expr {$end + 0.6}]
@@ -214,7 +209,7 @@ proc agora::load_wiring {gate_load geometry shield} {
 
     # shield to the ring
     if {$shield} {
-        lassign [route_box $geometry planes] - plane_bottom
+        lassign [microns_box [lindex [dict get $geometry planes] 0 1]] - plane_bottom
         if {$bottom - $ring_width > $plane_bottom} {
             error "agora: the ring's left side does not reach the bottom of the shield plane"
         }
