@@ -17,8 +17,10 @@ AGREE := $(CELLS:%=build/cells/%.agree)
 MIM_UNIT_cdac_side := 1.6 1.6
 UNIFORM := $(patsubst MIM_UNIT_%,build/cells/%.uniform,$(filter MIM_UNIT_%,$(.VARIABLES)))
 RINGS := $(CELLS:%=build/cells/%.rings)
+LATCHUP := $(CELLS:%=build/cells/%.lu_b)
+WIDE := $(CELLS:%=build/cells/%.wide_metal)
 
-.PHONY: all layouts netlists uniformity rings unit test clean
+.PHONY: all layouts netlists uniformity rings lu_b wide_metal unit test clean kit_cells
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 .SECONDARY: $(UNIFORM:.uniform=.gds) $(RINGS:.rings=.gds)
@@ -64,12 +66,42 @@ build/cells/%.rings: build/cells/%.gds rules/ring_check.py rules/gds_file.py
 
 rings: $(RINGS)
 
+# The kit's LU.b and wide-metal spacing, measured by our own scripts. Kept
+# out of all with the ring check, because the fault delete_substrate_ring
+# leaves N+ without a tie.
+build/cells/%.lu_b: build/cells/%.gds rules/lu_b.py rules/gds_file.py
+	@status=0; "$(PYTHON_EXE)" rules/lu_b.py $< > $@.out 2>&1 || status=$$?; \
+	cat $@.out; [ $$status -eq 0 ] && mv $@.out $@
+
+build/cells/%.wide_metal: build/cells/%.gds rules/wide_metal.py rules/gds_file.py
+	@status=0; "$(PYTHON_EXE)" rules/wide_metal.py $< > $@.out 2>&1 || status=$$?; \
+	cat $@.out; [ $$status -eq 0 ] && mv $@.out $@
+
+lu_b: $(LATCHUP)
+
+wide_metal: $(WIDE)
+
 unit:
 	bash tests/run.sh
 
-test: all unit rings
+test: all unit rings lu_b wide_metal
 	@status=0; signoff run signoff/refdrv.toml -v || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
+
+# Both scripts on every standard cell and every I/O cell of the kit, read in
+# place. A run for runs/kit_cells.md, not part of test.
+KIT_REF := $(PDK_ROOT)/ihp-sg13g2/libs.ref
+KIT_CELLS := tests/cases/kit_cells.py
+
+kit_cells:
+	@mkdir -p build/kit
+	@"$(PYTHON_EXE)" $(KIT_CELLS) $(KIT_REF)/sg13g2_stdcell/gds/sg13g2_stdcell.gds $(KIT_REF)/sg13g2_io/gds/sg13g2_io.gds \
+	| while read -r gds cell; do \
+		for rule in lu_b wide_metal; do \
+			status=0; "$(PYTHON_EXE)" rules/$$rule.py $$gds $$cell > build/kit/$$cell.$$rule 2>&1 || status=$$?; \
+			echo "$$cell $$rule exit $$status"; \
+		done; \
+	done

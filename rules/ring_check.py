@@ -6,7 +6,7 @@ from decimal import Decimal
 
 import klayout.db as db
 
-from gds_file import read_gds
+from gds_file import exits_of, read_gds
 
 NAME_PROPERTY = 61  # Magic writes each instance name as GDS property 61
 
@@ -27,21 +27,7 @@ DEVICE_KEYS = ("name", "model", "pins", "w", "l", "tags")
 tcl = tkinter.Tcl()
 
 
-def stop(message):
-    print(f"ring_check: {message}")
-    sys.exit(2)
-
-
-# Python exits 1 on an uncaught exception, which would read as a ring
-# violation. Exit 2 instead, after the usual traceback.
-def crash(kind, error, trace):
-    sys.__excepthook__(kind, error, trace)
-    print(f"ring_check: cannot run: {kind.__name__}: {error}", flush=True)
-    sys.stderr.flush()
-    os._exit(2)
-
-
-sys.excepthook = crash
+stop = exits_of("ring_check")
 
 
 def microns(value, dbu):
