@@ -8,7 +8,7 @@ Two commands, from the repository root:
 
 ```
 make        # builds every layout and netlist into build/
-make test   # unit tests, the ring check, then signoff on what make built, then signoff/pending
+make test   # unit tests, the ring, LU.b and wide-metal checks, then signoff on what make built, then signoff/pending
 ```
 
 `make test` needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which `make test` prints after the run.
@@ -49,21 +49,21 @@ A MIM array has as many rows as possible up to the square root of the unit count
 
 ## Cells
 
-| cell | contents | ports |
-|---|---|---|
-| pair_n_in | NMOS input pair of buf_n, W = 8 um in 4 fingers per side, L = 1 um, common centroid in two rows with one dummy at each row end, in a substrate ring; 124.68 um2 | INP INN DP DN TAIL VSS |
-| pair_p_in | PMOS input pair of buf_p, same sizes and pattern, in an n-well ring and a substrate ring; 222.07 um2 | INP INN DP DN TAIL VDD VSS |
-| mirror_n_bias | NMOS cascoded mirror 1:4:4, units 4 um x 2 um under cascodes 4 um x 1 um, reference diode-connected, one dummy at each row end, in a substrate ring; 496.90 um2 | IREF OUT1 OUT2 VCASC VSS |
-| mirror_p_bias | PMOS cascoded mirror 1:4:4, units 8 um x 2 um under cascodes 8 um x 1 um, reference diode-connected, in an n-well ring and a substrate ring; 967.57 um2 | IREF OUT1 OUT2 VCASC VDD VSS |
-| edge_n | edge variants for signoff's drc: an NMOS device with nf 1 and W = 0.3 um, the least centroid pair (nf 4 of 0.3 um fingers, no dummies), an interdigitated pair with nf 6 and 2 dummies, a centroid pair of four rows with 2 dummies, a 2:1:1 mirror of the least unit without dummies or diode, a 3:5 diode mirror whose 3 um cascodes set the unit pitch, with 2 dummies, all at L = 0.45 um in a substrate ring, and substrate rings around the least holes (0.21 x 0.715, 0.43 x 0.43 and 0.56 x 0.56 um); 2,089.9 um2 | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4A D4B D4C G5 C5 S5 D5B VSS |
-| edge_p | the same in PMOS at L = 0.4 um, in an n-well ring and a substrate ring, and n-well rings around the least holes (0.21 x 0.715 and 0.435 x 0.435 um); 2,679.3 um2 | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4A D4B D4C G5 C5 S5 D5B VDD VSS |
-| edge_mim | edge variants of the MIM array for signoff's drc: the least unit (1.14 um x 1.145 um) in groups 2, 1, 1 with two rings of dummies, four 1.6 um units without dummies, a 5 um x 3 um unit in the odd groups 5, 3, 1 at a given pitch of 7 um x 6 um, a 1.14 um x 10 um unit in one row of seven, one unit of the widest size (20 um x 20 um), the tallest unit at the automatic pitch (1.14 um x 28.39 um) with two rings, and the widest column pitch (30.28 um) | T1 A1 B1 C1 T2 A2 T3 A3 B3 C3 T4 A4 B4 C4 D4 T5 A5 T6 A6 B6 C6 D6 T7 A7 B7 C7 VSS |
-| sense_route | a 200 um Metal3 signal of 0.5 um between side shields over a Metal2 plane, shield on VSS, and an unshielded Metal3 wire AGG of the same size outside the upper shield at 0.24 um; SIG ends 3 um past the route on the gate of an NMOS of 1 um / 0.45 um tied as a gate capacitor to a substrate ring on VSS, so the cell holds a device for LVS; 1,030.9 um2; SIG to AGG 0 fF, SIG to VSS 87.00 fF | SIG AGG VSS |
-| open_route | SIG, AGG and the load of sense_route at the same places, without shields and plane; 1,030.9 um2; SIG to AGG 11.78 fF | SIG AGG VSS |
-| edge_route | edge variants of the route for signoff's drc: a Metal2 route over Metal1 at the least length, a Metal3 route joined by end straps only, Metal3 signals of 0.39 um and 0.395 um, a 12 um Metal4 signal, a Metal4 plane of 30 um, a Metal5 route between two planes and a vertical TopMetal1 route between Metal5 and TopMetal2 planes, with an NMOS in a substrate ring; 4,843.8 um2 | SIG1 to SIG8 D0 G0 S0 VSS |
-| cdac_side | one side of the CDAC, capacitors only: 512 units of cap_cmim, 1.6 um x 1.6 um at a pitch of 3.4 um x 3.74 um, in groups of 256 to 1 and 1 (B256 to B1X), 16 rows of 32 with one ring of 100 dummies on VSS; 126.8 um x 74.0 um, 9,383.6 um2 | TOP B256 B128 B64 B32 B16 B8 B4 B2 B1 B1X VSS |
+| cell | contents | ports | LU.b (um) | wide-metal space (um) |
+|---|---|---|---|---|
+| pair_n_in | NMOS input pair of buf_n, W = 8 um in 4 fingers per side, L = 1 um, common centroid in two rows with one dummy at each row end, in a substrate ring; 124.68 um2 | INP INN DP DN TAIL VSS | 3.170 | 0.250 (M1.e) |
+| pair_p_in | PMOS input pair of buf_p, same sizes and pattern, in an n-well ring and a substrate ring; 222.07 um2 | INP INN DP DN TAIL VDD VSS | no N+ | 0.270 (M1.e) |
+| mirror_n_bias | NMOS cascoded mirror 1:4:4, units 4 um x 2 um under cascodes 4 um x 1 um, reference diode-connected, one dummy at each row end, in a substrate ring; 496.90 um2 | IREF OUT1 OUT2 VCASC VSS | 2.880 | 0.320 (M1.e) |
+| mirror_p_bias | PMOS cascoded mirror 1:4:4, units 8 um x 2 um under cascodes 8 um x 1 um, reference diode-connected, in an n-well ring and a substrate ring; 967.57 um2 | IREF OUT1 OUT2 VCASC VDD VSS | no N+ | none |
+| edge_n | edge variants for signoff's drc: an NMOS device with nf 1 and W = 0.3 um, the least centroid pair (nf 4 of 0.3 um fingers, no dummies), an interdigitated pair with nf 6 and 2 dummies, a centroid pair of four rows with 2 dummies, a 2:1:1 mirror of the least unit without dummies or diode, a 3:5 diode mirror whose 3 um cascodes set the unit pitch, with 2 dummies, all at L = 0.45 um in a substrate ring, and substrate rings around the least holes (0.21 x 0.715, 0.43 x 0.43 and 0.56 x 0.56 um); 2,089.9 um2 | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4A D4B D4C G5 C5 S5 D5B VSS | 5.520 | none |
+| edge_p | the same in PMOS at L = 0.4 um, in an n-well ring and a substrate ring, and n-well rings around the least holes (0.21 x 0.715 and 0.435 x 0.435 um); 2,679.3 um2 | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4A D4B D4C G5 C5 S5 D5B VDD VSS | no N+ | none |
+| edge_mim | edge variants of the MIM array for signoff's drc: the least unit (1.14 um x 1.145 um) in groups 2, 1, 1 with two rings of dummies, four 1.6 um units without dummies, a 5 um x 3 um unit in the odd groups 5, 3, 1 at a given pitch of 7 um x 6 um, a 1.14 um x 10 um unit in one row of seven, one unit of the widest size (20 um x 20 um), the tallest unit at the automatic pitch (1.14 um x 28.39 um) with two rings, and the widest column pitch (30.28 um) | T1 A1 B1 C1 T2 A2 T3 A3 B3 C3 T4 A4 B4 C4 D4 T5 A5 T6 A6 B6 C6 D6 T7 A7 B7 C7 VSS | no N+ | 0.240 (M5.e), 0.600 (M5.f) |
+| sense_route | a 200 um Metal3 signal of 0.5 um between side shields over a Metal2 plane, shield on VSS, and an unshielded Metal3 wire AGG of the same size outside the upper shield at 0.24 um; SIG ends 3 um past the route on the gate of an NMOS of 1 um / 0.45 um tied as a gate capacitor to a substrate ring on VSS, so the cell holds a device for LVS; 1,030.9 um2; SIG to AGG 0 fF, SIG to VSS 87.00 fF | SIG AGG VSS | 0.915 | 0.240 (M3.e) |
+| open_route | SIG, AGG and the load of sense_route at the same places, without shields and plane; 1,030.9 um2; SIG to AGG 11.78 fF | SIG AGG VSS | 0.915 | 0.370 (M1.e) |
+| edge_route | edge variants of the route for signoff's drc: a Metal2 route over Metal1 at the least length, a Metal3 route joined by end straps only, Metal3 signals of 0.39 um and 0.395 um, a 12 um Metal4 signal, a Metal4 plane of 30 um, a Metal5 route between two planes and a vertical TopMetal1 route between Metal5 and TopMetal2 planes, with an NMOS in a substrate ring; 4,843.8 um2 | SIG1 to SIG8 D0 G0 S0 VSS | 0.915 | 0.240 (M3.e, M5.e), 0.600 (M4.f) |
+| cdac_side | one side of the CDAC, capacitors only: 512 units of cap_cmim, 1.6 um x 1.6 um at a pitch of 3.4 um x 3.74 um, in groups of 256 to 1 and 1 (B256 to B1X), 16 rows of 32 with one ring of 100 dummies on VSS; 126.8 um x 74.0 um, 9,383.6 um2 | TOP B256 B128 B64 B32 B16 B8 B4 B2 B1 B1X VSS | no N+ | 0.240 (M5.e) |
 
-Areas are signoff's figures on commit 9191630, and those of the route cells and the route figures on commit 82b1127 (`make test`, every corner, as the extraction does not change with it). The centroids from the manifests, in the variants' own coordinates, are:
+Areas are signoff's figures on commit 9191630, and those of the route cells and the route figures on commit 82b1127 (`make test`, every corner, as the extraction does not change with it). The last two columns are the figures of `make test` on commit 6ead692: the largest distance from N+ Activ outside NWell to a substrate tie (no N+ where the cell has none outside NWell), and the smallest space beside a wide line where a wide-metal rule applies, with the rule (none where no such space lies within twice the rule). The centroids from the manifests, in the variants' own coordinates, are:
 
 | cell | variant | centroids |
 |---|---|---|
@@ -79,11 +79,20 @@ The bench cdac_ratio (`benches/cdac_ratio.py`) reads the extracted netlist of cd
 
 The route bench (`benches/route.py`) sums the capacitors between SIG and AGG and between SIG and VSS in the extracted netlist of sense_route (bench route) and of open_route (bench route_open). The row route_coupling asks for at most 0.2 fF (1 aF per um) from SIG to AGG in sense_route, and the stretch row route_open_coupling prints the same figure without shields, so what the shields buy stays on record. The extraction is one for all corners, so both benches run with `no_corners`. Magic couples wires on one layer only through facing edges, so with a shield between them SIG and AGG get no capacitor, and the row reads 0 fF. runs/route.md compares the signal-to-shield figure with the manifest's estimate (87.00 fF against 103.83 fF) and the open_route coupling with the kit's sidewall value by hand (11.78 fF against 11.87 fF).
 
+The mirror bench (`benches/mirror.py`) puts 5 uA into IREF of the extracted mirror_n_bias or mirror_p_bias, holds the outputs at VDD/2 and VCASC 0.5 V beyond the gate, and prints each output current and its error against the ratio in the schematic. Its rows ask for at most 0.5 % at every corner (runs/mirror.md). The balance bench (`benches/pair_balance.py`) sums the extracted capacitors on DP and DN and on INP and INN of pair_n_in and pair_p_in and prints each difference in percent of the mean, with rows of at most 2 % (runs/pair-balance.md).
+
 ## Ring check
 
 `rules/ring_check.py` (run by PYTHON_EXE as `make rings`, and by `make test` before signoff) reads the GDS of every cell, its `.variants` file and the manifests of its variants. Each device tagged sensitive carries in its manifest the box of the diffusions that its fingers sit on (`extent`), which the check moves to every placement of its variant in the cell. An sg13_hv_nmos passes only inside the hole of a closed substrate ring, p+ Activ outside NWell, and an sg13_hv_pmos only inside a closed n-well ring, n+ Activ in NWell. The ring must have contacts, and the Metal1 over them must carry a label, the net of the ring's pin. A device outside every such hole fails with the reason: no ring, a ring of the other kind, a gap (with its width and place), sides that meet only at corners, a device reaching out of the hole (by how much), a ring without contacts or without a label. A missing or garbled input stops the check with exit 2. The check takes 0.2 s a cell, most of it the start of Python and KLayout. It is kept out of `make` and `make all`, because the fault delete_substrate_ring builds a layout that must fail it.
 
-The mirror bench (`benches/mirror.py`) puts 5 uA into IREF of the extracted mirror_n_bias or mirror_p_bias, holds the outputs at VDD/2 and VCASC 0.5 V beyond the gate, and prints each output current and its error against the ratio in the schematic. Its rows ask for at most 0.5 % at every corner (runs/mirror.md). The balance bench (`benches/pair_balance.py`) sums the extracted capacitors on DP and DN and on INP and INN of pair_n_in and pair_p_in and prints each difference in percent of the mean, with rows of at most 2 % (runs/pair-balance.md).
+## LU.b and wide-metal spacing
+
+Two of the kit's rules are also measured by scripts of our own, run by PYTHON_EXE on the GDS of every cell as `make lu_b` and `make wide_metal`, and by `make test` before signoff. Both take `FILE.gds [CELL]` (the file's one top cell unless a cell is named), print the cell, the rule, the figure and its place, and exit 1 on a violation and 2 on an input they cannot read, a crash or a search they cannot close.
+
+- `rules/lu_b.py` takes N+ as Activ outside pSD and NWell, and a substrate tie as a piece of p+ Activ outside NWell that holds a contact under Metal1. It prints the largest distance from any N+ point to the nearest tie and fails above 20 um, or when there is N+ and no tie. The distance is found by branch and bound over rectangles of the N+, to 0.01 nm, so a point halfway along a bar tied at both ends counts as well as a corner. A shape off 0 and 90 degrees stops it.
+- `rules/wide_metal.py` finds the wide part of each metal by shrinking it by half the width and growing it back, so a line exactly at the width is not wide, and checks the space of every edge facing it over a run above the rule's: M1.e (0.22 um beside Metal1 wider than 0.3 um, run above 1 um), M2.e to M5.e (0.24 um, 0.39 um, 1 um), M1.f to M5.f (0.6 um, 10 um, 10 um) and TM2.bR (5 um beside TopMetal2 wider than 5 um outside IND, run above 50 um). It prints the smallest space of each rule within twice the rule.
+
+The kit deck, which signoff's drc runs, is weaker on both rules: it passes an N+ piece of which any part lies within 20 um of a tap, and with shielding on it misses two wide lines facing each other. runs/rule_points.md compares both scripts with hand figures and with the deck on thirteen drawn layouts, and runs/kit_cells.md gives their figures on the kit's standard and I/O cells (`make kit_cells`). Both scripts take 0.15 to 0.35 s a cell here, 2 s for wide_metal on cdac_side. They are kept out of `make all`, like the ring check, because the fault delete_substrate_ring leaves pair_n_in without a tie.
 
 ## Tests
 
@@ -106,6 +115,8 @@ The mirror bench (`benches/mirror.py`) puts 5 uA into IREF of the extracted mirr
 | test_routes.tcl | Magic | route refusals a step past each limit, widths, spaces and lengths at the limits, via rows and end straps, vertical routes, views and the estimate against the kit's values by hand |
 | test_route.py | PYTHON_EXE | the route bench on the two extracted cells and on small netlists, sums in both node orders, missing and garbled input |
 | test_ring_check.py | PYTHON_EXE | the ring check on small drawn layouts: rings of both kinds, a 5 nm gap, a device 5 nm out of the hole, the wrong kind, one of two devices ringed in both orders, rings without contacts or label, turned and repeated placements, missing and garbled input |
+| test_lu_b.py | PYTHON_EXE | LU.b on small drawn layouts: 20 um and 5 nm past it straight, diagonal, halfway along a tied bar and in the middle of a ring, ridges between parallel ties, the worse of two pieces and the nearer of two ties in both orders, ties in NWell or without contact or Metal1, no tie, no N+, placed and named cells, a slanted shape, missing and garbled input |
+| test_wide_metal.py | PYTHON_EXE | the wide-metal rules on small drawn layouts: each rule kind at its space and 5 nm under it, widths and runs exactly at the limit and 5 nm past it, two wide lines, notches, the worse of two violations on one and on two layers in both orders, pin, filler and label datatypes, IND, placed and named cells, a rule off the grid, missing and garbled input, and the two KLayout behaviours the script relies on |
 
 Planted faults are patches in `tests/faults/`, listed as `[[fault]]` in signoff/refdrv.toml. signoff applies each to a copy of the project: `drop_pair_finger` (the first unit of B drawn as dummies) must fail LVS of pair_n_in, `split_pair_blocks` must fail the matching tests, `resize_mim_unit` (B1X drawn 10 % wider) must fail LVS of cdac_side, and `resize_mim_unit_msb` (one unit of B256 drawn 10 % wider, which LVS lets through) must fail the uniformity check, and `delete_substrate_ring` (pair_n_in without its substrate ring and the VSS port labelled on it) must fail the ring check. That patch also fails the view comparison of `make all` (the ring instance has no variant), lvs (no VSS port) and drc (LU.b), which were each run once on a patched copy and are not part of the fault entry.
 
@@ -115,9 +126,9 @@ Planted faults are patches in `tests/faults/`, listed as `[[fault]]` in signoff/
 |---|---|
 | tiles/ | the agora package, xschem symbols, netlist expansion and the view comparison |
 | benches/ | own benches that signoff runs |
-| rules/ | own layout checks: the MIM uniformity check and the ring check |
+| rules/ | own layout checks: MIM uniformity, rings, LU.b and wide-metal spacing |
 | cells/ | schematic and layout script of each cell |
 | signoff/ | refdrv.toml, the locked limits and the pending list |
 | doc/ | design notes and the design review record |
 | runs/ | short reports of runs, such as the CI time and the ratio of cdac_side |
-| tests/ | unit tests |
+| tests/ | unit tests, planted faults, and in tests/cases/ the drawn comparison layouts of runs/rule_points.md and the cell list of `make kit_cells` |

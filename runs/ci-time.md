@@ -1,5 +1,36 @@
 # CI time
 
+`.ci/run` was run on a clean clone of main at commit 6ead692, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds the eleven cells, checks the MIM units of cdac_side, runs the unit tests (935 passed), the ring check, LU.b and the wide-metal spacing on every cell and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the eleven cells, the rows met as before and the five faults caught.
+
+| machine | command | time | signoff drc / lvs / pex / spec / faults |
+|---|---|---|---|
+| 8 cores | `bash .ci/run` | 98 s | 14 s / 2 s / 2 s / 4 s / 10 s |
+| 2 cores | `taskset -c 0,1 bash .ci/run` | 120 s | 22 s / 14 s / 14 s / 24 s / 16 s |
+
+Most of the 33 s added on 8 cores since 82b1127 go to the two new test files, which draw and read a GDS file in a new Python for each of their 66 cases (16 s together when run alone), and to the 22 runs of the two scripts (7.4 s by the table below), all in series.
+
+## LU.b and wide-metal spacing
+
+Time of `rules/lu_b.py` and `rules/wide_metal.py` on each built cell at commit 6ead692, one run each on the 8-core machine with nothing else running, Python and KLayout start included:
+
+| cell | lu_b (s) | wide_metal (s) |
+|---|---|---|
+| pair_n_in | 0.36 | 0.20 |
+| pair_p_in | 0.35 | 0.20 |
+| mirror_n_bias | 0.25 | 0.24 |
+| mirror_p_bias | 0.26 | 0.25 |
+| edge_n | 0.25 | 0.22 |
+| edge_p | 0.22 | 0.15 |
+| cdac_side | 0.29 | 1.47 |
+| edge_mim | 0.22 | 0.32 |
+| sense_route | 0.37 | 0.23 |
+| open_route | 0.36 | 0.35 |
+| edge_route | 0.36 | 0.24 |
+
+wide_metal spends most of its time on cdac_side in the Metal4 shield, one polygon with 612 holes. The times on the kit's own cells are in runs/kit_cells.md.
+
+## Earlier run, commit 82b1127
+
 `.ci/run` was run on a clean clone of main at commit 82b1127, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds the eleven cells (pair_n_in, pair_p_in, mirror_n_bias, mirror_p_bias, edge_n, edge_p, cdac_side, edge_mim, sense_route, open_route and edge_route), checks the MIM units of cdac_side, runs the unit tests (865 passed), the ring check on every cell and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the eleven cells, the row route_coupling met (0 fF, the same at every corner), the earlier rows met as before, and the five faults caught, delete_substrate_ring by the ring check.
 
 | machine | command | time | signoff drc / lvs / pex / spec / faults |
@@ -9,7 +40,7 @@
 
 The unit tests grew by 118 cases, most of them in Magic (test_routes.tcl) and in KLayout (test_ring_check.py, which draws and reads a GDS file for each case). Those three files took 12 s together on the loaded machine.
 
-## Ring check
+## Ring check, commit 82b1127
 
 Time of `rules/ring_check.py` on each built cell at commit 82b1127, one run each on the 8-core machine, Python and KLayout start included:
 
