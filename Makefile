@@ -20,6 +20,10 @@ RINGS := $(CELLS:%=build/cells/%.rings)
 LATCHUP := $(CELLS:%=build/cells/%.lu_b)
 WIDE := $(CELLS:%=build/cells/%.wide_metal)
 
+# Run a check, print what it says and keep its output as the target only
+# when it passes.
+check = @status=0; $(1) > $@.out 2>&1 || status=$$?; cat $@.out; [ $$status -eq 0 ] && mv $@.out $@
+
 .PHONY: all layouts netlists uniformity rings lu_b wide_metal unit test clean kit_cells
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
@@ -53,16 +57,14 @@ build/cells/%.gds: build/cells/%.mag
 # every MIM shape of an array has the unit's drawn size
 build/cells/%.uniform: build/cells/%.gds rules/mim_uniformity.py rules/gds_file.py
 	@test -n "$(MIM_UNIT_$*)" || { echo "no MIM_UNIT_$* in the Makefile"; exit 1; }
-	@status=0; "$(PYTHON_EXE)" rules/mim_uniformity.py $< $* $(MIM_UNIT_$*) > $@.out 2>&1 || status=$$?; \
-	cat $@.out; [ $$status -eq 0 ] && mv $@.out $@
+	$(call check,"$(PYTHON_EXE)" rules/mim_uniformity.py $< $* $(MIM_UNIT_$*))
 
 uniformity: $(UNIFORM)
 
 # Every sensitive device lies in its closed ring. Kept out of all, because the
 # fault delete_substrate_ring builds a layout that must fail here.
 build/cells/%.rings: build/cells/%.gds rules/ring_check.py rules/gds_file.py
-	@status=0; "$(PYTHON_EXE)" rules/ring_check.py $< build/cells/$*.variants build/tiles > $@.out 2>&1 || status=$$?; \
-	cat $@.out; [ $$status -eq 0 ] && mv $@.out $@
+	$(call check,"$(PYTHON_EXE)" rules/ring_check.py $< build/cells/$*.variants build/tiles)
 
 rings: $(RINGS)
 
@@ -70,12 +72,10 @@ rings: $(RINGS)
 # out of all with the ring check, because the fault delete_substrate_ring
 # leaves N+ without a tie.
 build/cells/%.lu_b: build/cells/%.gds rules/lu_b.py rules/gds_file.py
-	@status=0; "$(PYTHON_EXE)" rules/lu_b.py $< > $@.out 2>&1 || status=$$?; \
-	cat $@.out; [ $$status -eq 0 ] && mv $@.out $@
+	$(call check,"$(PYTHON_EXE)" rules/lu_b.py $<)
 
 build/cells/%.wide_metal: build/cells/%.gds rules/wide_metal.py rules/gds_file.py
-	@status=0; "$(PYTHON_EXE)" rules/wide_metal.py $< > $@.out 2>&1 || status=$$?; \
-	cat $@.out; [ $$status -eq 0 ] && mv $@.out $@
+	$(call check,"$(PYTHON_EXE)" rules/wide_metal.py $<)
 
 lu_b: $(LATCHUP)
 

@@ -81,7 +81,16 @@ def command_line_cell(script, stop):
     return layout, cell
 
 
-# A length in dbu as um, in full where it falls off the nm grid.
+# The shapes of one layer in a cell and all below it, flat.
+def layer_region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+# A length in dbu as um, in full where it falls off the nm grid (centres of
+# shapes with an odd size in dbu fall on half a dbu).
 def microns(value, dbu):
     value = Decimal(repr(value)) * Decimal(repr(dbu))
     if value == value.quantize(Decimal("0.001")):

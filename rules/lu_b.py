@@ -8,7 +8,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import klayout.db as db
 import numpy as np
 
-from gds_file import command_line_cell, exits_of, microns, point
+from gds_file import command_line_cell, exits_of, layer_region, microns, point
 
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -22,13 +22,6 @@ MOST_BOXES = 4_000_000  # boxes the search may judge in one cell before it gives
 
 
 stop = exits_of("lu_b")
-
-
-def layer_region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 # Rectangles that tile a region, as rows of left, bottom, right, top in dbu.
@@ -178,17 +171,17 @@ cell_name = cell.name
 # DERIVE N+ AND TIES
 # Metal1 is read only when there is N+ to measure: merging it takes
 # seconds in a pad cell.
-activ = layer_region(layout, cell, ACTIV)
-psd = layer_region(layout, cell, PSD)
-nwell = layer_region(layout, cell, NWELL)
+activ = layer_region(layout, cell, ACTIV).merged()
+psd = layer_region(layout, cell, PSD).merged()
+nwell = layer_region(layout, cell, NWELL).merged()
 nplus = activ - psd - nwell
 if nplus.is_empty():
     print(f"lu_b: {cell_name}: no N+ Activ outside NWell, LU.b has nothing to measure: pass")
     sys.exit(0)
 
 pplus = (activ & psd) - nwell
-contacts = layer_region(layout, cell, CONT)
-metal1 = layer_region(layout, cell, METAL1)
+contacts = layer_region(layout, cell, CONT).merged()
+metal1 = layer_region(layout, cell, METAL1).merged()
 landed = contacts.inside(pplus).inside(metal1)
 ties = pplus.interacting(landed)
 if ties.is_empty():

@@ -1,10 +1,9 @@
 import math
 import sys
-from decimal import Decimal
 
 import klayout.db as db
 
-from gds_file import read_gds
+from gds_file import microns, read_gds
 
 MIM_LAYER = (36, 0)
 
@@ -12,15 +11,6 @@ MIM_LAYER = (36, 0)
 def stop(message):
     print(f"mim_uniformity: {message}")
     sys.exit(2)
-
-
-def microns(value, dbu):
-    # Centres of shapes with an odd size in dbu fall on half a dbu. Print
-    # those in full rather than round them to 3 decimals.
-    value = Decimal(value) * Decimal(repr(dbu))
-    if value == value.quantize(Decimal("0.001")):
-        return f"{value:.3f}"
-    return f"{value.normalize():f}"
 
 
 def size_argument(name, text):

@@ -2,11 +2,10 @@ import math
 import os
 import sys
 import tkinter
-from decimal import Decimal
 
 import klayout.db as db
 
-from gds_file import exits_of, read_gds
+from gds_file import exits_of, layer_region, microns, point, read_gds
 
 NAME_PROPERTY = 61  # Magic writes each instance name as GDS property 61
 
@@ -28,17 +27,6 @@ tcl = tkinter.Tcl()
 
 
 stop = exits_of("ring_check")
-
-
-def microns(value, dbu):
-    value = Decimal(value) * Decimal(repr(dbu))
-    if value == value.quantize(Decimal("0.001")):
-        return f"{value:.3f}"
-    return f"{value.normalize():f}"
-
-
-def point(x, y, dbu):
-    return f"({microns(x, dbu)}, {microns(y, dbu)}) um"
 
 
 def tcl_list(text, what):
@@ -125,13 +113,6 @@ def placements(variant):
         iterator.next()
     found.sort(key=lambda item: (item[0].disp.y, item[0].disp.x, str(item[0])))
     return found
-
-
-def layer_region(layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
 
 
 class Ring:
@@ -295,11 +276,11 @@ if not checks:
     sys.exit(0)
 
 # COLLECT RINGS
-activ = layer_region(ACTIV)
-psd = layer_region(PSD)
-nwell = layer_region(NWELL)
-contacts = layer_region(CONT)
-metal1 = layer_region(METAL1).merged()
+activ = layer_region(layout, top, ACTIV)
+psd = layer_region(layout, top, PSD)
+nwell = layer_region(layout, top, NWELL)
+contacts = layer_region(layout, top, CONT)
+metal1 = layer_region(layout, top, METAL1).merged()
 index = layout.find_layer(*METAL1_LABEL)
 labels = db.Texts() if index is None else db.Texts(top.begin_shapes_rec(index))
 regions = {

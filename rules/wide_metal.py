@@ -5,7 +5,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from gds_file import command_line_cell, exits_of, microns, point
+from gds_file import command_line_cell, exits_of, layer_region, microns, point
 
 IND = (27, 0)
 
@@ -33,13 +33,6 @@ def on_grid(text, what):
     if value != value.to_integral_value():
         stop(f"{cell.name}: {what} {text} um is off the database grid of {dbu} um")
     return int(value)
-
-
-def layer_region(layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 # A figure in dbu, exact where it is whole, else to a tenth of a dbu.
@@ -129,7 +122,7 @@ regions = {}
 failures = 0
 for rule, name, layer, space, half, run, width_text, run_text, rule_text in rules:
     if layer not in regions:
-        regions[layer] = layer_region(layer).merged()
+        regions[layer] = layer_region(layout, cell, layer).merged()
     metal = regions[layer]
     if metal.is_empty():
         failed, text = False, f"no {name} ({layer[0]}/{layer[1]}) in the cell, {rule_text}: pass"
@@ -137,7 +130,7 @@ for rule, name, layer, space, half, run, width_text, run_text, rule_text in rule
         wide_source, outside = metal, ""
         if rule == "TM2.bR":
             # The kit deck leaves the inductor area out of the wide TopMetal2.
-            wide_source, outside = metal - layer_region(IND), f" outside IND ({IND[0]}/{IND[1]})"
+            wide_source, outside = metal - layer_region(layout, cell, IND), f" outside IND ({IND[0]}/{IND[1]})"
         failed, text = judge(name, metal, wide_source, space, half, run, width_text, run_text, rule_text, outside)
     failures += failed
     print(f"wide_metal: {cell.name}: {rule}: {text}")
