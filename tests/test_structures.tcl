@@ -270,6 +270,268 @@ if {[catch {
         }
     }
 
+    # HALF TURN
+    # A shape {net layer x1 y1 x2 y2} (nm) turned by 180 degrees about a
+    # centre given as span {2x 2y} (nm), with A and B exchanged if asked.
+    proc turned {shape span exchange} {
+        if {[llength $shape] != 6} {
+            error "cannot turn '$shape'"
+        }
+        lassign $shape net layer x1 y1 x2 y2
+        foreach value [list $x1 $y1 $x2 $y2] {
+            if {![string is integer -strict $value]} {
+                error "cannot turn '$shape': $value is not a whole number of nm"
+            }
+        }
+        lassign $span span_x span_y
+        if {$exchange} {
+            set net [swap $net]
+        }
+        return [list $net $layer [expr {$span_x - $x2}] [expr {$span_y - $y2}] \
+            [expr {$span_x - $x1}] [expr {$span_y - $y1}]]
+    }
+
+    proc counted {keys} {
+        set counts {}
+        foreach key [lsort $keys] {
+            dict incr counts $key
+        }
+        return $counts
+    }
+
+    # Shapes that the turn with A and B exchanged puts on no shape of the
+    # exchanged net: kept if they land on their own net, none otherwise.
+    # Both given as "net layer" with a count.
+    proc turned_shapes {shapes span} {
+        if {![llength $shapes]} {
+            error "no shapes to turn"
+        }
+        set drawn {}
+        foreach shape $shapes {
+            dict set drawn $shape 1
+        }
+        set kept {}
+        set none {}
+        foreach shape $shapes {
+            if {[dict exists $drawn [turned $shape $span 1]]} continue
+            if {[dict exists $drawn [turned $shape $span 0]]} {
+                lappend kept [lrange $shape 0 1]
+            } else {
+                lappend none [lrange $shape 0 1]
+            }
+        }
+        return [list kept [counted $kept] none [counted $none]]
+    }
+
+    # Every crossing of two nets on two layers, as the pair of "net layer"
+    # in order and the box where the two shapes overlap.
+    proc crossings_at {wires} {
+        set found {}
+        set count [llength $wires]
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $wires $i] net layer x1 y1 x2 y2
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $wires $j] other other_layer u1 v1 u2 v2
+                if {$other eq $net || $other_layer eq $layer} continue
+                if {![agora::overlap [list $x1 $y1 $x2 $y2] [list $u1 $v1 $u2 $v2]]} continue
+                lappend found [list {*}[lsort [list "$net $layer" "$other $other_layer"]] \
+                    [expr {max($x1, $u1)}] [expr {max($y1, $v1)}] [expr {min($x2, $u2)}] [expr {min($y2, $v2)}]]
+            }
+        }
+        return [lsort $found]
+    }
+
+    # Crossings found only after the turn (added) and only before it (lost),
+    # counted by the two "net layer" they join.
+    proc turned_crossings {wires span} {
+        set before [crossings_at $wires]
+        set after [crossings_at [lmap shape $wires {turned $shape $span 1}]]
+        set added [lmap crossing $after {expr {$crossing in $before ? [continue] : [lrange $crossing 0 1]}}]
+        set lost [lmap crossing $before {expr {$crossing in $after ? [continue] : [lrange $crossing 0 1]}}]
+        return [list added [counted $added] lost [counted $lost]]
+    }
+
+    # Finger rows of the manifest after the turn: the last row first, each
+    # read from its right end, so the strips of every finger change sides.
+    proc turned_rows {rows exchange} {
+        set result {}
+        foreach row [lreverse $rows] {
+            set fingers {}
+            foreach finger [lreverse [dict get $row fingers]] {
+                lassign $finger device gate left right
+                if {$exchange} {
+                    set device [string map {A B B A} $device]
+                    lassign [lmap net [list $gate $left $right] {swap $net}] gate left right
+                }
+                lappend fingers [list $device $gate $right $left]
+            }
+            set strips [lreverse [dict get $row strips]]
+            if {$exchange} {
+                set strips [lmap net $strips {swap $net}]
+            }
+            lappend result [dict create fingers $fingers strips $strips]
+        }
+        return $result
+    }
+
+    proc rows_outcome {rows} {
+        if {![llength $rows]} {
+            error "no finger rows to turn"
+        }
+        if {[turned_rows $rows 1] eq $rows} {
+            return exchanged
+        }
+        if {[turned_rows $rows 0] eq $rows} {
+            return kept
+        }
+        return none
+    }
+
+    # The turn of a centroid pair about the common centroid of A and B, from
+    # its manifest and the shapes that the generator recorded for it.
+    proc half_turn {manifest wires cuts} {
+        if {![dict exists $manifest centroids A] || ![dict exists $manifest centroids B]} {
+            error "the manifest has no centroids of A and B"
+        }
+        set centre [dict get $manifest centroids A]
+        if {$centre ne [dict get $manifest centroids B]} {
+            error "A at $centre um and B at [dict get $manifest centroids B] um have no common centre"
+        }
+        set span {}
+        foreach value $centre {
+            set doubled [expr {$value * 2000}]
+            if {abs($doubled - round($doubled)) > 1e-6} {
+                error "the centre $centre um is off the half-nm grid"
+            }
+            lappend span [expr {round($doubled)}]
+        }
+        return [list rows [rows_outcome [dict get $manifest rows]] \
+            {*}[turned_shapes [concat $wires $cuts] $span] {*}[turned_crossings $wires $span]]
+    }
+
+    # The generator keeps the shapes of the cell it drew last, and none of a
+    # variant that was already in memory.
+    proc half_turn_drawn {params} {
+        set name [agora::pair [dict merge {type nmos l 0.45 pattern centroid} $params]]
+        if {![llength $agora::wires]} {
+            error "$name was drawn before, so its shapes are not recorded"
+        }
+        half_turn [drawn_manifest $name] $agora::wires $agora::cuts
+    }
+
+    # Four units a row (ABBA over BAAB) land on the pair itself with A and B
+    # exchanged. The widths are unused elsewhere in this file, so that every
+    # variant is drawn here.
+    foreach {nf rows dummies} {8 2 0 8 2 1 16 4 0 16 4 2} {
+        test half-turn-four-units-nf$nf-rows$rows-dummies$dummies {every shape, crossing and finger lands on its exchanged twin} -body {
+            half_turn_drawn [list w [expr {$nf * 0.6}] nf $nf rows $rows dummies $dummies]
+        } -result {rows exchanged kept {} none {} added {} lost {}}
+    }
+
+    # Two units a row (A B over B A) fail the exchange. Straps, buses, links
+    # and sources land on their twins, but each unit of A lands on the other
+    # unit of A. Its gate poly and drain contacts fall on A's own, and its
+    # drain columns, their vias and its gate contacts on nothing, because each
+    # runs to a bus or strap that has gone over to B. The crossings that move
+    # are the same kinds in the same numbers, so the counts per net agree.
+    foreach {nf rows dummies} {4 2 0 4 2 1 8 4 0 8 4 2} {
+        set units [expr {$nf / 2}]
+        set moved [list {{DA metal1} {DB metal2}} [expr {$units / 2}] {{DA metal2} {DB metal1}} [expr {$units / 2}] \
+            {{DA metal2} {GA poly}} $units {{DA metal2} {GB poly}} $units {{DB metal2} {GA poly}} $units \
+            {{DB metal2} {GB poly}} $units {{GA metal1} {GB poly}} $nf {{GA poly} {GB metal1}} $nf]
+        test half-turn-two-units-nf$nf-rows$rows-dummies$dummies {the units of A land on A, the wiring on B} -body {
+            half_turn_drawn [list w [expr {$nf * 0.6}] nf $nf rows $rows dummies $dummies]
+        } -result [list rows kept \
+            kept [list {DA hvndc} $units {DB hvndc} $units {GA poly} $nf {GB poly} $nf] \
+            none [list {DA metal1} $units {DA via1} $units {DB metal1} $units {DB via1} $units {GA pc} $nf {GB pc} $nf] \
+            added $moved lost $moved]
+    }
+
+    # HALF TURN ON HAND-MADE SHAPES
+    # GA strap below and GB strap above the centre at 500, 500 nm
+    set centred {centroids {A {0.5 0.5} B {0.5 0.5}} rows {{fingers {{A GA S DA}} strips {S DA}} {fingers {{B GB DB S}} strips {DB S}}}}
+    set halves {
+        {GA metal1 0 0 1000 200}
+        {GB metal1 0 800 1000 1000}
+    }
+
+    test half-turn-hand-twins {GA and GB straps on either side of the centre} -body {
+        half_turn $centred $halves {}
+    } -result {rows exchanged kept {} none {} added {} lost {}}
+
+    test half-turn-hand-kept {GA on both sides of the centre} -body {
+        half_turn $centred [lreplace $halves 1 1 {GA metal1 0 800 1000 1000}] {}
+    } -result {rows exchanged kept {{GA metal1} 2} none {} added {} lost {}}
+
+    test half-turn-hand-gb-moved {GB 5 nm higher} -body {
+        half_turn $centred [lreplace $halves 1 1 {GB metal1 0 805 1000 1005}] {}
+    } -result {rows exchanged kept {} none {{GA metal1} 1 {GB metal1} 1} added {} lost {}}
+
+    test half-turn-hand-ga-moved {GA 5 nm to the right} -body {
+        half_turn $centred [lreplace $halves 0 0 {GA metal1 5 0 1005 200}] {}
+    } -result {rows exchanged kept {} none {{GA metal1} 1 {GB metal1} 1} added {} lost {}}
+
+    test half-turn-hand-cut {a DA contact without its DB twin} -body {
+        half_turn $centred $halves {{DA hvndc 100 100 260 260}}
+    } -result {rows exchanged kept {} none {{DA hvndc} 1} added {} lost {}}
+
+    test half-turn-hand-crossing-twins {GA poly under GB and GB poly under GA} -body {
+        half_turn $centred [concat $halves {{GA poly 400 700 500 900} {GB poly 500 100 600 300}}] {}
+    } -result {rows exchanged kept {} none {} added {} lost {}}
+
+    test half-turn-hand-crossing-alone {GA poly under GB only} -body {
+        half_turn $centred [concat $halves {{GA poly 400 700 500 900}}] {}
+    } -result {rows exchanged kept {} none {{GA poly} 1} added {{{GA metal1} {GB poly}} 1} lost {{{GA poly} {GB metal1}} 1}}
+
+    test half-turn-hand-crossing-after {GB poly under GA only} -body {
+        half_turn $centred [concat $halves {{GB poly 500 100 600 300}}] {}
+    } -result {rows exchanged kept {} none {{GB poly} 1} added {{{GA poly} {GB metal1}} 1} lost {{{GA metal1} {GB poly}} 1}}
+
+    test half-turn-hand-rows-kept {the upper row a turned copy of the lower} -body {
+        half_turn [dict replace $centred rows {{fingers {{A GA S DA}} strips {S DA}} {fingers {{A GA DA S}} strips {DA S}}}] $halves {}
+    } -result {rows kept kept {} none {} added {} lost {}}
+
+    test half-turn-hand-rows-none {one finger row alone} -body {
+        half_turn [dict replace $centred rows {{fingers {{A GA S DA}} strips {S DA}}}] $halves {}
+    } -result {rows none kept {} none {} added {} lost {}}
+
+    test half-turn-hand-no-shapes {no recorded shapes} -body {
+        half_turn $centred {} {}
+    } -returnCodes error -result {no shapes to turn}
+
+    test half-turn-hand-no-rows {no finger rows} -body {
+        half_turn [dict replace $centred rows {}] $halves {}
+    } -returnCodes error -result {no finger rows to turn}
+
+    test half-turn-hand-no-centroids {a manifest without centroids} -body {
+        half_turn [dict remove $centred centroids] $halves {}
+    } -returnCodes error -result {the manifest has no centroids of A and B}
+
+    test half-turn-hand-apart {A and B 5 nm apart} -body {
+        half_turn [dict replace $centred centroids {A {0.5 0.5} B {0.505 0.5}}] $halves {}
+    } -returnCodes error -result {A at 0.5 0.5 um and B at 0.505 0.5 um have no common centre}
+
+    test half-turn-hand-off-grid {a centre off the half-nm grid} -body {
+        half_turn [dict replace $centred centroids {A {0.5002 0.5} B {0.5002 0.5}}] $halves {}
+    } -returnCodes error -result {the centre 0.5002 0.5 um is off the half-nm grid}
+
+    test half-turn-hand-half-nm {a centre on a half nm} -body {
+        half_turn [dict replace $centred centroids {A {0.5005 0.5} B {0.5005 0.5}}] \
+            {{GA metal1 0 0 1000 200} {GB metal1 1 800 1001 1000}} {}
+    } -result {rows exchanged kept {} none {} added {} lost {}}
+
+    test half-turn-hand-garbled {a shape with a corner missing} -body {
+        half_turn $centred [list {*}$halves {GA metal1 0 0 1000}] {}
+    } -returnCodes error -result {cannot turn 'GA metal1 0 0 1000'}
+
+    test half-turn-hand-text {a shape with a corner in um} -body {
+        half_turn $centred [list {*}$halves {GA metal1 0 0 1.0 200}] {}
+    } -returnCodes error -result {cannot turn 'GA metal1 0 0 1.0 200': 1.0 is not a whole number of nm}
+
+    test half-turn-drawn-before {a variant already in memory has no recorded shapes} -body {
+        half_turn_drawn {w 4.8 nf 8 rows 2 dummies 0}
+    } -returnCodes error -match glob -result {agora_pair_nmos_w4p8_*_cc2 was drawn before, so its shapes are not recorded}
+
     # MIRROR INTERLEAVE
     # Expected orders from the rule: pairs of positions mirrored about the
     # centre go to one branch each; the smallest odd branch takes the centre

@@ -105,7 +105,7 @@ The kit deck, which signoff's drc runs, is weaker on both rules: it passes an N+
 | test_compare.tcl | tclsh | compare_views.tcl, mixed netlists |
 | test_schematic.tcl | tclsh | schematic reader, property syntax, template defaults |
 | test_generators.tcl | Magic | generator refusals, ring holes, consistency checks |
-| test_structures.tcl | Magic | centroid placement, equal wiring of A and B, mirror interleave and views, mirror and pair refusals |
+| test_structures.tcl | Magic | centroid placement, equal wiring of A and B, the half turn of centroid pairs with A and B exchanged, mirror interleave and views, mirror and pair refusals |
 | test_views.tcl | Magic | build comparison with a planted sizing bug |
 | test_matching.tcl | Magic | placement of A and B in both patterns, nf 4 to 8 and dummies 0 to 2 |
 | test_mim_uniformity.py | PYTHON_EXE | the uniformity check on small drawn GDS files |
