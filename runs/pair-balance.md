@@ -15,7 +15,46 @@ Runs of `signoff run signoff/refdrv.toml` on commit 9191630. The wiring figures 
 
 The interdigitated rows come from the same project with the pattern of x1 in pair_n_in.sch set to `interdigitated rows=1`, built and extracted in a scratch copy. pair_p_in gives 3.51 % and 14.93 % there. The last row is the bench on the extraction of 35dce17, which is kept as the fixture `tests/fixtures/pair_balance/pair_n_in.spice`.
 
-The centroid pair balances to a few parts in 10^5 because its layout maps onto itself when it is turned by 180 degrees with A and B exchanged. The interdigitated row cannot be balanced that way, since both gate straps lie below the single row. Its wire lengths, cuts and crossings are equal (tests/test_structures.tcl checks them), but GB runs next to the ring and GA next to the diffusion, which leaves INN 0.9 fF above INP. Putting the S bus between the DA and DB buses brought the drains from 24.6 % to 3.5 % in the scratch copy, because each drain bus then has one neighbour.
+A half turn about the centre of a centroid pair, with A and B exchanged, maps its gate straps and their links, its buses, its Metal3 joins and its source columns onto themselves. The units follow only from four units per row (ABBA over BAAB). pair_n_in and pair_p_in have two units per row (A B over B A), and there the half turn takes each unit of A onto the other unit of A, Its gate poly and drain contacts land on A's own and its drain columns and gate contacts on nothing, while the straps and buses go over to B. These pairs balance to a few parts in 10^5 all the same, because every strap and bus runs over the whole row. The crossings that the turn adds are the same kinds in the same numbers as those it takes away, and each device has one unit at each end of the pair. The half-turn tests in tests/test_structures.tcl record both cases. The interdigitated row cannot be balanced by symmetry, since both gate straps lie below the single row. Its wire lengths, cuts and crossings are equal (tests/test_structures.tcl checks them), but GB runs next to the ring and GA next to the diffusion, which leaves INN 0.9 fF above INP. Putting the S bus between the DA and DB buses brought the drains from 24.6 % to 3.5 % in the scratch copy, because each drain bus then has one neighbour.
+
+## Least centroid pair of edge_n
+
+x2 of edge_n is the least centroid pair: nf 4 of 0.3 um fingers at L = 0.45 um in two rows (A B over B A) without dummies, on the ports GA1, GB1, DA1, DB1 and S1. We extracted edge_n and then edge_p with `signoff extract signoff/refdrv.toml CELL` on commit ab6432c and summed their capacitor lines with `net_capacitances` and `mismatch` of benches/pair_balance.py, called by hand on GA1 and GB1, because the bench itself knows only the input pairs. The gates of edge_n read 0.691 % apart and the drains 0.035 %. edge_p gives 0.648 % and 0.126 % and was not taken apart further.
+
+| net faced | GA1 (aF) | GB1 (aF) |
+|---|---|---|
+| the other gate | 2000.28 | 2000.28 |
+| VSS (ring and substrate) | 1100.85 | 1118.03 |
+| S1 | 966.74 | 966.74 |
+| own drain | 136.43 | 136.43 |
+| other drain | 80.33 | 80.33 |
+| D0 of x1 | 25.39 | 0 |
+| G0 of x1 | 2.41 | 2.75 |
+| S2 of x3 | 0 | 31.44 |
+| GA2 and GB2 of x3 | 0 | 6.32 |
+| total | 4312.43 | 4342.32 |
+
+To find the cause we wrote GDS from scratch copies of edge_n with instances deleted (with their port pads) or pieces of the ring cut out, flattened it in KLayout and extracted it with the commands of signoff's extraction (`ext2spice lvs`, `cthresh 0`, no resistance). The copies were not kept.
+
+| layout | GA1 (fF) | GB1 (fF) | GB1 - GA1 (aF) | gate % |
+|---|---|---|---|---|
+| the pair variant alone | 4.3210 | 4.3210 | 0.00 | 0.000 |
+| the variant in a ring of its own, 1 um from every side | 4.3829 | 4.3821 | -0.75 | 0.017 |
+| edge_n with the ring only | 4.3138 | 4.3459 | 32.08 | 0.741 |
+| the same, bottom side of the ring cut out for 20 um from its left corner | 4.3110 | 4.3206 | 9.67 | 0.224 |
+| the same, left side cut out as well | 4.3172 | 4.3207 | 3.52 | 0.082 |
+| the same, top side cut out for 20 um as well | 4.3210 | 4.3210 | 0.00 | 0.000 |
+| edge_n with the ring and x1 | 4.3124 | 4.3459 | 33.45 | 0.773 |
+| edge_n with the ring and x3 | 4.3138 | 4.3423 | 28.52 | 0.659 |
+| edge_n as built | 4.3124 | 4.3423 | 29.89 | 0.691 |
+
+The difference comes from where edge_n places the pair in its ring, and not from the generator:
+
+- edge_n puts the bottoms of all variants 1 um above the ring. The bottom side of the ring (VSS Metal1 over the p+ tap) then runs 1.02 um under the outer GB strap of the lower row, which is the lowest Metal1 of the pair and 4.02 um long. That side adds 25.3 aF to GB1 and 2.8 aF to GA1.
+- The top side of the ring stands 6.65 um above the outer GA strap of the upper row, and its left side 4.33 um from the GA link column. In Magic's extraction these take 3.8 and 6.2 aF off GA1.
+- The neighbours 2 um away, x1 beside the GA link column and x3 beside the GB link column, mostly turn capacitance to VSS into coupling. x1 takes 29.2 aF of GA1 to VSS and gives 27.8 aF to D0 and G0, x3 takes 41.3 aF of GB1 and gives 37.8 aF to S2, GA2 and GB2. Together they change the difference by -2.2 aF.
+
+Since the variant balances to 0.017 % in a ring of its own, issue 16 has nothing to repair in agora::pair for this figure. A balance row on edge_n or edge_p would judge the cell's placement. For such a row to judge the generator, the least pair must see the same surroundings after a half turn, for example a ring of its own at equal margins.
 
 ## Drain capacitance by hand
 
