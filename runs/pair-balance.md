@@ -15,7 +15,7 @@ Runs of `signoff run signoff/refdrv.toml` on commit 9191630. The wiring figures 
 
 The interdigitated rows come from the same project with the pattern of x1 in pair_n_in.sch set to `interdigitated rows=1`, built and extracted in a scratch copy. pair_p_in gives 3.51 % and 14.93 % there. The last row is the bench on the extraction of 35dce17, which is kept as the fixture `tests/fixtures/pair_balance/pair_n_in.spice`.
 
-A half turn about the centre of a centroid pair, with A and B exchanged, maps its gate straps and their links, its buses, its Metal3 joins and its source columns onto themselves. The units follow only from four units per row (ABBA over BAAB). pair_n_in and pair_p_in have two units per row (A B over B A), and there the half turn takes each unit of A onto the other unit of A, Its gate poly and drain contacts land on A's own and its drain columns and gate contacts on nothing, while the straps and buses go over to B. These pairs balance to a few parts in 10^5 all the same, because every strap and bus runs over the whole row. The crossings that the turn adds are the same kinds in the same numbers as those it takes away, and each device has one unit at each end of the pair. The half-turn tests in tests/test_structures.tcl record both cases. The interdigitated row cannot be balanced by symmetry, since both gate straps lie below the single row. Its wire lengths, cuts and crossings are equal (tests/test_structures.tcl checks them), but GB runs next to the ring and GA next to the diffusion, which leaves INN 0.9 fF above INP. Putting the S bus between the DA and DB buses brought the drains from 24.6 % to 3.5 % in the scratch copy, because each drain bus then has one neighbour.
+A half turn about the centre of a centroid pair, with A and B exchanged, maps its gate straps and their links, its buses, its Metal3 joins and its source columns onto themselves. The units follow only from four units per row (ABBA over BAAB). pair_n_in and pair_p_in have two units per row (A B over B A), and there the half turn takes each unit of A onto the other unit of A. Its gate poly and drain contacts land on A's own shapes, and its drain columns and gate contacts on nothing, while the straps and buses go over to B. These pairs balance to a few parts in 10^5 all the same, because every strap and bus runs over the whole row. The crossings that the turn adds are the same kinds in the same numbers as those it takes away, and each device has one unit at each end of the pair. The half-turn tests in tests/test_structures.tcl record both cases. The interdigitated row cannot be balanced by symmetry, since both gate straps lie below the single row. Its wire lengths, cuts and crossings are equal (tests/test_structures.tcl checks them), but GB runs next to the ring and GA next to the diffusion, which leaves INN 0.9 fF above INP. Putting the S bus between the DA and DB buses brought the drains from 24.6 % to 3.5 % in the scratch copy, because each drain bus then has one neighbour.
 
 ## Least centroid pair of edge_n
 
