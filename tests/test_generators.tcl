@@ -429,9 +429,10 @@ if {[catch {
         return [list $ports $devices]
     }
 
-    # Groups whose centroid, from the map alone, is more than half a pitch
-    # from the array centre in x or y.
-    proc mim_off_centre {map pitch} {
+    # Groups whose centroid, from the map alone, is off the array centre in x
+    # or y by more than their size allows: nothing for an even group, half a
+    # pitch for an odd group and one pitch for a group of one unit.
+    proc mim_off_centre {map pitch groups} {
         lassign $pitch px py
         set rows [llength $map]
         set columns [llength [lindex $map 0]]
@@ -441,14 +442,22 @@ if {[catch {
                 dict lappend sums [lindex $map $row $column] [list $row $column]
             }
         }
+        if {[dict size $sums] != [llength $groups]} {
+            error "the map holds [dict size $sums] groups, not [llength $groups]"
+        }
         set off {}
         foreach group [lsort -integer [dict keys $sums]] {
             set units [dict get $sums $group]
-            set dy [expr {([tcl::mathop::+ {*}[lmap unit $units {lindex $unit 0}]] / double([llength $units])
+            set size [lindex $groups $group-1]
+            if {[llength $units] != $size} {
+                error "group $group holds [llength $units] units in the map, not $size"
+            }
+            set dy [expr {([tcl::mathop::+ {*}[lmap unit $units {lindex $unit 0}]] / double($size)
                 - ($rows - 1) / 2.0) * $py}]
-            set dx [expr {([tcl::mathop::+ {*}[lmap unit $units {lindex $unit 1}]] / double([llength $units])
+            set dx [expr {([tcl::mathop::+ {*}[lmap unit $units {lindex $unit 1}]] / double($size)
                 - ($columns - 1) / 2.0) * $px}]
-            if {abs($dx) > $px / 2.0 + 1e-9 || abs($dy) > $py / 2.0 + 1e-9} {
+            set share [expr {$size == 1 ? 1.0 : $size % 2 ? 0.5 : 0.0}]
+            if {abs($dx) > $share * $px + 1e-9 || abs($dy) > $share * $py + 1e-9} {
                 lappend off $group
             }
         }
@@ -682,10 +691,21 @@ if {[catch {
         lmap group {1 2 3 4 5 6 7 8 9 10} {llength [mim_positions $map $group]}
     } -result {256 128 64 32 16 8 4 2 1 1}
 
-    test mimarray-binary-centred {no group centroid more than half a pitch off the centre} -body {
+    test mimarray-binary-centred {even groups on the centre, odd ones within their share of a pitch} -body {
         set manifest [mim_manifest $mim_binary]
-        mim_off_centre [dict get $manifest map] [dict get $manifest pitch]
+        mim_off_centre [dict get $manifest map] [dict get $manifest pitch] [dict get $mim_binary groups]
     } -result {}
+
+    test mimarray-binary-b2-moved {B2 swapped with B1 so that both its units share column 15} -body {
+        set manifest [mim_manifest $mim_binary]
+        set map [dict get $manifest map]
+        lassign [lindex [mim_positions $map 9] 0] row column
+        set other [lsearch -inline [mim_positions $map 8] "$row *"]
+        lset map {*}$other 9
+        lset map $row $column 8
+        list [lsort -unique [lmap unit [mim_positions $map 8] {lindex $unit 1}]] \
+            [mim_off_centre $map [dict get $manifest pitch] [dict get $mim_binary groups]]
+    } -result {15 8}
 
     test mimarray-binary-single-units {groups 9 and 10 next to the centre} -body {
         set map [dict get [mim_manifest $mim_binary] map]
@@ -715,13 +735,12 @@ if {[catch {
         list [expr {[dict get $manifest centre] eq $centre}] [llength [dict get $manifest centroids]] $wrong
     } -result {1 10 {}}
 
-    # One unit moved in the 512-unit array shifts no centroid by half a pitch,
-    # so the hand edit is made on a 4 x 4 array instead.
     test mimarray-centroid-check-fails {a unit of group 1 swapped with a far unit of group 2} -body {
-        set manifest [mim_manifest {w 1.6 l 1.6 groups {8 4 2 1 1}}]
+        set groups {8 4 2 1 1}
+        set manifest [mim_manifest [list w 1.6 l 1.6 groups $groups]]
         set map [dict get $manifest map]
         set pitch [dict get $manifest pitch]
-        set before [mim_off_centre $map $pitch]
+        set before [mim_off_centre $map $pitch $groups]
         lassign [lindex [mim_positions $map 1] 0] row column
         set far {}
         set distance -1
@@ -735,8 +754,36 @@ if {[catch {
         }
         lset map $row $column 2
         lset map {*}$far 1
-        list $before [mim_off_centre $map $pitch]
-    } -result {{} 2}
+        list $before [mim_off_centre $map $pitch $groups]
+    } -result {{} {1 2}}
+
+    # centroid check on hand-made maps
+    test mimarray-centroid-odd-x {groups of three a third of a pitch off pass, two thirds fail} -body {
+        list [mim_off_centre {{2 1 2 3 1 1 2}} {1.0 3.0} {3 3 1}] \
+            [mim_off_centre {{2 2 1 3 1 1 2}} {1.0 3.0} {3 3 1}]
+    } -result {{} {1 2}}
+
+    test mimarray-centroid-odd-y {the same maps turned into one column} -body {
+        list [mim_off_centre {2 1 2 3 1 1 2} {3.0 1.0} {3 3 1}] \
+            [mim_off_centre {2 2 1 3 1 1 2} {3.0 1.0} {3 3 1}]
+    } -result {{} {1 2}}
+
+    test mimarray-centroid-single {groups of one unit pass one pitch off and fail two} -body {
+        mim_off_centre {{1 2 3 4 5}} {1.0 1.0} {1 1 1 1 1}
+    } -result {1 5}
+
+    test mimarray-centroid-even {an even group half a pitch off fails, either way round} -body {
+        list [mim_off_centre {{1 2 1 2}} {1.0 1.0} {2 2}] [mim_off_centre {{2 1 2 1}} {1.0 1.0} {2 2}] \
+            [mim_off_centre {{1 2 2 1}} {1.0 1.0} {2 2}]
+    } -result {{1 2} {1 2} {}}
+
+    test mimarray-centroid-count-wrong {a map that holds a group at another size} -body {
+        mim_off_centre {{1 2 2 1}} {1.0 1.0} {2 1}
+    } -returnCodes error -result {group 2 holds 2 units in the map, not 1}
+
+    test mimarray-centroid-group-missing {a map without the last group} -body {
+        mim_off_centre {{1 2 2 1}} {1.0 1.0} {2 2 1}
+    } -returnCodes error -result {the map holds 2 groups, not 3}
 
     # CONSISTENCY CHECKS
     # Bad finger lists and strips, fed to the checks that guard the views.
