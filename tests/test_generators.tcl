@@ -641,6 +641,37 @@ if {[catch {
         list $ports [llength $devices] [lsearch -all -inline -glob [lmap device $devices {lindex $device 0}] D_*]
     } -result {{TOP G1 DUM} 4 {}}
 
+    # Boxes that Magic's full DRC flags under M4.a in an array
+    proc mim_shield_slivers {params} {
+        set name [agora::mimarray $params]
+        set style [drc list style]
+        load $name -silent
+        drc style drc(full)
+        drc check
+        drc catchup
+        set count 0
+        foreach {why boxes} [drc listall why] {
+            if {[string match *(M4.a)* $why]} {
+                incr count [llength $boxes]
+            }
+        }
+        drc style $style
+        return $count
+    }
+
+    set bare_schematic [file join $root cells edge_mim_bare edge_mim_bare.sch]
+    set mim_bare [lmap instance {x1 x2 x3 x4 x5 x6} {
+        agora::instance_params $bare_schematic $instance agora_mimarray
+    }]
+
+    test mimarray-bare-shield {no Metal4 sliver beside the track holes of the arrays of edge_mim_bare} -body {
+        lmap params $mim_bare {mim_shield_slivers $params}
+    } -result {0 0 0 0 0 0}
+
+    test mimarray-ringed-shield {the same arrays with a ring of dummies} -body {
+        lmap params $mim_bare {mim_shield_slivers [dict replace $params rings 1]}
+    } -result {0 0 0 0 0 0}
+
     # small array views
     test mimarray-small-drawn {2 + 1 + 1 units} -body {
         drawn mimarray $mim_small

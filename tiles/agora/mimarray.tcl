@@ -20,6 +20,7 @@ namespace eval agora::rule {
     variable track 200                 ;# Metal3, and Magic's via2, via3 and via4
     variable track_pitch 410           ;# Mn.b
     variable hole_margin 290           ;# pad 50 beyond the track, Mn.e to the shield
+    variable shield_width 200          ;# M4.a
     variable topmetal1 1640            ;# TM1.a, TM1.b
     variable topmetal1_over 20         ;# strip beyond the MIM
     variable pad 1900                  ;# Magic's via6: TV2.a + 2 TV2.c
@@ -348,16 +349,30 @@ proc agora::mim_unit {x y w l} {
 
 # Hole in the shield under a plate's tab, with the Via4 from the plate to a
 # Metal4 pad and, for a unit, the Via3 down to its track. x1: left of the
-# track, y: bottom of the MIM.
-proc agora::mim_stack {x1 y via3} {
-    namespace upvar ::agora::rule mim_tab tab mim_via4 mim_via4 track via hole_margin hole_margin
+# track, y: bottom of the MIM, shield: left and right side of the shield.
+proc agora::mim_stack {x1 y via3 shield} {
+    namespace upvar ::agora::rule mim_tab tab mim_via4 mim_via4 track via hole_margin hole_margin \
+        shield_width shield_width
     set x2 [expr {$x1 + $via}]
     set via4_bottom [expr {$y - $mim_via4 - $via}]
     set via3_bottom [expr {$y - $mim_via4 + 50}]
     set pad_top [expr {$via3_bottom + $via + 50}]
-    box values [um [expr {$x1 - $hole_margin}]] [um [expr {$y - $tab}]] \
-        [um [expr {$x2 + $hole_margin}]] [um [expr {$pad_top + $hole_margin - 50}]]
+
+    # A hole that ends less than M4.a inside a side of the shield is opened
+    # out through that side, because the strip left beside it would be a
+    # sliver. Outer columns without dummies meet this.
+    lassign $shield shield_left shield_right
+    set hole_left [expr {$x1 - $hole_margin}]
+    set hole_right [expr {$x2 + $hole_margin}]
+    if {$hole_left - $shield_left < $shield_width} {
+        set hole_left [expr {min($hole_left, $shield_left)}]
+    }
+    if {$shield_right - $hole_right < $shield_width} {
+        set hole_right [expr {max($hole_right, $shield_right)}]
+    }
+    box values [um $hole_left] [um [expr {$y - $tab}]] [um $hole_right] [um [expr {$pad_top + $hole_margin - 50}]]
     erase m4
+
     rect m4 [expr {$x1 - 50}] [expr {$via4_bottom - 50}] [expr {$x2 + 50}] $pad_top
     rect via4 $x1 $via4_bottom $x2 [expr {$y - $mim_via4}]
     if {$via3} {
@@ -458,7 +473,7 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
         }
     }
     foreach stack $stacks {
-        mim_stack {*}$stack 1
+        mim_stack {*}$stack 1 [list $outer_left $outer_right]
     }
 
     # Dummies get the same hole, pad and Via4 as a unit, without the Via3, so
@@ -468,7 +483,7 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
     # and outer columns, drawn with the frame below.
     foreach tie $ties {
         lassign $tie x y
-        mim_stack [expr {$x + (($w - $via) / 10) * 5}] $y 0
+        mim_stack [expr {$x + (($w - $via) / 10) * 5}] $y 0 [list $outer_left $outer_right]
     }
     foreach group [range 1 [llength $groups]] {
         set bus_y [expr {$bus_top - ($group - 1) * $bus_pitch}]
