@@ -732,6 +732,39 @@ test expand-mimarray-rings-negative {a negative count of rings fails} -body {
     agora::expand_line [mim_with rings -1]
 } -returnCodes error -result {agora::netlist: x1 has rings = '-1', not a whole number}
 
+test expand-mimarray-odd-within {groups 3, 3 and 1 in one row of 7 pass} -body {
+    llength [split [agora::expand_line [mim_with groups 3,3,1]] \n]
+} -result 27
+
+test expand-mimarray-odd-past {groups 3, 3, 3, 3 and 1 in one row of 13 fail} -body {
+    agora::expand_line [string map {B2,B1,B1X A,B,C,D,E} [mim_with groups 3,3,3,3,1]]
+} -returnCodes error -result {agora::netlist: x1 has a groups attribute that leaves the centroid of group 3, of 3 units, more than half a pitch from the centre}
+
+test expand-mimarray-singles-too-many {16 groups of one unit in 4 x 4 fail} -body {
+    set nets [join [lmap k [lrepeat 16 0] {string cat N [incr count]}] ,]
+    agora::expand_line [string map [list B2,B1,B1X $nets] [mim_with groups [join [lrepeat 16 1] ,]]]
+} -returnCodes error -result {agora::netlist: x1 has a groups attribute that holds more groups of one unit than there are positions next to the centre}
+
+# 56 units in 7 rows of 8, six groups in each centre column
+proc mim_crowded {w} {
+    return "*agora mimarray x1 TOP=?1 TOP  BOT=?1 A,B,C,D,E,F,G,H  DUM=?1 VSS  |\
+        [attribute_text [list w $w l 7.37 groups 15,15,7,5,5,5,3,1 rings 1 pitch auto]]"
+}
+
+test expand-mimarray-tracks-at {six groups in a column under a plate of 2.83 um, which holds six tracks} -body {
+    llength [split [agora::expand_line [mim_crowded 1.63]] \n]
+} -result 90
+
+test expand-mimarray-tracks-past {the same groups under a plate one grid step narrower fail} -body {
+    agora::expand_line [mim_crowded 1.625]
+} -returnCodes error -result {agora::netlist: x1 has a groups attribute that puts 6 groups in one column, and a plate of 2.825 um holds 5 Metal3 tracks}
+
+test expand-mimarray-tracks-binary {the binary groups at 1.6 um fill five tracks, and at 1.14 um fail} -body {
+    set line [string map {B2,B1,B1X A,B,C,D,E,F,G,H,I,J} [mim_with groups 256,128,64,32,16,8,4,2,1,1]]
+    list [llength [split [agora::expand_line $line] \n]] \
+        [catch {agora::expand_line [string map {w=1.6 w=1.14} $line]} message] $message
+} -result {612 1 {agora::netlist: x1 has a groups attribute that puts 5 groups in one column, and a plate of 2.34 um holds 4 Metal3 tracks}}
+
 # COMMAND
 test expand-command-normal {the command writes the expanded netlist} -body {
     set source [makeFile [pair_line {type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0}] normal.xschem]

@@ -586,6 +586,30 @@ if {[catch {
         list [llength $map] [lindex $map 0 5]
     } -result {1 4}
 
+    test mimarray-odd-within {groups 3, 3 and 1 in one row of 7, the threes a third of a pitch off} -body {
+        drawn mimarray {w 1.6 l 1.6 groups {3 3 1}}
+    } -result 3
+
+    test mimarray-odd-past {groups 3, 3, 3, 3 and 1 in one row of 13, the outer threes two thirds off} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {3 3 3 3 1}}
+    } -result {0 files: agora::mimarray: parameter 'groups' leaves the centroid of group 3, of 3 units, more than half a pitch from the centre}
+
+    test mimarray-odd-past-rows {four groups of three after four of one in 2 x 11} -body {
+        refusal mimarray {w 1.6 l 1.6 groups {1 1 3 3 1 3 3 1 2 4}}
+    } -result {0 files: agora::mimarray: parameter 'groups' leaves the centroid of group 6, of 3 units, more than half a pitch from the centre}
+
+    test mimarray-tracks-at {six groups in a column under a plate of 2.83 um, which holds six tracks} -body {
+        drawn mimarray {w 1.63 l 7.37 groups {15 15 7 5 5 5 3 1}}
+    } -result 3
+
+    test mimarray-tracks-past {the same groups under a plate one grid step narrower} -body {
+        refusal mimarray {w 1.625 l 7.37 groups {15 15 7 5 5 5 3 1}}
+    } -result {0 files: agora::mimarray: parameter 'groups' puts 6 groups in one column, and a plate of 2.825 um holds 5 Metal3 tracks}
+
+    test mimarray-tracks-binary {the binary groups at 1.14 um, five groups under four tracks} -body {
+        refusal mimarray {w 1.14 l 1.6 groups {256 128 64 32 16 8 4 2 1 1}}
+    } -result {0 files: agora::mimarray: parameter 'groups' puts 5 groups in one column, and a plate of 2.340 um holds 4 Metal3 tracks}
+
     test mimarray-width-above-shield {w of 20.005 um, past the width the shield allows} -body {
         refusal mimarray {w 20.005 l 20 groups {1}}
     } -match glob -result {0 files: agora::mimarray: parameter 'w' = 20.005 um is above the 20.000 um*Slt.c}
@@ -725,6 +749,22 @@ if {[catch {
     test mimarray-binary-centred {even groups on the centre, odd ones within their share of a pitch} -body {
         set manifest [mim_manifest $mim_binary]
         mim_off_centre [dict get $manifest map] [dict get $manifest pitch] [dict get $mim_binary groups]
+    } -result {}
+
+    test mimarray-cells-centred {every array of cdac_side, edge_mim and edge_mim_bare within its tolerance} -body {
+        set off {}
+        foreach {cell instances} {cdac_side x1 edge_mim {x1 x2 x3 x4 x5 x6 x7} edge_mim_bare {x1 x2 x3 x4 x5 x6}} {
+            foreach instance $instances {
+                set params [agora::instance_params [file join $root cells $cell $cell.sch] $instance agora_mimarray]
+                set manifest [mim_manifest $params]
+                set groups [split [dict get $params groups] ,]
+                set groups_off [mim_off_centre [dict get $manifest map] [dict get $manifest pitch] $groups]
+                if {[llength $groups_off]} {
+                    lappend off "$cell $instance: $groups_off"
+                }
+            }
+        }
+        set off
     } -result {}
 
     test mimarray-binary-b2-moved {B2 swapped with B1 so that both its units share column 15} -body {

@@ -17,6 +17,8 @@ namespace eval agora {
     }
     variable mim_least 1140                ;# MIM.a, nm
     variable mim_area {1300000 5625000000} ;# MIM.f and MIM.g, nm2
+    variable mim_plate 600                 ;# MIM.c, nm
+    variable mim_tracks {200 410 290}      ;# Metal3 track, its pitch, and hole margin, nm
 
     # least width and space of each route layer (Mn.a, Mn.b, TM1.a, TM1.b), nm
     variable route_metals {
@@ -290,6 +292,8 @@ proc agora::mirror_attributes {name nets params result} {
 proc agora::mim_attributes {name nets params result} {
     variable mim_least
     variable mim_area
+    variable mim_plate
+    variable mim_tracks
     foreach key {w l} {
         if {[dict get $result $key] < $mim_least} {
             refuse $name "has $key = [dict get $params $key] um, below the [microns $mim_least] um of MIM.a"
@@ -309,6 +313,22 @@ proc agora::mim_attributes {name nets params result} {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
             refuse $name "has '$net' on BOT, not a net name"
         }
+    }
+
+    lassign [mim_shape [tcl::mathop::+ {*}$groups]] rows columns
+    set map [mim_place $groups $rows $columns]
+    set problem [mim_centring $groups $map $rows $columns]
+    if {$problem ne ""} {
+        refuse $name "has a groups attribute that $problem"
+    }
+
+    # every group in a column has a Metal3 track under the plates
+    lassign $mim_tracks track pitch margin
+    set plate [expr {[dict get $result w] + 2 * $mim_plate}]
+    set most [expr {($plate - 2 * $margin + $pitch - $track) / $pitch}]
+    set slots [mim_slots $map $columns]
+    if {$slots > $most} {
+        refuse $name "has a groups attribute that puts $slots groups in one column, and a plate of [microns $plate] um holds $most Metal3 tracks"
     }
     return $result
 }
