@@ -45,7 +45,11 @@ A mirror unit is two fingers of w/2 around its own drain. Its cascode, two finge
 
 A route is drawn along x from its origin (or along y with direction vertical): the lower shield, the signal and the upper shield, and under or over them planes as wide as the three. The vias of the shield net sit in slots of one via pitch along each side shield, alternating between the two planes when both are drawn, so no two vias stack. The pitch is the via's size with its space or with its end margins, whichever is larger (0.41 um for Via1 to Via4, 1.26 um for TopVia1 and 1.96 um for TopVia2), and a route shorter than one pitch (two with both planes) is refused, as are a plane below Metal1 or above TopMetal2, a signal or shield under the layer's least width, a spacing under the least space beside the wider of the two lines (Mn.e and Mn.f over the route's length), a length that leaves a line under the least area, planes wider than the 30 um of Slt.c, and end straps closer than the least space of their layer. Its manifest holds the drawn length, spacing and shield width, the figures it moves (`moves`) and `estimate`, the capacitance of the signal to the shield net in fF from the nominal sidewall, overlap and fringe values of the kit's Magic extraction rules. The symbol agora_route has the pins SIG and SHIELD, and expand.tcl writes only a comment for it, so the route adds no element to a schematic simulation and LVS sees the signal and the shield as plain nets. Its capacitance is read from the extracted netlist, which is the figure that the route bench prints.
 
-A MIM array has as many rows as possible up to the square root of the unit count that divide it. Groups large enough take whole pairs of columns, mirrored about the centre and interleaved outwards, and the rest fill the centre columns in point-symmetric pairs. The centroid of a group of even size is the array centre, and that of an odd group of three or more units lies within half a pitch of it. Groups of one unit take the positions next to the centre, and a list with more of them than there are such positions is refused. The Metal4 shield has a hole under every plate. To keep its solid parts within Slt.c, the generator refuses units wider than 20 um, pitches that leave more than 29.5 um of shield between holes (an l above 28.39 um at the automatic pitch) and more than 40 groups. The manifest holds the placement map, the centroids and the pitch. The symbol agora_mimarray has the pins TOP, BOT and DUM, where BOT takes a bus label with one net per group in order, and expand.tcl writes one cap_cmim line per unit and per dummy, top plate first.
+A MIM array has as many rows as possible up to the square root of the unit count that divide it. Groups large enough take whole pairs of columns, mirrored about the centre and interleaved outwards, and the rest fill the centre columns in point-symmetric pairs. The centroid of a group of even size is the array centre, that of an odd group of three or more units lies within half a pitch of it, and groups of one unit take the positions next to the centre. A list that the placement cannot hold to this is refused. Examples are more groups of one unit than there are positions next to the centre, and the groups 3, 3, 3, 3, 1, whose 13 units make one row in which the outer groups of three sit two thirds of a pitch off.
+
+The Metal4 shield has a hole under every plate. Each group in a column has its own Metal3 track under the plates, at a pitch of 0.41 um, and the holes for these tracks must fit within the Metal5 plate of w + 1.2 um. A plate therefore holds (w + 0.83 um) / 0.41 um tracks, rounded down, and a list whose placement puts more groups in one column is refused. cdac_side has five groups in each centre column, the most that its 1.6 um unit allows. In an array without dummies the holes of the outer columns come close to the side of the shield, and a hole that would leave less than the 0.2 um of M4.a there is opened through the side. To keep its solid parts within Slt.c, the generator refuses units wider than 20 um, pitches that leave more than 29.5 um of shield between holes (an l above 28.39 um at the automatic pitch) and more than 40 groups.
+
+The manifest holds the placement map, the centroids and the pitch. The symbol agora_mimarray has the pins TOP, BOT and DUM, where BOT takes a bus label with one net per group in order, and expand.tcl writes one cap_cmim line per unit and per dummy, top plate first. expand.tcl runs the same placement and refuses the same lists, with its own copy of the track sizes. It does not check the Slt.c limits of the shield, which only the layout path refuses.
 
 ## Cells
 
@@ -58,12 +62,13 @@ A MIM array has as many rows as possible up to the square root of the unit count
 | edge_n | edge variants for signoff's drc: an NMOS device with nf 1 and W = 0.3 um, the least centroid pair (nf 4 of 0.3 um fingers, no dummies), an interdigitated pair with nf 6 and 2 dummies, a centroid pair of four rows with 2 dummies, a 2:1:1 mirror of the least unit without dummies or diode, a 3:5 diode mirror whose 3 um cascodes set the unit pitch, with 2 dummies, all at L = 0.45 um in a substrate ring, and substrate rings around the least holes (0.21 x 0.715, 0.43 x 0.43 and 0.56 x 0.56 um); 2,089.9 um2 | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4A D4B D4C G5 C5 S5 D5B VSS | 5.520 | none |
 | edge_p | the same in PMOS at L = 0.4 um, in an n-well ring and a substrate ring, and n-well rings around the least holes (0.21 x 0.715 and 0.435 x 0.435 um); 2,679.3 um2 | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4A D4B D4C G5 C5 S5 D5B VDD VSS | no N+ | none |
 | edge_mim | edge variants of the MIM array for signoff's drc: the least unit (1.14 um x 1.145 um) in groups 2, 1, 1 with two rings of dummies, four 1.6 um units without dummies, a 5 um x 3 um unit in the odd groups 5, 3, 1 at a given pitch of 7 um x 6 um, a 1.14 um x 10 um unit in one row of seven, one unit of the widest size (20 um x 20 um), the tallest unit at the automatic pitch (1.14 um x 28.39 um) with two rings, and the widest column pitch (30.28 um) | T1 A1 B1 C1 T2 A2 T3 A3 B3 C3 T4 A4 B4 C4 D4 T5 A5 T6 A6 B6 C6 D6 T7 A7 B7 C7 VSS | no N+ | 0.240 (M5.e), 0.600 (M5.f) |
+| edge_mim_bare | MIM arrays without dummies for signoff's drc, whose outer columns have track holes within 0.2 um of the side of the shield: groups 13, 11, 9, 6, 6, 6, 3, 1 of 1.52 um x 1.435 um and of 1.6 um x 1.435 um units, groups 12, 6, 3, 3 of 1.2 um units, groups 9, 7, 5, 3 and groups 11, 6, 10, 3, 2, 11, 6 (full outer columns on both sides) of the least unit, and groups 2, 10, 7, 9, 10, 9, 9 of 1.635 um x 1.6 um units, where the hole came 5 nm from the side; 7,396.2 um2 | T1 A1 to H1, T2 A2 to H2, T3 A3 to D3, T4 A4 to D4, T5 A5 to G5, T6 A6 to G6, VSS | no N+ | 0.240 (M5.e) |
 | sense_route | a 200 um Metal3 signal of 0.5 um between side shields over a Metal2 plane, shield on VSS, and an unshielded Metal3 wire AGG of the same size outside the upper shield at 0.24 um; SIG ends 3 um past the route on the gate of an NMOS of 1 um / 0.45 um tied as a gate capacitor to a substrate ring on VSS, so the cell holds a device for LVS; 1,030.9 um2; SIG to AGG 0 fF, SIG to VSS 87.00 fF | SIG AGG VSS | 0.915 | 0.240 (M3.e) |
 | open_route | SIG, AGG and the load of sense_route at the same places, without shields and plane; 1,030.9 um2; SIG to AGG 11.78 fF | SIG AGG VSS | 0.915 | 0.370 (M1.e) |
 | edge_route | edge variants of the route for signoff's drc: a Metal2 route over Metal1 at the least length, a Metal3 route joined by end straps only, Metal3 signals of 0.39 um and 0.395 um, a 12 um Metal4 signal, a Metal4 plane of 30 um, a Metal5 route between two planes and a vertical TopMetal1 route between Metal5 and TopMetal2 planes, with an NMOS in a substrate ring; 4,843.8 um2 | SIG1 to SIG8 D0 G0 S0 VSS | 0.915 | 0.240 (M3.e, M5.e), 0.600 (M4.f) |
 | cdac_side | one side of the CDAC, capacitors only: 512 units of cap_cmim, 1.6 um x 1.6 um at a pitch of 3.4 um x 3.74 um, in groups of 256 to 1 and 1 (B256 to B1X), 16 rows of 32 with one ring of 100 dummies on VSS; 126.8 um x 74.0 um, 9,383.6 um2 | TOP B256 B128 B64 B32 B16 B8 B4 B2 B1 B1X VSS | no N+ | 0.240 (M5.e) |
 
-Areas are signoff's figures on commit 9191630, and those of the route cells and the route figures on commit 82b1127 (`make test`, every corner, as the extraction does not change with it). The last two columns are the figures of `make test` on commit 6ead692: the largest distance from N+ Activ outside NWell to a substrate tie (no N+ where the cell has none outside NWell), and the smallest space beside a wide line where a wide-metal rule applies, with the rule (none where no such space lies within twice the rule). The centroids from the manifests, in the variants' own coordinates, are:
+Areas are signoff's figures on commit 9191630, and those of the route cells and the route figures on commit 82b1127 (`make test`, every corner, as the extraction does not change with it). The area and the last two columns of edge_mim_bare come from the same steps as `make test` (with `-j2` and `signoff run -j 2`) on commit 4960f5e. The last two columns of the other cells are the figures of `make test` on commit 6ead692: the largest distance from N+ Activ outside NWell to a substrate tie (no N+ where the cell has none outside NWell), and the smallest space beside a wide line where a wide-metal rule applies, with the rule (none where no such space lies within twice the rule). The centroids from the manifests, in the variants' own coordinates, are:
 
 | cell | variant | centroids |
 |---|---|---|
@@ -73,7 +78,7 @@ Areas are signoff's figures on commit 9191630, and those of the route cells and 
 | edge_n, edge_p | 2:1:1 mirror, order 0 1 2 0 | offsets 0, -1 and +1 finger pitches |
 | edge_n, edge_p | 3:5 mirror, order 1 0 1 0 1 1 0 1 | offsets -0.3333 and +0.2 finger pitches |
 
-The rings around the least holes in edge_n and edge_p are separate pieces of VSS or VDD, each with its own label, and signoff takes them as joined by the level above (`joined` in signoff/refdrv.toml). The seven arrays of edge_mim and the shields of the eight routes of edge_route are apart in the same way.
+The rings around the least holes in edge_n and edge_p are separate pieces of VSS or VDD, each with its own label, and signoff takes them as joined by the level above (`joined` in signoff/refdrv.toml). The seven arrays of edge_mim, the six of edge_mim_bare and the shields of the eight routes of edge_route are apart in the same way.
 
 The bench cdac_ratio (`benches/cdac_ratio.py`) reads the extracted netlist of cdac_side and prints each group's capacitance to TOP, the unit capacitance and the worst deviation of a group from its binary weight, in LSB of the mean of B1 and B1X. Its row asks for at most 0.25 LSB at every corner. The figures, a hand calculation of the unit and a second simulation are in runs/cdac-side.md. `make` also writes the GDS of cdac_side and runs `rules/mim_uniformity.py` on it, which fails when any MIM shape of the flattened cell differs from the unit's drawn size and prints the worst one with its position.
 
@@ -104,7 +109,7 @@ The kit deck, which signoff's drc runs, is weaker on both rules: it passes an N+
 | test_expand.tcl | tclsh | expand.tcl: device lines and every refusal |
 | test_compare.tcl | tclsh | compare_views.tcl, mixed netlists |
 | test_schematic.tcl | tclsh | schematic reader, property syntax, template defaults |
-| test_generators.tcl | Magic | generator refusals, ring holes, consistency checks |
+| test_generators.tcl | Magic | generator refusals, ring holes, consistency checks, MIM centroids against their tolerance, Metal4 slivers of the MIM shield in Magic's DRC |
 | test_structures.tcl | Magic | centroid placement, equal wiring of A and B, mirror interleave and views, mirror and pair refusals |
 | test_views.tcl | Magic | build comparison with a planted sizing bug |
 | test_matching.tcl | Magic | placement of A and B in both patterns, nf 4 to 8 and dummies 0 to 2 |
