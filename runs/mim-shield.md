@@ -31,4 +31,4 @@ The first six arrays make up edge_mim_bare, which passes drc, lvs and pex in the
 | a group of one unit more than one pitch off | 36 |
 | refused by `agora::mim_centring` | 371, exactly those of the two rows above |
 
-5,446 of the lists have a prime unit count and so make one row, where the odd units of many odd groups spread along the row. Before 4960f5e the generator refused only the 36 lists with a group of one unit too far out and drew the other 335 lists with an odd group past half a pitch. Since 4960f5e both the generator and expand.tcl refuse them.
+5,446 of the lists have a unit count of 1 or a prime and so make one row, where the odd units of many odd groups spread along the row. Before 4960f5e the generator refused only the 36 lists with a group of one unit too far out and drew the other 335 lists with an odd group past half a pitch. Since 4960f5e both the generator and expand.tcl refuse them.
