@@ -274,11 +274,19 @@ if {[catch {
     # Expected orders from the rule: pairs of positions mirrored about the
     # centre go to one branch each; the smallest odd branch takes the centre
     # of an odd row, two odd branches split the innermost pair, and the other
-    # pairs go out in turn to the branch furthest behind its share.
+    # pairs go out in turn to the branch furthest behind its share. Twins of
+    # 1,4,4 share their four pairs as mirror images (-4 -1 +2 +3 and
+    # -3 -2 +1 +4 unit positions). In 3,3 the pairs at 1.5 and 2.5 go one
+    # each way, 1,3,3 is split alike about its centre unit, and 1,5,5, whose
+    # split cannot reach the centre, trades the outer sides of the pairs at 2
+    # and 3 (-4 -2 -1 +3 +4 against -5 -3 +1 +2 +5).
     # Offsets of the manifest are in finger pitches, twice the unit positions.
     foreach {ratio order positions fingers} {
         {1 4}   {1 1 0 1 1}         {0 0.0 1 0.0}            {0 0 1 0}
-        {1 4 4} {2 1 2 1 0 1 2 1 2} {0 0.0 1 0.0 2 0.0}      {0 0 1 0 2 0}
+        {1 4 4} {1 2 2 1 0 2 1 1 2} {0 0.0 1 0.0 2 0.0}      {0 0 1 0 2 0}
+        {3 3}   {1 0 0 1 1 0}       {0 0.166667 1 -0.166667} {0 0.333333 1 -0.333333}
+        {1 3 3} {2 1 1 0 2 2 1}     {0 0.0 1 0.0 2 0.0}      {0 0 1 0 2 0}
+        {1 5 5} {2 1 2 1 1 0 2 2 1 1 2} {0 0.0 1 0.0 2 0.0}  {0 0 1 0 2 0}
         {2 1 1} {0 1 2 0}           {0 0.0 1 -0.5 2 0.5}     {0 0 1 -1 2 1}
         {1 1}   {0 1}               {0 -0.5 1 0.5}           {0 -1 1 1}
         {3 5}   {1 0 1 0 1 1 0 1}   {0 -0.166667 1 0.1}      {0 -0.333333 1 0.2}
@@ -302,6 +310,138 @@ if {[catch {
     test mirror-drawn-comma-ratio {the ratio 2,1,1 given as text} -body {
         dict get [drawn_manifest [agora::mirror {type pmos w 0.6 l 0.45 wc 0.6 lc 0.45 ratio 2,1,1}]] offsets
     } -result {0 0.0000 1 -1.0000 2 1.0000}
+
+    # MIRROR TWINS
+    # Drain net of a branch, G for a diode-connected reference.
+    proc drain_net {manifest branch} {
+        expr {$branch == 0 && [dict get $manifest params diode] eq "reference" ? "G" : "D$branch"}
+    }
+
+    # Crossings of a drain net, counted by what is crossed: own or twin inner
+    # nodes, the twin's drain, and other nets by branch or name.
+    proc crossing_kinds {crossings net own twin twin_drain} {
+        set kinds {}
+        if {![dict exists $crossings $net]} {
+            return $kinds
+        }
+        dict for {other count} [dict get $crossings $net] {
+            if {[regexp {^m([0-9]+)_[0-9]+$} $other -> branch]} {
+                set kind [expr {$branch == $own ? "own units" : $branch == $twin ? "twin units" : "units of $branch"}]
+            } elseif {$other eq $twin_drain} {
+                set kind "twin drain"
+            } else {
+                set kind $other
+            }
+            dict incr kinds $kind $count
+        }
+        return $kinds
+    }
+
+    # Metal2 length, cuts and crossings of the drain nets of every twin
+    proc twin_problems {manifest} {
+        set counts [agora::mirror_ratio [dict get $manifest params ratio]]
+        set nets [dict get $manifest nets]
+        set crossings [dict get $manifest crossings]
+        set problems {}
+        foreach {first second} [agora::mirror_twins $counts] {
+            set a [drain_net $manifest $first]
+            set b [drain_net $manifest $second]
+            foreach net [list $a $b] {
+                if {![dict exists $nets $net]} {
+                    lappend problems "no net $net"
+                }
+            }
+            if {![dict exists $nets $a] || ![dict exists $nets $b]} continue
+            set bus_a [expr {[dict exists $nets $a length metal2] ? [dict get $nets $a length metal2] : 0}]
+            set bus_b [expr {[dict exists $nets $b length metal2] ? [dict get $nets $b length metal2] : 0}]
+            if {$bus_a != $bus_b} {
+                lappend problems "$a has a bus of $bus_a um and $b of $bus_b um"
+            }
+            if {[lsort -stride 2 [dict get $nets $a cuts]] ne [lsort -stride 2 [dict get $nets $b cuts]]} {
+                lappend problems "$a has cuts [dict get $nets $a cuts] and $b [dict get $nets $b cuts]"
+            }
+            set kinds_a [crossing_kinds $crossings $a $first $second $b]
+            set kinds_b [crossing_kinds $crossings $b $second $first $a]
+            foreach kind [lsort -unique [concat [dict keys $kinds_a] [dict keys $kinds_b]]] {
+                set count_a [expr {[dict exists $kinds_a $kind] ? [dict get $kinds_a $kind] : 0}]
+                set count_b [expr {[dict exists $kinds_b $kind] ? [dict get $kinds_b $kind] : 0}]
+                if {$count_a != $count_b} {
+                    lappend problems "$a crosses $kind $count_a times and $b $count_b times"
+                }
+            }
+        }
+        return $problems
+    }
+
+    # The twins of 2,2 and 1,6,6 cannot be mirror images with their centroids
+    # on the row centre, so they keep whole pairs and are not listed here. A
+    # diode reference is left out of twins too, as G carries the gate wiring.
+    foreach type {nmos pmos} {
+        foreach {ratio dummies diode} {
+            1,4,4 1 reference
+            1,4,4 0 none
+            2,1,1 0 none
+            3,3   2 none
+            1,3,3 1 reference
+            4,4   0 none
+            6,6   1 none
+            4,4,4 0 none
+            1,8,8 1 reference
+        } {
+            test mirror-twins-$type-[string map {, x} $ratio]-d$dummies-$diode {twin drain buses of equal length over the same nets} -body {
+                twin_problems [drawn_manifest [agora::mirror [list type $type w 1 l 0.45 wc 1 lc 0.45 \
+                    ratio $ratio dummies $dummies diode $diode]]]
+            } -result {}
+        }
+    }
+
+    test mirror-twins-levels {the twins of 1,4,4 lie on neighbouring levels above the reference} -body {
+        set manifest [drawn_manifest [agora::mirror {type nmos w 1 l 0.45 wc 1 lc 0.45 ratio 1,4,4 diode reference}]]
+        set levels {}
+        foreach pin [dict get $manifest pins] {
+            lassign $pin net layer - y
+            if {$net in {D1 D2}} {
+                dict set levels $net $y
+            }
+        }
+        set bottoms [lsort -real [dict values $levels]]
+        list [expr {[dict get $levels D2] < [dict get $levels D1]}] \
+            [format %.3f [expr {[lindex $bottoms 1] - [lindex $bottoms 0]}]]
+    } -result [list 1 [format %.3f [expr {$agora::rule::bus_pitch / 1000.0}]]]
+
+    test mirror-twins-mirrored {each twin of 1,8,8 is the mirror image of the other} -body {
+        set order [agora::mirror_order {1 8 8}]
+        string equal [lreverse $order] [string map {1 2 2 1} $order]
+    } -result 1
+
+    # The comparison itself on a drawn 1,4,4 with one bus lengthened and
+    # one crossing added, each on either twin.
+    set twins [drawn_manifest [agora::mirror {type nmos w 1 l 0.45 wc 1 lc 0.45 ratio 1,4,4 diode reference}]]
+    foreach {label net} {d1 D1 d2 D2} {
+        test mirror-twins-check-longer-$label {a longer bus on $net} -body {
+            set manifest $twins
+            dict set manifest nets $net length metal2 [expr {[dict get $manifest nets $net length metal2] + 0.5}]
+            twin_problems $manifest
+        } -match glob -result "{D1 has a bus of * um and D2 of * um}"
+
+        test mirror-twins-check-crossing-$label {one crossing of S more on $net} -body {
+            set manifest $twins
+            dict set manifest crossings $net S 1
+            twin_problems $manifest
+        } -result [list [expr {$net eq "D1" ? "D1 crosses S 1 times and D2 0 times" : "D1 crosses S 0 times and D2 1 times"}]]
+    }
+
+    test mirror-twins-check-via {a via more on D2} -body {
+        set manifest $twins
+        dict set manifest nets D2 cuts via1 5
+        twin_problems $manifest
+    } -result {{D1 has cuts hvndc 4 via1 4 and D2 hvndc 4 via1 5}}
+
+    test mirror-twins-check-net-missing {a manifest without D2} -body {
+        set manifest $twins
+        dict unset manifest nets D2
+        twin_problems $manifest
+    } -result {{no net D2}}
 
     # MIRROR VIEWS
     # Expected lines of a 1,4,4 mirror, M then C of each unit by branch.

@@ -10,7 +10,10 @@ namespace eval agora::rule {
 # count sits on the row centre. The odd units take the centre position (the
 # smallest odd branch) and then the innermost pairs, split between two odd
 # branches. The other pairs go out from the centre in turn to the branch
-# furthest behind its share.
+# furthest behind its share. Twins, two branches of equal count, then split
+# all their pairs between them, so that each is the mirror image of the other
+# and their drain buses span the same width over the same nets. Last, two odd
+# branches that are still off the centre trade positions.
 proc agora::mirror_order {counts} {
     set total [tcl::mathop::+ {*}$counts]
     set slots [lrepeat $total -]
@@ -23,19 +26,12 @@ proc agora::mirror_order {counts} {
     }
 
     # odd units
-    set odd {}
-    set branch 0
-    foreach count $counts {
-        if {$count % 2} {
-            lappend odd [list $count $branch]
-        }
-        incr branch
-    }
-    set odd [lmap item [lsort -integer -index 0 [lsort -integer -index 1 $odd]] {lindex $item 1}]
+    set odd [mirror_odd $counts]
     if {$total % 2} {
         lset slots $inner [lindex $odd 0]
         set odd [lrange $odd 1 end]
     }
+    set single {}
     set flip 0
     foreach {first second} $odd {
         lassign [lindex $pairs 0] left right
@@ -45,6 +41,8 @@ proc agora::mirror_order {counts} {
         }
         lset slots $left $first
         lset slots $right $second
+        dict set single $first [expr {2 * $left - ($total - 1)}]
+        dict set single $second [expr {2 * $right - ($total - 1)}]
         set flip [expr {!$flip}]
     }
 
@@ -57,6 +55,7 @@ proc agora::mirror_order {counts} {
         dict set given $branch 0
         incr branch
     }
+    set owned {}
     foreach pair $pairs {
         set best -1
         set best_key {}
@@ -70,11 +69,225 @@ proc agora::mirror_order {counts} {
             }
         }
         dict incr given $best
+        dict lappend owned $best $pair
         lassign $pair left right
         lset slots $left $best
         lset slots $right $best
     }
+
+    # twins
+    set split {}
+    foreach {first second} [mirror_twins $counts] {
+        set pool {}
+        foreach branch [list $first $second] {
+            if {[dict exists $owned $branch]} {
+                lappend pool {*}[dict get $owned $branch]
+            }
+        }
+        set start [expr {[dict exists $single $first] ? [dict get $single $first] : 0}]
+        set lefts [mirror_split $pool $start]
+        if {$lefts eq "none"} continue
+        lappend split $first $second
+        dict unset owned $first
+        dict unset owned $second
+        foreach pair $pool {
+            lassign $pair left right
+            if {$right - $left in $lefts} {
+                lset slots $left $first
+                lset slots $right $second
+            } else {
+                lset slots $left $second
+                lset slots $right $first
+            }
+        }
+    }
+
+    # odd branches still off the centre
+    set least [expr {$total % 2 ? 0 : 1}]
+    foreach {first second} $odd {
+        if {[lindex $counts $first] < 3 || [lindex $counts $second] < 3 || $first in $split} continue
+        set start [dict get $single $first]
+        if {abs($start) > $least} {
+            mirror_exchange slots owned $first $second $start $least
+        }
+    }
     return $slots
+}
+
+# Moves two odd branches that split a pair of positions towards the centre.
+# The first owns a whole pair P and the second a whole pair Q, and they trade
+# the positions of P and Q on one side, which moves the first by the
+# difference of the two distances and the second back by as much. P and Q
+# may first change owner with other whole pairs, which moves no centroid.
+# start is the offset sum of the first (finger pitches) and least the sum it
+# should reach.
+proc agora::mirror_exchange {slots_name owned_name first second start least} {
+    upvar $slots_name slots $owned_name owned
+    set whole {}
+    dict for {branch pairs} $owned {
+        foreach pair $pairs {
+            lappend whole [list [expr {[lindex $pair 1] - [lindex $pair 0]}] $pair $branch]
+        }
+    }
+
+    # trades that need no change of owner first, then the innermost
+    set trades {}
+    foreach p $whole {
+        foreach q $whole {
+            lassign $p p_distance p_pair p_owner
+            lassign $q q_distance q_pair q_owner
+            if {$p_pair eq $q_pair} continue
+            set gap [expr {$p_distance - $q_distance}]
+            # the left side moves the first by +gap, the right side by -gap
+            foreach side {0 1} move [list $gap [expr {-$gap}]] {
+                if {abs($start + $move) == $least} {
+                    set changes [expr {($p_owner != $first) + ($q_owner != $second)}]
+                    lappend trades [list $changes $p_distance $q_distance $side $p_pair $q_pair]
+                }
+            }
+        }
+    }
+    foreach trade [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $trades]]] {
+        lassign $trade - - - side p_pair q_pair
+        set trial_slots $slots
+        set trial_owned $owned
+        if {![mirror_take trial_slots trial_owned $p_pair $first $q_pair]
+                || ![mirror_take trial_slots trial_owned $q_pair $second $p_pair]} {
+            continue
+        }
+        dict set trial_owned $first [lsearch -all -inline -not -exact [dict get $trial_owned $first] $p_pair]
+        dict set trial_owned $second [lsearch -all -inline -not -exact [dict get $trial_owned $second] $q_pair]
+        lset trial_slots [lindex $p_pair $side] $second
+        lset trial_slots [lindex $q_pair $side] $first
+        set slots $trial_slots
+        set owned $trial_owned
+        return 1
+    }
+    return 0
+}
+
+# Gives the whole pair to branch in exchange for one of its own whole pairs
+# other than keep.
+proc agora::mirror_take {slots_name owned_name pair branch keep} {
+    upvar $slots_name slots $owned_name owned
+    set owner [lindex $slots [lindex $pair 0]]
+    if {$owner == $branch} {
+        return 1
+    }
+    set mine [expr {[dict exists $owned $branch] ? [dict get $owned $branch] : {}}]
+    set give [lsearch -inline -not -exact $mine $keep]
+    if {$give eq ""} {
+        return 0
+    }
+    set theirs [dict get $owned $owner]
+    set at [lsearch -exact $mine $give]
+    dict set owned $branch [lreplace $mine $at $at $pair]
+    set at [lsearch -exact $theirs $pair]
+    dict set owned $owner [lreplace $theirs $at $at $give]
+    foreach index $pair {
+        lset slots $index $branch
+    }
+    foreach index $give {
+        lset slots $index $owner
+    }
+    return 1
+}
+
+# Odd branches, the smallest count first and then by index.
+proc agora::mirror_odd {counts} {
+    set odd {}
+    set branch 0
+    foreach count $counts {
+        if {$count % 2} {
+            lappend odd [list $count $branch]
+        }
+        incr branch
+    }
+    return [lmap item [lsort -integer -index 0 [lsort -integer -index 1 $odd]] {lindex $item 1}]
+}
+
+# Twin branches {first second ...}: branches of equal count taken two at a
+# time. Odd twins are those whose odd units share one pair of positions,
+# even twins follow in index order within their count.
+proc agora::mirror_twins {counts} {
+    set twins {}
+    set odd [mirror_odd $counts]
+    if {[tcl::mathop::+ {*}$counts] % 2} {
+        set odd [lrange $odd 1 end]
+    }
+    foreach {first second} $odd {
+        if {[lindex $counts $first] == [lindex $counts $second]} {
+            lappend twins $first $second
+        }
+    }
+    set even {}
+    set branch 0
+    foreach count $counts {
+        if {$count % 2 == 0} {
+            dict lappend even $count $branch
+        }
+        incr branch
+    }
+    dict for {count branches} $even {
+        foreach {first second} $branches {
+            if {$second ne ""} {
+                lappend twins $first $second
+            }
+        }
+    }
+    return $twins
+}
+
+# Sides of a twin's pairs: the distances (finger pitches) of the pairs whose
+# left position goes to the first twin. start is the offset sum that the
+# first twin has before these pairs. The split brings that sum to the least
+# its parity allows, and "none" is returned when it cannot come as close to
+# the centre as whole pairs leave it.
+proc agora::mirror_split {pool start} {
+    if {[llength $pool] == 0} {
+        return none
+    }
+    set distances [lsort -integer -decreasing [lmap pair $pool {
+        expr {[lindex $pair 1] - [lindex $pair 0]}
+    }]]
+    set sum [tcl::mathop::+ {*}$distances]
+
+    # reachable sums of each tail of the distances
+    set reach [list [dict create 0 1]]
+    foreach distance [lreverse $distances] {
+        set sums [lindex $reach 0]
+        dict for {value -} [lindex $reach 0] {
+            dict set sums [expr {$value + $distance}] 1
+        }
+        set reach [linsert $reach 0 $sums]
+    }
+
+    if {($start + $sum) % 2 == 0} {
+        set targets 0
+    } elseif {$start < 0} {
+        set targets {-1 1}
+    } else {
+        set targets {1 -1}
+    }
+    foreach target $targets {
+        if {abs($target) > abs($start)} continue
+        # left sides sum to this
+        set want [expr {$start + $sum - $target}]
+        if {$want % 2 || ![dict exists [lindex $reach 0] [expr {$want / 2}]]} continue
+        set want [expr {$want / 2}]
+        set lefts {}
+        set index 0
+        foreach distance $distances {
+            incr index
+            set rest [expr {$want - $distance}]
+            if {$rest >= 0 && [dict exists [lindex $reach $index] $rest]} {
+                lappend lefts $distance
+                set want $rest
+            }
+        }
+        return $lefts
+    }
+    return none
 }
 
 proc agora::mirror_ahead {key other} {
@@ -242,7 +455,7 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
     namespace upvar ::agora::rule inner_strip inner end_strip end bus_clear clear \
         bus bus bus_pitch pitch via via metal1_column column_width metal1_enclosure m1_enclosure \
         diff_enclosure enclosure island_space island_space nwell_enclosure well \
-        track track metal2_least_length m2_least metal1_space m1_space
+        track track metal2_least_length m2_least metal1_space m1_space gate_extension extension
     set island [expr {2 * $lc + 2 * $end + $inner}]
     set unit_pitch [expr {max(2 * $l + 2 * $inner, $island + $island_space)}]
     set source_strip [expr {$unit_pitch - 2 * $l - $inner}]
@@ -278,13 +491,37 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
     set jog_bottom [expr {max($source_level + $bus, $dummy_top) + $m1_space}]
     set jog_top [expr {$jog_bottom + $column_width}]
     set lowest [expr {$jog_top + $m1_space}]
+
+    # Branches without a twin take the lowest levels and twins the ones above
+    # in neighbouring pairs, so that every other bus lies above both twins or
+    # below both, and neither twin alone faces the source bus.
+    set counts [lmap branch $branches {llength [lsearch -all -exact $order $branch]}]
+    set twin {}
+    foreach {first second} [mirror_twins $counts] {
+        dict set twin $first $second
+        dict set twin $second $first
+    }
+    set stack {}
+    foreach branch [lreverse $branches] {
+        if {![dict exists $twin $branch]} {
+            lappend stack $branch
+        }
+    }
+    foreach branch [lreverse $branches] {
+        if {[dict exists $twin $branch] && $branch ni $stack} {
+            lappend stack $branch [dict get $twin $branch]
+        }
+    }
     set levels {}
     set index 0
-    foreach branch [lreverse $branches] {
+    foreach branch $stack {
         dict set levels $branch [expr {$lowest + $index * $pitch}]
         incr index
     }
-    set upper_y [expr {$lowest + ($index - 1) * $pitch + $bus + $clear}]
+
+    # The cascode poly ends above the top bus, which would otherwise cross
+    # the gates of every unit it spans.
+    set upper_y [expr {$lowest + ($index - 1) * $pitch + $bus + max($clear, $extension)}]
 
     # source bus
     set reach {}
