@@ -19,12 +19,13 @@ UNIFORM := $(patsubst MIM_UNIT_%,build/cells/%.uniform,$(filter MIM_UNIT_%,$(.VA
 RINGS := $(CELLS:%=build/cells/%.rings)
 LATCHUP := $(CELLS:%=build/cells/%.lu_b)
 WIDE := $(CELLS:%=build/cells/%.wide_metal)
+MATCHING := $(CELLS:%=build/cells/%.matching)
 
 # Run a check, print what it says and keep its output as the target only
 # when it passes.
 check = @status=0; $(1) > $@.out 2>&1 || status=$$?; cat $@.out; [ $$status -eq 0 ] && mv $@.out $@
 
-.PHONY: all layouts netlists uniformity rings lu_b wide_metal unit test clean kit_cells
+.PHONY: all layouts netlists uniformity rings lu_b wide_metal matching unit test clean kit_cells
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 .SECONDARY: $(UNIFORM:.uniform=.gds) $(RINGS:.rings=.gds)
@@ -81,10 +82,17 @@ lu_b: $(LATCHUP)
 
 wide_metal: $(WIDE)
 
+# Pairs and mirrors of every cell placed as their matching needs. Kept out of
+# all, because the fault block_mirror_units builds a mirror that must fail here.
+build/cells/%.matching: build/cells/%.mag tiles/check_matching.tcl $(TILES)
+	$(call check,tclsh tiles/check_matching.tcl build/cells/$*.variants build/tiles)
+
+matching: $(MATCHING)
+
 unit:
 	bash tests/run.sh
 
-test: all unit rings lu_b wide_metal
+test: all unit rings lu_b wide_metal matching
 	@status=0; signoff run signoff/refdrv.toml -v || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
