@@ -8,7 +8,7 @@ Two commands, from the repository root:
 
 ```
 make        # builds every layout and netlist into build/
-make test   # unit tests, the ring, LU.b and wide-metal checks, then signoff on what make built, then signoff/pending
+make test   # unit tests, the ring, LU.b, wide-metal and matching checks, then signoff on what make built, then signoff/pending
 ```
 
 `make test` needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which `make test` prints after the run.
@@ -24,7 +24,7 @@ Every cell has an xschem schematic and a Magic layout script in `cells/NAME/`. T
 
 The schematic reader (`tiles/agora/schematic.tcl`) reads xschem's own record and property syntax, so attribute blocks may span lines and quoted values may hold spaces. On the layout path every attribute that the symbol's netlist format uses must be set in the schematic, because xschem would otherwise fill it from the template and the layout could differ from the netlist. Attributes that are neither generator parameters nor xschem's own are refused, and so are `spice_ignore` and `lvs_ignore`, which would take the device out of the LVS reference. A generator parameter left out of a direct Tcl call takes the default from the template of its symbol, which is the one list of defaults.
 
-The manifest of a pair records the finger order and the net of every strip. `agora::matching` reads it and reports any difference in how A and B are placed: the fingers at each distance from the row ends, the S-D and D-S fingers, and the dummies at the two ends. tests/test_matching.tcl runs it on pairs of both types and both patterns with 0, 1 and 2 dummies. The cells' own pairs are not checked by it in the build.
+The manifest of a pair records the finger order and the net of every strip. `agora::matching` reads it and reports any difference in how A and B are placed: the fingers at each distance from the row ends, the S-D and D-S fingers, and the dummies at the two ends. `agora::mirror_matching` reads the unit centroids of a mirror and reports every branch whose centroid lies further from the row centre than its unit count allows (below). `make matching` runs both on every pair and mirror that a cell places, and tests/test_matching.tcl runs them on hand-made manifests and on drawn pairs and mirrors of both types.
 
 The manifests of pairs and mirrors also hold the centroid of every device from its painted fingers (`centroids`, um), the wire length per layer and the contacts and vias of every net (`nets`), and for every net the shapes of other nets that it crosses on another layer (`crossings`). Two nets that touch on one layer stop the generator.
 
@@ -41,7 +41,9 @@ The manifests of pairs and mirrors also hold the centroid of every device from i
 
 A centroid pair has an even number of rows, and nf must be a multiple of 2 x rows so that each row holds whole units of both devices. Each pair of rows puts A and B on the same centroid in x and in y. The gates of a row are strapped below it (lower row of a pair) or above it (upper row), each gate net on a strap over the whole row, and every gate's poly runs out to the far strap. The GA straps are joined on the left and the GB straps on the right. Between the two rows lie five Metal2 buses, DA and DB of the lower row, S, and DA and DB of the upper row, and each drain's two buses are joined on Metal3. Stacked pairs of rows join their buses on Metal3 outside the gate links. The interdigitated pattern is one row with both gate straps below and the buses DA, S, DB above. It is refused with fewer than two units per device (nf under 4), where it would draw the devices side by side. In both patterns A and B have equal wire lengths, contacts, vias and crossings, and runs/pair-balance.md gives the capacitance figures. The generators draw no substrate or well ties inside a pair or a mirror. A variant whose middle lies more than 20 um from its ring fails LU.a or LU.b in signoff's drc (a PMOS centroid pair of 43.6 um x 49.9 um alone in its ring does), so larger structures will need inner ties.
 
-A mirror unit is two fingers of w/2 around its own drain. Its cascode, two fingers of wc/2, stands on its own island above it, and the mirror drain meets the cascode sources on a Metal1 jog, so each unit is a series stack of its own, which is also how expand.tcl writes it. The units go out from the row centre: mirrored pairs of positions go to one branch, the odd units take the centre and the innermost pairs, and the rest follow in turn, so an even branch sits on the row centre. The manifest holds the order and each branch's centroid offset in finger pitches. The source bus lies next to the mirror row, one drain bus per branch next to the cascode row, G is strapped below and GC above. Dummies of the mirror row are tied to S and those of the cascode row to GC. With diode reference the reference drain is joined to G on Metal3, and the symbol's D bus must carry the G net first. The symbol agora_mirror has the pins S, G, GC, D (a bus label with one net per branch) and B.
+A mirror unit is two fingers of w/2 around its own drain. Its cascode, two fingers of wc/2, stands on its own island above it, and the mirror drain meets the cascode sources on a Metal1 jog, so each unit is a series stack of its own, which is also how expand.tcl writes it. The units go out from the row centre: mirrored pairs of positions go to one branch, the odd units take the centre and the innermost pairs, and the rest follow in turn, so an even branch sits on the row centre. Two branches of equal count (twins, such as OUT1 and OUT2 of a 1:4:4 mirror) then split their pairs, one position of each pair to each twin, with the sides chosen so that both keep their centroids where whole pairs would leave them. Each twin is then the mirror image of the other, so their drain buses have the same length and cross as many columns of each kind. Where no such split exists (2:2, 1:6:6) the twins keep whole pairs and their buses differ in length. Last, two odd branches of three units or more that are still off the centre trade their positions in two pairs on one side (1:3:5 and 1:5:5 need this). The manifest holds the order and each branch's centroid offset in finger pitches. The source bus lies next to the mirror row and one drain bus per branch between it and the cascode row, the buses of branches without a twin lowest and each pair of twins on neighbouring levels above them. The cascode row stands high enough that its gate poly ends above the top bus. G is strapped below and GC above. Dummies of the mirror row are tied to S and those of the cascode row to GC. With diode reference the reference drain is joined to G on Metal3, and the symbol's D bus must carry the G net first. The symbol agora_mirror has the pins S, G, GC, D (a bus label with one net per branch) and B.
+
+The least centroid offset of a mirror branch is 0 for an even count. For an odd count k it is 0 on a row of odd length and 1/k finger pitch on an even row, where every position lies an odd number of finger pitches from the centre. Branches of one unit take the positions nearest the centre in turn (0, 2, 2, 4 ... finger pitches on an odd row, 1, 1, 3, 3 ... on an even one). `agora::mirror_matching` holds every branch to these figures within 0.001 finger pitch. Where the single units cannot balance each other (1:1:3 and 1:1:1:3, for example) the figures cannot all be met at once, and the check fails every placement of that ratio. The generator meets them for every ratio of two or three branches up to 8 units each except 1:1:k with k odd and above 1 (in any order), which tests/test_matching.tcl runs through.
 
 A route is drawn along x from its origin (or along y with direction vertical): the lower shield, the signal and the upper shield, and under or over them planes as wide as the three. The vias of the shield net sit in slots of one via pitch along each side shield, alternating between the two planes when both are drawn, so no two vias stack. The pitch is the via's size with its space or with its end margins, whichever is larger (0.41 um for Via1 to Via4, 1.26 um for TopVia1 and 1.96 um for TopVia2), and a route shorter than one pitch (two with both planes) is refused, as are a plane below Metal1 or above TopMetal2, a signal or shield under the layer's least width, a spacing under the least space beside the wider of the two lines (Mn.e and Mn.f over the route's length), a length that leaves a line under the least area, planes wider than the 30 um of Slt.c, and end straps closer than the least space of their layer. Its manifest holds the drawn length, spacing and shield width, the figures it moves (`moves`) and `estimate`, the capacitance of the signal to the shield net in fF from the nominal sidewall, overlap and fringe values of the kit's Magic extraction rules. The symbol agora_route has the pins SIG and SHIELD, and expand.tcl writes only a comment for it, so the route adds no element to a schematic simulation and LVS sees the signal and the shield as plain nets. Its capacitance is read from the extracted netlist, which is the figure that the route bench prints.
 
@@ -53,8 +55,8 @@ A MIM array has as many rows as possible up to the square root of the unit count
 |---|---|---|---|---|
 | pair_n_in | NMOS input pair of buf_n, W = 8 um in 4 fingers per side, L = 1 um, common centroid in two rows with one dummy at each row end, in a substrate ring; 124.68 um2 | INP INN DP DN TAIL VSS | 3.170 | 0.250 (M1.e) |
 | pair_p_in | PMOS input pair of buf_p, same sizes and pattern, in an n-well ring and a substrate ring; 222.07 um2 | INP INN DP DN TAIL VDD VSS | no N+ | 0.270 (M1.e) |
-| mirror_n_bias | NMOS cascoded mirror 1:4:4, units 4 um x 2 um under cascodes 4 um x 1 um, reference diode-connected, one dummy at each row end, in a substrate ring; 496.90 um2 | IREF OUT1 OUT2 VCASC VSS | 2.880 | 0.320 (M1.e) |
-| mirror_p_bias | PMOS cascoded mirror 1:4:4, units 8 um x 2 um under cascodes 8 um x 1 um, reference diode-connected, in an n-well ring and a substrate ring; 967.57 um2 | IREF OUT1 OUT2 VCASC VDD VSS | no N+ | none |
+| mirror_n_bias | NMOS cascoded mirror 1:4:4, units 4 um x 2 um under cascodes 4 um x 1 um, reference diode-connected, one dummy at each row end, in a substrate ring; 498.40 um2 | IREF OUT1 OUT2 VCASC VSS | 2.880 | 0.320 (M1.e) |
+| mirror_p_bias | PMOS cascoded mirror 1:4:4, units 8 um x 2 um under cascodes 8 um x 1 um, reference diode-connected, in an n-well ring and a substrate ring; 969.22 um2 | IREF OUT1 OUT2 VCASC VDD VSS | no N+ | none |
 | edge_n | edge variants for signoff's drc: an NMOS device with nf 1 and W = 0.3 um, the least centroid pair (nf 4 of 0.3 um fingers, no dummies), an interdigitated pair with nf 6 and 2 dummies, a centroid pair of four rows with 2 dummies, a 2:1:1 mirror of the least unit without dummies or diode, a 3:5 diode mirror whose 3 um cascodes set the unit pitch, with 2 dummies, all at L = 0.45 um in a substrate ring, and substrate rings around the least holes (0.21 x 0.715, 0.43 x 0.43 and 0.56 x 0.56 um); 2,089.9 um2 | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4A D4B D4C G5 C5 S5 D5B VSS | 5.520 | none |
 | edge_p | the same in PMOS at L = 0.4 um, in an n-well ring and a substrate ring, and n-well rings around the least holes (0.21 x 0.715 and 0.435 x 0.435 um); 2,679.3 um2 | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4A D4B D4C G5 C5 S5 D5B VDD VSS | no N+ | none |
 | edge_mim | edge variants of the MIM array for signoff's drc: the least unit (1.14 um x 1.145 um) in groups 2, 1, 1 with two rings of dummies, four 1.6 um units without dummies, a 5 um x 3 um unit in the odd groups 5, 3, 1 at a given pitch of 7 um x 6 um, a 1.14 um x 10 um unit in one row of seven, one unit of the widest size (20 um x 20 um), the tallest unit at the automatic pitch (1.14 um x 28.39 um) with two rings, and the widest column pitch (30.28 um) | T1 A1 B1 C1 T2 A2 T3 A3 B3 C3 T4 A4 B4 C4 D4 T5 A5 T6 A6 B6 C6 D6 T7 A7 B7 C7 VSS | no N+ | 0.240 (M5.e), 0.600 (M5.f) |
@@ -63,13 +65,13 @@ A MIM array has as many rows as possible up to the square root of the unit count
 | edge_route | edge variants of the route for signoff's drc: a Metal2 route over Metal1 at the least length, a Metal3 route joined by end straps only, Metal3 signals of 0.39 um and 0.395 um, a 12 um Metal4 signal, a Metal4 plane of 30 um, a Metal5 route between two planes and a vertical TopMetal1 route between Metal5 and TopMetal2 planes, with an NMOS in a substrate ring; 4,843.8 um2 | SIG1 to SIG8 D0 G0 S0 VSS | 0.915 | 0.240 (M3.e, M5.e), 0.600 (M4.f) |
 | cdac_side | one side of the CDAC, capacitors only: 512 units of cap_cmim, 1.6 um x 1.6 um at a pitch of 3.4 um x 3.74 um, in groups of 256 to 1 and 1 (B256 to B1X), 16 rows of 32 with one ring of 100 dummies on VSS; 126.8 um x 74.0 um, 9,383.6 um2 | TOP B256 B128 B64 B32 B16 B8 B4 B2 B1 B1X VSS | no N+ | 0.240 (M5.e) |
 
-Areas are signoff's figures on commit 9191630, and those of the route cells and the route figures on commit 82b1127 (`make test`, every corner, as the extraction does not change with it). The last two columns are the figures of `make test` on commit 6ead692: the largest distance from N+ Activ outside NWell to a substrate tie (no N+ where the cell has none outside NWell), and the smallest space beside a wide line where a wide-metal rule applies, with the rule (none where no such space lies within twice the rule). The centroids from the manifests, in the variants' own coordinates, are:
+Areas are signoff's figures on commit 9191630, those of the two bias mirrors on commit 7657d09, and those of the route cells and the route figures on commit 82b1127 (`make test`, every corner, as the extraction does not change with it). The last two columns are the figures of `make test` on commit 6ead692, the same for the two bias mirrors on commit 7657d09: the largest distance from N+ Activ outside NWell to a substrate tie (no N+ where the cell has none outside NWell), and the smallest space beside a wide line where a wide-metal rule applies, with the rule (none where no such space lies within twice the rule). The centroids from the manifests, in the variants' own coordinates, are:
 
 | cell | variant | centroids |
 |---|---|---|
 | pair_n_in, pair_p_in | centroid pair | A and B both at (4.290, 4.400) um, offset 0 |
 | pair_n_in, interdigitated (scratch copy) | one row ABAB | A at 5.670 um and B at 8.430 um in x, one unit pitch apart |
-| mirror_n_bias, mirror_p_bias | order 2 1 2 1 0 1 2 1 2 | offsets of branches 0, 1 and 2: 0, 0 and 0 finger pitches (unit pitch 4.76 um) |
+| mirror_n_bias, mirror_p_bias | order 1 2 2 1 0 2 1 1 2 | offsets of branches 0, 1 and 2: 0, 0 and 0 finger pitches (unit pitch 4.76 um) |
 | edge_n, edge_p | 2:1:1 mirror, order 0 1 2 0 | offsets 0, -1 and +1 finger pitches |
 | edge_n, edge_p | 3:5 mirror, order 1 0 1 0 1 1 0 1 | offsets -0.3333 and +0.2 finger pitches |
 
@@ -79,11 +81,15 @@ The bench cdac_ratio (`benches/cdac_ratio.py`) reads the extracted netlist of cd
 
 The route bench (`benches/route.py`) sums the capacitors between SIG and AGG and between SIG and VSS in the extracted netlist of sense_route (bench route) and of open_route (bench route_open). The row route_coupling asks for at most 0.2 fF (1 aF per um) from SIG to AGG in sense_route, and the stretch row route_open_coupling prints the same figure without shields, so what the shields buy stays on record. The extraction is one for all corners, so both benches run with `no_corners`. Magic couples wires on one layer only through facing edges, so with a shield between them SIG and AGG get no capacitor, and the row reads 0 fF. runs/route.md compares the signal-to-shield figure with the manifest's estimate (87.00 fF against 103.83 fF) and the open_route coupling with the kit's sidewall value by hand (11.78 fF against 11.87 fF).
 
-The mirror bench (`benches/mirror.py`) puts 5 uA into IREF of the extracted mirror_n_bias or mirror_p_bias, holds the outputs at VDD/2 and VCASC 0.5 V beyond the gate, and prints each output current and its error against the ratio in the schematic. Its rows ask for at most 0.5 % at every corner (runs/mirror.md). The balance bench (`benches/pair_balance.py`) sums the extracted capacitors on DP and DN and on INP and INN of pair_n_in and pair_p_in and prints each difference in percent of the mean, with rows of at most 2 % (runs/pair-balance.md).
+The mirror bench (`benches/mirror.py`) puts 5 uA into IREF of the extracted mirror_n_bias or mirror_p_bias, holds the outputs at VDD/2 and VCASC 0.5 V beyond the gate, and prints each output current and its error against the ratio in the schematic. Both mirrors are extracted with wire resistance (parasitics "rc"), so the resistance of the source and drain buses reaches the figure. Its rows ask for at most 0.5 % at every corner (runs/mirror.md). The balance bench (`benches/pair_balance.py`) sums the extracted capacitors on DP and DN and on INP and INN of pair_n_in and pair_p_in and prints each difference in percent of the mean, with rows of at most 2 % (runs/pair-balance.md).
 
 ## Ring check
 
 `rules/ring_check.py` (run by PYTHON_EXE as `make rings`, and by `make test` before signoff) reads the GDS of every cell, its `.variants` file and the manifests of its variants. Each device tagged sensitive carries in its manifest the box of the diffusions that its fingers sit on (`extent`), which the check moves to every placement of its variant in the cell. An sg13_hv_nmos passes only inside the hole of a closed substrate ring, p+ Activ outside NWell, and an sg13_hv_pmos only inside a closed n-well ring, n+ Activ in NWell. The ring must have contacts, and the Metal1 over them must carry a label, the net of the ring's pin. A device outside every such hole fails with the reason: no ring, a ring of the other kind, a gap (with its width and place), sides that meet only at corners, a device reaching out of the hole (by how much), a ring without contacts or without a label. A missing or garbled input stops the check with exit 2. The check takes 0.2 s a cell, most of it the start of Python and KLayout. It is kept out of `make` and `make all`, because the fault delete_substrate_ring builds a layout that must fail it.
+
+## Matching check
+
+`tiles/check_matching.tcl` (run by tclsh as `make matching`, and by `make test` before signoff) reads the `.variants` file of a cell and the manifests of its variants. It runs `agora::matching` on every pair and `agora::mirror_matching` on every mirror, and prints a line for each variant that passes and one for each problem. It exits 1 on a problem and 2 on an input that it cannot read, such as a missing manifest or a garbled line. A cell without a pair or mirror is printed as such. The check is kept out of `make all`, because the fault block_mirror_units builds mirrors that must fail it.
 
 ## LU.b and wide-metal spacing
 
@@ -105,9 +111,9 @@ The kit deck, which signoff's drc runs, is weaker on both rules: it passes an N+
 | test_compare.tcl | tclsh | compare_views.tcl, mixed netlists |
 | test_schematic.tcl | tclsh | schematic reader, property syntax, template defaults |
 | test_generators.tcl | Magic | generator refusals, ring holes, consistency checks |
-| test_structures.tcl | Magic | centroid placement, equal wiring of A and B, mirror interleave and views, mirror and pair refusals |
+| test_structures.tcl | Magic | centroid placement, equal wiring of A and B, mirror interleave and views, equal buses and crossings of twin mirror branches, mirror and pair refusals |
 | test_views.tcl | Magic | build comparison with a planted sizing bug |
-| test_matching.tcl | Magic | placement of A and B in both patterns, nf 4 to 8 and dummies 0 to 2 |
+| test_matching.tcl | Magic | placement of A and B in both patterns, nf 4 to 8 and dummies 0 to 2; mirror offsets a unit and 0.0001 finger pitch past the least, single units in both orders, garbled manifests, drawn mirrors and the generator's orders; check_matching.tcl on a drawn cell and on garbled input |
 | test_mim_uniformity.py | PYTHON_EXE | the uniformity check on small drawn GDS files |
 | test_cdac_ratio.py | PYTHON_EXE | deviations and worst group of the ratio bench, its reading of ngspice output and netlist ports |
 | test_mirror.py | PYTHON_EXE | the mirror bench on stand-in mirrors, with a unit left out and swapped branches; ratio, ports and output reading |
@@ -118,7 +124,7 @@ The kit deck, which signoff's drc runs, is weaker on both rules: it passes an N+
 | test_lu_b.py | PYTHON_EXE | LU.b on small drawn layouts: 20 um and 5 nm past it straight, diagonal, halfway along a tied bar and in the middle of a ring, ridges between parallel ties, the worse of two pieces and the nearer of two ties in both orders, ties in NWell or without contact or Metal1, no tie, no N+, placed and named cells, a slanted shape, missing and garbled input |
 | test_wide_metal.py | PYTHON_EXE | the wide-metal rules on small drawn layouts: each rule kind at its space and 5 nm under it, widths and runs exactly at the limit and 5 nm past it, two wide lines, notches, the worse of two violations on one and on two layers in both orders, pin, filler and label datatypes, IND, placed and named cells, a rule off the grid, missing and garbled input, and the two KLayout behaviours the script relies on |
 
-Planted faults are patches in `tests/faults/`, listed as `[[fault]]` in signoff/refdrv.toml. signoff applies each to a copy of the project: `drop_pair_finger` (the first unit of B drawn as dummies) must fail LVS of pair_n_in, `split_pair_blocks` must fail the matching tests, `resize_mim_unit` (B1X drawn 10 % wider) must fail LVS of cdac_side, and `resize_mim_unit_msb` (one unit of B256 drawn 10 % wider, which LVS lets through) must fail the uniformity check, and `delete_substrate_ring` (pair_n_in without its substrate ring and the VSS port labelled on it) must fail the ring check. That patch also fails the view comparison of `make all` (the ring instance has no variant), lvs (no VSS port) and drc (LU.b), which were each run once on a patched copy and are not part of the fault entry.
+Planted faults are patches in `tests/faults/`, listed as `[[fault]]` in signoff/refdrv.toml. signoff applies each to a copy of the project: `drop_pair_finger` (the first unit of B drawn as dummies) must fail LVS of pair_n_in, `split_pair_blocks` must fail the matching tests, `resize_mim_unit` (B1X drawn 10 % wider) must fail LVS of cdac_side, `resize_mim_unit_msb` (one unit of B256 drawn 10 % wider, which LVS lets through) must fail the uniformity check, and `delete_substrate_ring` (pair_n_in without its substrate ring and the VSS port labelled on it) must fail the ring check. That patch also fails the view comparison of `make all` (the ring instance has no variant), lvs (no VSS port) and drc (LU.b), which were each run once on a patched copy and are not part of the fault entry. `block_mirror_units` (the units of every mirror branch drawn in one block, with the same sizes and nets) must fail the matching check, while drc, lvs and the ratio rows pass with it (runs/mirror.md).
 
 ## Folders
 
