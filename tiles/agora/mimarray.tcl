@@ -29,9 +29,9 @@ namespace eval agora::rule {
     variable via5 620                  ;# Magic's via5: TV1.a + 2 TV1.c
     variable via5_contact 1170         ;# Vmim contact to TopVia1, 1.17 um in Magic's deck
     variable via5_topmetal1 320        ;# TV1.d - TV1.c
-    variable bus 300
-    variable bus_pitch 600
-    variable bus_start 600             ;# below the lowest plate
+    variable mim_bus 300
+    variable mim_bus_pitch 600
+    variable mim_bus_start 600         ;# below the lowest plate
 }
 
 # Units of cap_cmim in rows and columns, a ring of dummy units around them.
@@ -248,7 +248,7 @@ proc agora::mim_paint {geometry groups map rows columns rings slots dummy} {
     namespace upvar ::agora::rule mim_plate plate mim_tab tab mim_via4 mim_via4 \
         track track track_pitch track_pitch topmetal1 topmetal1 pad pad topmetal2 topmetal2 \
         via5 via5 via5_contact via5_contact via5_topmetal1 via5_topmetal1 \
-        bus bus bus_pitch bus_pitch bus_start bus_start hole_margin hole_margin spine_reach spine_reach
+        mim_bus bus mim_bus_pitch bus_pitch mim_bus_start bus_start hole_margin hole_margin spine_reach spine_reach
     set w [dict get $geometry w]
     set l [dict get $geometry l]
     set px [dict get $geometry px]

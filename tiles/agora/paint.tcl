@@ -26,7 +26,7 @@ namespace eval agora::rule {
     variable metal1_enclosure 50      ;# M1.c1
     variable via 200                  ;# Magic's via1 with its Metal2 rim
     variable bus 300
-    variable bus_pitch 510            ;# M2.b over a 300 nm bus
+    variable bus_pitch 600            ;# 300 nm between buses, over M2.b
     variable bus_start 600            ;# above the top of the active
     variable nwell_enclosure 620      ;# NW.c1
     variable activ_space 210          ;# Act.b, also across a ring's hole
