@@ -185,6 +185,63 @@ test check-tech-other {any other tech is refused} -body {
     agora::check_tech nokit
 } -returnCodes error -match glob -result {*loaded the tech 'nokit'}
 
+# RULE NAMES
+# Every file adds to the one namespace agora::rule, so a name given twice is
+# silently overwritten by the file sourced last.
+proc rule_names_twice {paths} {
+    set seen {}
+    set twice {}
+    foreach path $paths {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set inside 0
+        foreach line [split $text \n] {
+            if {[regexp {^namespace eval agora::rule \{} $line]} {
+                set inside 1
+            } elseif {$inside && [string trim $line] eq "\}"} {
+                set inside 0
+            } elseif {$inside && [regexp {^\s*variable\s+(\S+)} $line -> name]} {
+                if {[dict exists $seen $name]} {
+                    lappend twice "$name in [dict get $seen $name] and [file tail $path]"
+                } else {
+                    dict set seen $name [file tail $path]
+                }
+            }
+        }
+    }
+    return $twice
+}
+
+set folder [file join $root build test params.[pid]]
+file delete -force $folder
+file mkdir $folder
+configure -tmpdir $folder
+
+proc rule_file {name text} {
+    makeFile $text $name
+}
+
+test rule-names-library {no drawing rule is named in two files of the library} -body {
+    rule_names_twice [lsort [glob [file join $root tiles agora *.tcl]]]
+} -result {}
+
+test rule-names-twice {a name given in two files is reported with both} -body {
+    rule_names_twice [list \
+        [rule_file first.tcl "namespace eval agora::rule {\n    variable bus_pitch 510\n}\n"] \
+        [rule_file second.tcl "namespace eval agora::rule {\n    variable bus 300\n    variable bus_pitch 600\n}\n"]]
+} -result {{bus_pitch in first.tcl and second.tcl}}
+
+test rule-names-outside {a name outside agora::rule is not a rule} -body {
+    rule_names_twice [list \
+        [rule_file first.tcl "namespace eval agora::rule {\n    variable bus 300\n}\n"] \
+        [rule_file second.tcl "namespace eval agora {\n    variable bus 300\n}\n"]]
+} -result {}
+
+test rule-names-missing {a file that cannot be read fails} -body {
+    rule_names_twice [list [file join [temporaryDirectory] absent.tcl]]
+} -returnCodes error -match glob -result {couldn't open*}
+
 # TOTALS
 set failed $tcltest::numTests(Failed)
 cleanupTests
