@@ -1,9 +1,8 @@
-import math
 import re
 import sys
 from pathlib import Path
 
-from spice import BenchError, cell_inputs, check_ports as check_subcircuit, simulate
+from spice import BenchError, cell_inputs, check_ports as check_subcircuit, read_figures, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -26,7 +25,6 @@ CASCODE_STEP = 0.5  # V
 # without a working cascode by 0.04 % (PMOS) to 0.4 % (NMOS).
 SATURATION_LIMIT = 0.02  # %
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 RATIO = re.compile(r'(?:^|\s)ratio=(?:"([^"]*)"|(\S*))')
 MIRROR = re.compile(r"^C \{(?:[^}]*/)?agora_mirror\.sym\}[^{\n]*\{([^}]*)\}", re.MULTILINE)
 
@@ -118,26 +116,6 @@ def measured_names():
     return names
 
 
-# NGSPICE
-# printed vectors, all finite
-def read_figures(output, names):
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"cannot read {match.group(1)} in '{line.strip()}'")
-            if not math.isfinite(value):
-                raise BenchError(f"ngspice gave {match.group(1)} = {value}")
-            found[match.group(1)] = value
-    for name in names:
-        if name not in found:
-            raise BenchError(f"ngspice printed no {name}")
-    return found
-
-
 # FIGURES
 def cascode_voltage(cell, gate, vdd):
     kind = cell_table(cell)[0]
@@ -202,6 +180,7 @@ def report(result):
         print(f"sat_{name.lower()}_pct = {result['changes'][name]:.4f}")
     name = worst(result["errors"])
     print(f"ratio: {','.join(map(str, result['ratio']))}, worst output: {name}")
+    print(f"err_signed_pct = {result['errors'][name]:.4f}")
     print(f"err_pct = {abs(result['errors'][name]):.4f}")
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 # Suffixes as SPICE reads them, case aside, so a bare F is femto.
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:([fpanu])f?)?", re.IGNORECASE)
 SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "u": 1e-6}
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 class BenchError(Exception):
@@ -45,6 +46,25 @@ def simulate(folder, name, text):
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise BenchError(f"ngspice: {line.strip()}")
     return result.stdout
+
+
+# printed vectors, all finite
+def read_figures(output, names):
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"cannot read {match.group(1)} in '{line.strip()}'")
+            if not math.isfinite(value):
+                raise BenchError(f"ngspice gave {match.group(1)} = {value}")
+            found[match.group(1)] = value
+    for name in names:
+        if name not in found:
+            raise BenchError(f"ngspice printed no {name}")
+    return found
 
 
 # A bench of one cell, as signoff runs it: the cell named on the command

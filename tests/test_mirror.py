@@ -152,16 +152,40 @@ class Mirror(SpiceTest):
         self.assertEqual(mirror.worst({"OUT1": -0.4, "OUT2": 0.3}), "OUT1")
         self.assertEqual(mirror.worst({"OUT2": -0.4, "OUT1": 0.3}), "OUT2")
 
+    def printed(self, errors):
+        result = {"ratio": (1, 4, 4), "vcasc": 1.3, "vgate": 0.8, "errors": errors,
+                  "currents": {name: 20e-6 for name in mirror.OUTPUTS},
+                  "changes": {name: 0.01 for name in mirror.OUTPUTS}}
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            mirror.report(result)
+        return output.getvalue()
+
     def test_err_pct_printed_both_orders(self):
         for errors in ({"OUT1": 0.3, "OUT2": -0.4}, {"OUT1": -0.4, "OUT2": 0.3}):
             with self.subTest(errors=errors):
-                result = {"ratio": (1, 4, 4), "vcasc": 1.3, "vgate": 0.8, "errors": errors,
-                          "currents": {name: 20e-6 for name in mirror.OUTPUTS},
-                          "changes": {name: 0.01 for name in mirror.OUTPUTS}}
-                output = io.StringIO()
-                with contextlib.redirect_stdout(output):
-                    mirror.report(result)
-                self.assertTrue(output.getvalue().endswith("err_pct = 0.4000\n"), output.getvalue())
+                output = self.printed(errors)
+                self.assertTrue(output.endswith("err_pct = 0.4000\n"), output)
+
+    # SIGNED ERROR OF THE WORST OUTPUT
+    def test_err_signed_both_orders(self):
+        cases = (({"OUT1": 0.3, "OUT2": -0.4}, "-0.4000"), ({"OUT1": -0.4, "OUT2": 0.3}, "-0.4000"),
+                 ({"OUT1": -0.3, "OUT2": 0.4}, "0.4000"), ({"OUT1": 0.4, "OUT2": -0.3}, "0.4000"))
+        for errors, expected in cases:
+            with self.subTest(errors=errors):
+                output = self.printed(errors)
+                self.assertIn(f"\nerr_signed_pct = {expected}\nerr_pct = 0.4000\n", output)
+
+    def test_err_signed_tie_takes_first_output(self):
+        for errors, expected in (({"OUT1": 0.4, "OUT2": -0.4}, "0.4000"), ({"OUT1": -0.4, "OUT2": 0.4}, "-0.4000"),
+                                 ({"OUT1": 0.25, "OUT2": 0.25}, "0.2500")):
+            with self.subTest(errors=errors):
+                self.assertIn(f"\nerr_signed_pct = {expected}\n", self.printed(errors))
+
+    def test_err_signed_beyond_limit_both_signs(self):
+        for errors, expected in (({"OUT1": 0.1, "OUT2": 3.0001}, "3.0001"), ({"OUT1": -3.0001, "OUT2": 2.9}, "-3.0001")):
+            with self.subTest(errors=errors):
+                self.assertIn(f"\nerr_signed_pct = {expected}\n", self.printed(errors))
 
     # SATURATION CHECK
     def test_saturation_changes(self):
@@ -316,10 +340,19 @@ class Mirror(SpiceTest):
                 name, value = (word.strip() for word in line.split("="))
                 figures[name] = float(value)
         expected = ["i_out1_ua", "err_out1_pct", "i_out2_ua", "err_out2_pct", "vgate_v", "vcasc_v",
-                    "sat_out1_pct", "sat_out2_pct", "err_pct"]
+                    "sat_out1_pct", "sat_out2_pct", "err_signed_pct", "err_pct"]
         self.assertEqual(list(figures), expected)
         self.assertTrue(output.endswith(f"err_pct = {figures['err_pct']:.4f}\n"))
         self.assertLess(figures["err_pct"], 0.5)
+        self.assertEqual(figures["err_signed_pct"], figures["err_out1_pct"])
+
+    def test_main_signed_error_of_short_output(self):
+        code, output = self.command(["mirror_n_bias"], self.signoff_environment("short", "mirror_n_short.spice"),
+                                    ("mirror_n_bias", "mirror_n_bias.sch"))
+        self.assertEqual(code, 0, output)
+        signed = float(re.search(r"^err_signed_pct = (\S+)$", output, re.MULTILINE).group(1))
+        self.assertAlmostEqual(signed, -24.94, delta=0.1)
+        self.assertTrue(output.endswith(f"err_pct = {-signed:.4f}\n"), output)
 
     def test_main_fails_out_of_saturation(self):
         code, output = self.command(["mirror_n_bias"], self.signoff_environment("bare", "mirror_n_bare.spice"),
