@@ -79,7 +79,9 @@ The bench cdac_ratio (`benches/cdac_ratio.py`) reads the extracted netlist of cd
 
 The route bench (`benches/route.py`) sums the capacitors between SIG and AGG and between SIG and VSS in the extracted netlist of sense_route (bench route) and of open_route (bench route_open). The row route_coupling asks for at most 0.2 fF (1 aF per um) from SIG to AGG in sense_route, and the stretch row route_open_coupling prints the same figure without shields, so what the shields buy stays on record. The extraction is one for all corners, so both benches run with `no_corners`. Magic couples wires on one layer only through facing edges, so with a shield between them SIG and AGG get no capacitor, and the row reads 0 fF. runs/route.md compares the signal-to-shield figure with the manifest's estimate (87.00 fF against 103.83 fF) and the open_route coupling with the kit's sidewall value by hand (11.78 fF against 11.87 fF).
 
-The mirror bench (`benches/mirror.py`) puts 5 uA into IREF of the extracted mirror_n_bias or mirror_p_bias, holds the outputs at VDD/2 and VCASC 0.5 V beyond the gate, and prints each output current and its error against the ratio in the schematic. Its rows ask for at most 0.5 % at every corner (runs/mirror.md). The balance bench (`benches/pair_balance.py`) sums the extracted capacitors on DP and DN and on INP and INN of pair_n_in and pair_p_in and prints each difference in percent of the mean, with rows of at most 2 % (runs/pair-balance.md).
+The mirror bench (`benches/mirror.py`) puts 5 uA into IREF of the extracted mirror_n_bias or mirror_p_bias, holds the outputs at VDD/2 and VCASC 0.5 V beyond the gate, and prints each output current and its error against the ratio in the schematic. Its rows ask for at most 0.5 % at every corner (runs/mirror.md). It also prints the signed error of the output with the larger error (`err_signed_pct`, the first output on a tie), which the rows match_mirror_n and match_mirror_p hold within -3.0 % to 3.0 % at three sigma. The balance bench (`benches/pair_balance.py`) sums the extracted capacitors on DP and DN and on INP and INN of pair_n_in and pair_p_in and prints each difference in percent of the mean, with rows of at most 2 % (runs/pair-balance.md).
+
+The offset bench (`benches/pair_offset.py`) feeds pair_n_in or pair_p_in with 20 uA into TAIL, loads its drains with two equal resistors and closes a loop from V(DP) - V(DN) onto the input difference around the common mode of its buffer (1.35 V for pair_n_in, 0.45 V for pair_p_in). It prints the input difference V(INP) - V(INN) that balances the drains (`offset_mv`) with the operating point of each side, and fails when the output left at the offset exceeds 1 uV at the input or a drain falls short of its gate. The rows match_pair_n_offset and match_pair_p_offset hold the offset within -3 mV to 3 mV at three sigma. All four match_ rows are judged by signoff on 30 fixed-seed mismatch samples at tt. runs/mismatch.md gives the figures and compares them with a Pelgrom figure from the kit's mismatch parameters (`runs/pelgrom.py`).
 
 ## Ring check
 
@@ -110,8 +112,10 @@ The kit deck, which signoff's drc runs, is weaker on both rules: it passes an N+
 | test_matching.tcl | Magic | placement of A and B in both patterns, nf 4 to 8 and dummies 0 to 2 |
 | test_mim_uniformity.py | PYTHON_EXE | the uniformity check on small drawn GDS files |
 | test_cdac_ratio.py | PYTHON_EXE | deviations and worst group of the ratio bench, its reading of ngspice output and netlist ports |
-| test_mirror.py | PYTHON_EXE | the mirror bench on stand-in mirrors, with a unit left out and swapped branches; ratio, ports and output reading |
+| test_mirror.py | PYTHON_EXE | the mirror bench on stand-in mirrors, with a unit left out and swapped branches; ratio, ports and output reading; the signed error of the worse output in both orders, with both signs and on a tie |
 | test_pair_balance.py | PYTHON_EXE | the balance bench's reading of capacitor lines and ngspice output, and both orders of unequal values |
+| test_pair_offset.py | PYTHON_EXE | the offset bench's deck, its reading of ngspice output, the residual and drain checks a step past their limits, and on stand-in pairs at tt a source in series with one gate, a wider device on INP, an offset past the loop's range, crossed drains and one mismatch sample |
+| test_pelgrom.py | PYTHON_EXE | the hand figure's reading of the kit's mismatch parameters and forms and of the schematics, its sigma by hand, and gm/ID from the kit model |
 | test_routes.tcl | Magic | route refusals a step past each limit, widths, spaces and lengths at the limits, via rows and end straps, vertical routes, views and the estimate against the kit's values by hand |
 | test_route.py | PYTHON_EXE | the route bench on the two extracted cells and on small netlists, sums in both node orders, missing and garbled input |
 | test_ring_check.py | PYTHON_EXE | the ring check on small drawn layouts: rings of both kinds, a 5 nm gap, a device 5 nm out of the hole, the wrong kind, one of two devices ringed in both orders, rings without contacts or label, turned and repeated placements, missing and garbled input |
@@ -130,5 +134,5 @@ Planted faults are patches in `tests/faults/`, listed as `[[fault]]` in signoff/
 | cells/ | schematic and layout script of each cell |
 | signoff/ | refdrv.toml, the locked limits and the pending list |
 | doc/ | design notes and the design review record |
-| runs/ | short reports of runs, such as the CI time and the ratio of cdac_side |
+| runs/ | short reports of runs, such as the CI time and the ratio of cdac_side, and the Pelgrom hand figure of the pairs and mirrors |
 | tests/ | unit tests, planted faults, and in tests/cases/ the drawn comparison layouts of runs/rule_points.md and the cell list of `make kit_cells` |
