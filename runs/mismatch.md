@@ -32,18 +32,18 @@ The mirror bench runs two decks per sample. Both read the same header and seed, 
 
 ## Results
 
-`signoff run signoff/refdrv.toml -j 2 --only spec` on commit f417691, tt, seeds 1 to 30:
+`make test` on commit f552786 (the whole signoff run, tt, seeds 1 to 30):
 
 | row | figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | limit | status |
 |---|---|---|---|---|---|---|---|
 | match_pair_n_offset | offset_n.offset_mv | 0.790 mV | 2.947 mV | -8.049 mV | 9.630 mV | -3 to 3 mV | missed |
 | match_pair_p_offset | offset_p.offset_mv | 0.136 mV | 2.219 mV | -6.520 mV | 6.792 mV | -3 to 3 mV | missed |
-| match_mirror_n | mirror_n.err_signed_pct | 0.109 % | 2.181 % | -6.434 % | 6.652 % | -3 to 3 % | missed |
-| match_mirror_p | mirror_p.err_signed_pct | -0.322 % | 0.878 % | -2.955 % | 2.312 % | -3 to 3 % | met |
+| match_mirror_n | mirror_n.err_signed_pct | -0.246 % | 2.581 % | -7.990 % | 7.498 % | -3 to 3 % | missed |
+| match_mirror_p | mirror_p.err_signed_pct | 0.070 % | 0.994 % | -2.912 % | 3.052 % | -3 to 3 % | missed |
 
-The gain was 10.50 (NMOS) and 1.93 (PMOS), each side carried 10.00 uA, and the least drain-gate voltage over the samples was 0.947 V and 0.147 V. The mirror rows take the signed error of the output with the larger error in each sample. The two outputs share the reference, so that figure spreads wider than either output alone (1.83 % and 1.80 % for mirror_n_bias).
+The gain was 10.50 (NMOS) and 1.93 (PMOS), each side carried 10.00 uA, and the least drain-gate voltage over the samples was 0.947 V and 0.147 V. The mirror rows take the signed error of the output with the larger error in each sample. The two outputs share the reference, so that figure spreads wider than either output alone (2.09 % and 2.28 % for mirror_n_bias in the same 30 samples).
 
-The cells were not resized. match_mirror_p is met by 0.045 % on its lower side.
+The cells were not resized. Commit f417691, before the mirror units were put in the order 1 2 2 1 0 2 1 1 2, gave the same pair figures and 2.181 % and 0.878 % for the mirror rows, when match_mirror_p was met by 0.045 %. The devices are the same in both orders. We take the change to come from the order of the instances in the extracted netlist, which decides the deviations that each instance draws under a given seed, but we have not checked this. The two sigmas of match_mirror_p differ by 13 %, about the standard error of a 30-sample sigma, and the row sits at its limit either way.
 
 ## Hand figure
 
@@ -67,18 +67,18 @@ Magic extracts every finger as an instance of its own (2 um x 1 um for the pairs
 | mirror_n_bias, each output | 2 and 8 of 2 x 2 um | 7.88 | 2.767 mV (2.182 %) | 0.259 % | 2.197 % |
 | mirror_p_bias, each output | 2 and 8 of 4 x 2 um | 6.37 | 1.258 mV (0.802 %) | 0.173 % | 0.820 % |
 
-Against the sampled sigma at tt, of the signoff run above and of `signoff sim signoff/refdrv.toml BENCH --corner tt --samples 300 -j 2` (seeds 1 to 300):
+Against the sampled sigma at tt, of the signoff run above and of `signoff sim signoff/refdrv.toml BENCH --corner tt --samples 300` (seeds 1 to 300). The offset runs of 300 samples were made on f417691 and the mirror runs on f552786:
 
 | cell, figure | hand | 30 samples | ratio | 300 samples | ratio |
 |---|---|---|---|---|---|
 | pair_n_in, offset | 3.513 mV | 2.947 mV | 0.84 | 3.465 mV | 0.99 |
 | pair_p_in, offset | 2.301 mV | 2.219 mV | 0.96 | 2.498 mV | 1.09 |
-| mirror_n_bias, OUT1 | 2.197 % | 1.834 % | 0.83 | 2.128 % | 0.97 |
-| mirror_n_bias, OUT2 | 2.197 % | 1.796 % | 0.82 | 2.172 % | 0.99 |
-| mirror_p_bias, OUT1 | 0.820 % | 0.785 % | 0.96 | 0.811 % | 0.99 |
-| mirror_p_bias, OUT2 | 0.820 % | 0.721 % | 0.88 | 0.793 % | 0.97 |
+| mirror_n_bias, OUT1 | 2.197 % | 2.09 % | 0.95 | 2.01 % | 0.91 |
+| mirror_n_bias, OUT2 | 2.197 % | 2.28 % | 1.04 | 2.06 % | 0.94 |
+| mirror_p_bias, OUT1 | 0.820 % | 0.872 % | 1.06 | 0.79 % | 0.96 |
+| mirror_p_bias, OUT2 | 0.820 % | 0.764 % | 0.93 | 0.824 % | 1.00 |
 
-A sigma from 30 samples has a standard error of about 13 %, and the 30-sample figures are 4 % to 18 % under the hand figure. At 300 samples (standard error about 4 %) all but pair_p_in agree within 3 %. pair_p_in comes out 9 % above the hand figure, and we have not found the reason. The errors that this comparison must catch, such as a lost sqrt(2) between the two sides or the area of one finger taken for a whole side, would move the hand figure by a factor of 1.4 or 2. The offset runs of 300 samples were made on f417691 and the mirror runs with benches/mirror.py as committed in 9f392db.
+A sigma from 30 samples has a standard error of about 13 %, and the 30-sample figures lie from 16 % under to 6 % over the hand figure. At 300 samples (standard error about 4 %) the figures lie within 9 % of the hand figure. pair_p_in comes out 9 % above it and mirror_n_bias 6 % to 9 % under it, and we have not found the reason for either. The errors that this comparison must catch, such as a lost sqrt(2) between the two sides or the area of one finger taken for a whole side, would move the hand figure by a factor of 1.4 or 2.
 
 ## Other corners
 
