@@ -348,6 +348,143 @@ showed it. The repairs landed together, each with the test named below.
      - The headers are dropped and the rule values have whole names.
      - None. Style is not checked in CI.
 
+Review of the matched tiles
+---------------------------
+
+A review with probes of what landed after the first tiles, with 525 random
+in-range variants of every generator built and judged by signoff, found that
+several rows judged the tiles in a way that the layout could not move and that
+no row sampled mismatch. The repairs landed together on the tree of commit
+f552786 and its successors, each with the test or row named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - No row sampled the kit's mismatch, although signoff samples it with
+       fixed seeds for a row with ``samples``. The input pairs and the bias
+       mirrors carry the driver's offset budget.
+     - Offset bench ``benches/pair_offset.py`` (tail 20 uA, equal loads,
+       the offset found by a loop that nulls DP - DN) at 1.35 V and 0.45 V
+       of common mode, and the signed error of the worse mirror output in
+       the mirror bench. Rows match_pair_n_offset and match_pair_p_offset
+       (-3 mV to 3 mV) and match_mirror_n and match_mirror_p (-3 % to 3 %),
+       30 samples at tt, three sigma about the mean. All four miss on the
+       landed sizes (9.63 mV, 6.79 mV, -7.99 %, 3.05 %) and are listed until
+       the sizing script resizes the cells. runs/mismatch.md compares the
+       sampled sigma with a Pelgrom figure from the kit's parameters
+       (``runs/pelgrom.py``), within 9 % at 300 samples.
+     - Rows ``match_*`` in signoff/refdrv.toml, their pending rows,
+       tests/test_pair_offset.py, tests/test_pelgrom.py and the new cases
+       of tests/test_mirror.py.
+   * - 2
+     - high
+     - Both bias mirrors were extracted with parasitics "c", so their DC
+       currents depended on device sizes alone. A patch that draws each
+       branch in one block (centroids at -8, -3 and +5 finger pitches) gave
+       exactly the signed-off figures (0.0833, 0.0811 and 0.1036 %).
+     - Both mirrors are extracted with "rc", so the bus resistance reaches
+       the ratio rows. The patched blocks now read up to 0.160 % (NMOS) and
+       0.249 % (PMOS) against 0.142 % and 0.038 % for the drawn mirrors
+       (runs/mirror.md).
+     - Rows mirror_n_ratio and mirror_p_ratio on the "rc" extraction.
+   * - 3
+     - medium
+     - ``agora::matching`` ran only in the unit tests, on variants of their
+       own, and nothing checked where a mirror's branches sit.
+     - ``make matching`` (tiles/check_matching.tcl) runs the pair check and
+       the new ``agora::mirror_matching`` on every pair and mirror variant
+       of every cell. Each mirror branch must sit at the least centroid
+       offset that its unit count allows, 0 for an even count. The check
+       runs in ``make test`` and stays out of ``make all``, so that a fault
+       build never fails on it.
+     - The fault ``block_mirror_units`` (tests/faults/block_mirror_units.patch),
+       which signoff plants and ``make matching`` catches, and the mirror
+       cases in tests/test_matching.tcl.
+   * - 4
+     - medium
+     - In both bias mirrors the OUT2 drain bus was 38.38 um of Metal2
+       against 28.86 um for OUT1 and crossed the inner nodes of OUT1 and the
+       reference, so OUT2 carried 10.65 fF against 7.75 fF (NMOS) and
+       11.57 fF against 8.64 fF (PMOS).
+     - Branches of equal count are drawn as mirror images (order
+       1 2 2 1 0 2 1 1 2), so both buses are 33.62 um and cross the same
+       columns. 0.7 fF remain, from the different neighbours of the two bus
+       levels.
+     - Equal bus lengths, cuts and crossings of twin branches in
+       tests/test_structures.tcl.
+   * - 5
+     - low
+     - runs/pair-balance.md gave the half turn with A and B exchanged as the
+       reason that the centroid pair balances. With two units per row the
+       turn maps A's units onto each other while the straps and buses go
+       over to B. The least centroid pair of edge_n read 0.69 % on its gates
+       without a reason.
+     - The reason is corrected. The 0.69 % is traced to the placement of
+       the pair in edge_n's ring, 1.02 um above its bottom side, and not to
+       the generator (the variant alone reads 0.000 %, in a ring of its own
+       0.017 %).
+     - Half-turn tests in tests/test_structures.tcl for two and four units
+       per row, on the generator's shapes, crossings and finger rows.
+   * - 6
+     - medium
+     - mimarray-binary-centred let every group sit up to half a pitch from
+       the centre, so a map with both units of B2 in one column passed.
+     - Even groups are held to the centre, odd groups of three or more to
+       half a pitch and groups of one unit to one pitch. The placement is
+       shared by the generator and expand.tcl, and both refuse a list that
+       it cannot hold to this (371 of 20,000 random lists, mostly single
+       rows, of which 335 were drawn before; runs/mim-shield.md).
+     - ``mimarray-binary-b2-moved`` and the centroid cases in
+       tests/test_generators.tcl, the ``*-odd-*`` refusals in
+       tests/test_generators.tcl and tests/test_expand.tcl.
+   * - 7
+     - low
+     - The locked list held fault:refdrv:halve_output and the own rows
+       shutdown_floor and step_shape_agree, which signoff/pending and
+       signoff/refdrv.toml lacked.
+     - Rows shutdown_floor (startup.v_min_mv, at least -100 mV) and
+       step_shape_agree (step.shape_delta_pct, at most 2 %) are written, and
+       all three items stand in signoff/pending until their benches and the
+       output stages exist.
+     - ``signoff lock`` and the spec check of every run.
+   * - 8
+     - high
+     - agora::mimarray with rings=0 left a Metal4 sliver under the 0.2 um of
+       M4.a beside a track hole of an outer column (w=1.52 l=1.435 groups
+       13,11,9,6,6,6,3,1, w=1.6 with the same list, w=1.2 groups 12,6,3,3,
+       w=1.14 l=1.145 groups 9,7,5,3). The driver's decoupling arrays have
+       no dummies.
+     - A hole that would leave less than M4.a of shield at the side is
+       opened through the side. cdac_side and edge_mim are unchanged.
+     - Cell edge_mim_bare (the four cases and two more) through drc, lvs
+       and pex, and ``mimarray-bare-shield`` in tests/test_generators.tcl.
+   * - 9
+     - low
+     - The generator refused some in-range lists for lack of Metal3 tracks
+       in a column (w=1.395 l=7.37 groups 15,15,7,5,5,5,3,1), which
+       expand.tcl accepted and the README did not name.
+     - The README states the limit, (w + 0.83 um) / 0.41 um tracks a column,
+       and expand.tcl refuses the same lists with the same reason.
+     - ``mimarray-tracks-*`` in tests/test_generators.tcl and
+       ``expand-mimarray-tracks-*`` in tests/test_expand.tcl.
+   * - 10
+     - low
+     - Found during the repairs: paint.tcl and mimarray.tcl both set
+       ``agora::rule::bus_pitch``, and the MIM array's 600 nm overwrote the
+       510 nm of paint.tcl, so every pair and mirror was drawn at 600 nm.
+     - The MIM array's bus sizes have names of their own, and paint.tcl
+       states the 600 nm that every layout was drawn with. No layout
+       changed.
+     - ``rule-names-*`` in tests/test_params.tcl.
+
 Extraction time of the CDAC side (DR-5)
 ---------------------------------------
 
