@@ -1,13 +1,17 @@
 # CI time
 
-`.ci/run` was run on a clean clone of main at commit 6ead692, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds the eleven cells, checks the MIM units of cdac_side, runs the unit tests (935 passed), the ring check, LU.b and the wide-metal spacing on every cell and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the eleven cells, the rows met as before and the five faults caught.
+`.ci/run` was run on a clean clone of main at commit e79ac88, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds the twelve cells, checks the MIM units of cdac_side, runs the unit tests (1132 passed), the ring check, LU.b, the wide-metal spacing and the matching check on every cell and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the twelve cells, the four match_ rows missed as listed and the six faults caught.
 
-| machine | command | time | signoff drc / lvs / pex / spec / faults |
-|---|---|---|---|
-| 8 cores | `bash .ci/run` | 98 s | 14 s / 2 s / 2 s / 4 s / 10 s |
-| 2 cores | `taskset -c 0,1 bash .ci/run` | 120 s | 22 s / 14 s / 14 s / 24 s / 16 s |
+| commit | machine | command | time | signoff drc / lvs / pex / spec / faults |
+|---|---|---|---|---|
+| e79ac88 | 8 cores | `bash .ci/run` | 126 s | 12 s / 2 s / 2 s / 22 s / 12 s |
+| e79ac88 | 2 cores | `taskset -c 0,1 bash .ci/run` | 150 s | 20 s / 7 s / 7 s / 63 s / 14 s |
+| 6ead692 | 8 cores | `bash .ci/run` | 98 s | 14 s / 2 s / 2 s / 4 s / 10 s |
+| 6ead692 | 2 cores | `taskset -c 0,1 bash .ci/run` | 120 s | 22 s / 14 s / 14 s / 24 s / 16 s |
 
-Most of the 33 s added on 8 cores since 82b1127 go to the two new test files, which draw and read a GDS file in a new Python for each of their 66 cases (16 s together when run alone), and to the 22 runs of the two scripts (7.4 s by the table below), all in series.
+Most of the time added since 6ead692 goes to the spec check, which now runs the offset and mirror benches on 30 mismatch samples each at tt (120 sample runs in all), and to the new unit tests, among them the offset bench on kit stand-ins. The matching check takes well under a second a cell.
+
+Most of the 33 s added on 8 cores from 82b1127 to 6ead692 went to the two rule test files, which draw and read a GDS file in a new Python for each of their 66 cases (16 s together when run alone), and to the 22 runs of the two scripts (7.4 s by the table below), all in series.
 
 ## LU.b and wide-metal spacing
 
