@@ -9,7 +9,7 @@
 | 6ead692 | 8 cores | `bash .ci/run` | 98 s | 14 s / 2 s / 2 s / 4 s / 10 s |
 | 6ead692 | 2 cores | `taskset -c 0,1 bash .ci/run` | 120 s | 22 s / 14 s / 14 s / 24 s / 16 s |
 
-Most of the time added since 6ead692 goes to the spec check, which now runs the offset and mirror benches on 30 mismatch samples each at tt (120 sample runs in all), and to the new unit tests, among them the offset bench on kit stand-ins. The matching check takes well under a second a cell.
+Most of the time added since 6ead692 goes to the spec check, which now runs the offset and mirror benches on 30 mismatch samples each at tt (120 sample runs in all), and to the new unit tests, among them the offset bench on kit stand-ins. The matching check takes 0.5 s for all twelve cells together (one run on the 8-core machine).
 
 Most of the 33 s added on 8 cores from 82b1127 to 6ead692 went to the two rule test files, which draw and read a GDS file in a new Python for each of their 66 cases (16 s together when run alone), and to the 22 runs of the two scripts (7.4 s by the table below), all in series.
 
