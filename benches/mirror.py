@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from spice import BenchError, cell_inputs, check_ports as check_subcircuit, read_figures, simulate
+from spice import BenchError, bench_main, check_ports as check_subcircuit, read_figures, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -184,19 +184,14 @@ def report(result):
     print(f"err_pct = {abs(result['errors'][name]):.4f}")
 
 
+# schematic read from ROOT at the call, which the tests move
+def measure(folder, header, netlist, cell, vdd):
+    return run(folder, header, netlist, cell, vdd, ROOT / "cells" / cell / f"{cell}.sch")
+
+
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    try:
-        cell, folder, header, netlist, vdd = cell_inputs(arguments, CELLS)
-        result = run(folder, header, netlist, cell, vdd, ROOT / "cells" / cell / f"{cell}.sch")
-    except BenchError as error:
-        print(f"mirror: {error}")
-        return 1
-    report(result)
-    failures = out_of_saturation(result["changes"])
-    for failure in failures:
-        print(f"mirror: {failure}")
-    return 1 if failures else 0
+    return bench_main("mirror", arguments, CELLS, measure, report, lambda result: out_of_saturation(result["changes"]))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from spice import BenchError, capacitors, cell_inputs, netlist_body, simulate
+from spice import BenchError, bench_main, capacitors, netlist_body, simulate
 
 # cell: device type, ports
 CELLS = {
@@ -125,14 +125,7 @@ def report(result):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    try:
-        cell, folder, header, netlist, vdd = cell_inputs(arguments, CELLS)
-        result = run(folder, header, netlist, cell, vdd)
-    except BenchError as error:
-        print(f"pair_balance: {error}")
-        return 1
-    report(result)
-    return 0
+    return bench_main("pair_balance", arguments, CELLS, run, report)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from spice import BenchError, cell_inputs, check_ports as check_subcircuit, read_figures, simulate
+from spice import BenchError, bench_main, check_ports as check_subcircuit, read_figures, simulate
 
 # cell: device type, ports, input common mode (V), load (ohm)
 CELLS = {
@@ -145,17 +145,7 @@ def report(result):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    try:
-        cell, folder, header, netlist, vdd = cell_inputs(arguments, CELLS)
-        result = run(folder, header, netlist, cell, vdd)
-    except BenchError as error:
-        print(f"pair_offset: {error}")
-        return 1
-    report(result)
-    found = failures(result)
-    for failure in found:
-        print(f"pair_offset: {failure}")
-    return 1 if found else 0
+    return bench_main("pair_offset", arguments, CELLS, run, report, failures)
 
 
 if __name__ == "__main__":

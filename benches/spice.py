@@ -147,3 +147,19 @@ def capacitors(body, cell):
             raise BenchError(f"cannot read the value {words[3]} of the capacitor '{line}' of {cell}")
         found.append((words[0], words[1], words[2], value))
     return found
+
+
+# COMMAND
+# figures, then every failure; exit 1 on a failure or an error
+def bench_main(name, arguments, cells, measure, report, failures=lambda result: []):
+    try:
+        cell, folder, header, netlist, vdd = cell_inputs(arguments, cells)
+        result = measure(folder, header, netlist, cell, vdd)
+    except BenchError as error:
+        print(f"{name}: {error}")
+        return 1
+    report(result)
+    found = failures(result)
+    for failure in found:
+        print(f"{name}: {failure}")
+    return 1 if found else 0

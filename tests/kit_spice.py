@@ -1,7 +1,10 @@
+import contextlib
+import io
 import os
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -10,6 +13,7 @@ PDK_ROOT = Path(os.environ["PDK_ROOT"])
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 VDD = 3.3  # V, corner tt
+SIGNOFF_NAMES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
 
 
 # header as the sign-off tool writes it at tt
@@ -33,6 +37,7 @@ def spice_start():
 # and the .spiceinit that ngspice reads from SPICE_USERINIT_DIR.
 class SpiceTest(unittest.TestCase):
     prefix = "spice."
+    cases = ROOT  # folder of the netlists that signoff_environment names
 
     @classmethod
     def setUpClass(cls):
@@ -51,3 +56,24 @@ class SpiceTest(unittest.TestCase):
         path = Path(self.folder.name) / name
         path.write_text(text)
         return path
+
+    def work(self, name):
+        path = Path(self.folder.name) / name
+        path.mkdir()
+        return path
+
+    # what signoff hands a command bench at tt
+    def signoff_environment(self, name, netlist):
+        return {"SIGNOFF_DIR": str(self.work(name)), "SIGNOFF_HEADER": str(self.header),
+                "SIGNOFF_NETLIST": str(self.cases / netlist), "SIGNOFF_VDD": str(VDD),
+                "SPICE_USERINIT_DIR": self.folder.name}
+
+    # a bench's main with only the given signoff variables set, and its output
+    def run_main(self, main, arguments, environment):
+        output = io.StringIO()
+        with mock.patch.dict(os.environ, environment), contextlib.redirect_stdout(output):
+            for name in SIGNOFF_NAMES:
+                if name not in environment:
+                    os.environ.pop(name, None)
+            code = main(arguments)
+        return code, output.getvalue()

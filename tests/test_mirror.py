@@ -36,14 +36,10 @@ def good_figures():
 
 class Mirror(SpiceTest):
     prefix = "mirror."
+    cases = CASES
 
     def schematic(self, name, attributes, symbol="agora_mirror.sym"):
         return self.file(name, SCHEMATIC_TOP + f"C {{{symbol}}} 0 0 0 0 {{{attributes}}}\n")
-
-    def work(self, name):
-        path = Path(self.folder.name) / name
-        path.mkdir()
-        return path
 
     def simulate(self, name, netlist, cell, schematic):
         with mock.patch.dict(os.environ, {"SPICE_USERINIT_DIR": self.folder.name}):
@@ -286,19 +282,8 @@ class Mirror(SpiceTest):
             cell, schematic = cell_schematic
             (root / "cells" / cell).mkdir(parents=True)
             shutil.copy(CASES / schematic, root / "cells" / cell / f"{cell}.sch")
-        output = io.StringIO()
-        with mock.patch.dict(os.environ, environment), mock.patch.object(mirror, "ROOT", root), \
-                contextlib.redirect_stdout(output):
-            for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-                if name not in environment:
-                    os.environ.pop(name, None)
-            code = mirror.main(arguments)
-        return code, output.getvalue()
-
-    def signoff_environment(self, name, netlist):
-        return {"SIGNOFF_DIR": str(self.work(name)), "SIGNOFF_HEADER": str(self.header),
-                "SIGNOFF_NETLIST": str(CASES / netlist), "SIGNOFF_VDD": str(VDD),
-                "SPICE_USERINIT_DIR": self.folder.name}
+        with mock.patch.object(mirror, "ROOT", root):
+            return self.run_main(mirror.main, arguments, environment)
 
     def test_main_without_cell(self):
         code, output = self.command([], self.signoff_environment("no_cell", "mirror_n_bias.spice"))

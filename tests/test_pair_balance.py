@@ -1,5 +1,3 @@
-import contextlib
-import io
 import os
 import sys
 import unittest
@@ -173,10 +171,8 @@ class PairBalance(SpiceTest):
 
     # SIMULATION AT TT
     def simulate(self, name, netlist, cell):
-        work = Path(self.folder.name) / name
-        work.mkdir()
         with mock.patch.dict(os.environ, {"SPICE_USERINIT_DIR": self.folder.name}):
-            return pair_balance.run(work, self.header, netlist, cell, VDD)
+            return pair_balance.run(self.work(name), self.header, netlist, cell, VDD)
 
     def test_real_extractions(self):
         for cell in pair_balance.CELLS:
@@ -195,19 +191,7 @@ class PairBalance(SpiceTest):
 
     # COMMAND
     def command(self, arguments, environment):
-        output = io.StringIO()
-        with mock.patch.dict(os.environ, environment), contextlib.redirect_stdout(output):
-            for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-                if name not in environment:
-                    os.environ.pop(name, None)
-            code = pair_balance.main(arguments)
-        return code, output.getvalue()
-
-    def signoff_environment(self, name, netlist):
-        work = Path(self.folder.name) / name
-        work.mkdir()
-        return {"SIGNOFF_DIR": str(work), "SIGNOFF_HEADER": str(self.header), "SIGNOFF_NETLIST": str(netlist),
-                "SIGNOFF_VDD": str(VDD), "SPICE_USERINIT_DIR": self.folder.name}
+        return self.run_main(pair_balance.main, arguments, environment)
 
     def test_main_without_cell(self):
         code, output = self.command([], self.signoff_environment("no_cell", FIXTURES / "pair_n_in.spice"))

@@ -1,5 +1,3 @@
-import contextlib
-import io
 import os
 import re
 import sys
@@ -36,6 +34,7 @@ def result_with(residual=0.0, vdg=(0.95, 0.95)):
 
 class PairOffset(SpiceTest):
     prefix = "pair_offset."
+    cases = CASES
 
     @classmethod
     def setUpClass(cls):
@@ -43,11 +42,6 @@ class PairOffset(SpiceTest):
         cls.mismatch_header = Path(cls.folder.name) / "header_tt_mismatch.spice"
         text = tt_header().replace("cornerMOShv.lib mos_tt", "cornerMOShv.lib mos_tt_mismatch")
         cls.mismatch_header.write_text(text)
-
-    def work(self, name):
-        path = Path(self.folder.name) / name
-        path.mkdir()
-        return path
 
     def simulate(self, name, netlist, cell, header=None, vdd=VDD):
         with mock.patch.dict(os.environ, {"SPICE_USERINIT_DIR": self.folder.name}):
@@ -240,18 +234,7 @@ class PairOffset(SpiceTest):
 
     # COMMAND
     def command(self, arguments, environment):
-        output = io.StringIO()
-        with mock.patch.dict(os.environ, environment), contextlib.redirect_stdout(output):
-            for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-                if name not in environment:
-                    os.environ.pop(name, None)
-            code = pair_offset.main(arguments)
-        return code, output.getvalue()
-
-    def signoff_environment(self, name, netlist):
-        return {"SIGNOFF_DIR": str(self.work(name)), "SIGNOFF_HEADER": str(self.header),
-                "SIGNOFF_NETLIST": str(CASES / netlist), "SIGNOFF_VDD": str(VDD),
-                "SPICE_USERINIT_DIR": self.folder.name}
+        return self.run_main(pair_offset.main, arguments, environment)
 
     def test_main_without_cell(self):
         code, output = self.command([], self.signoff_environment("no_cell", "pair_n_in.spice"))
