@@ -3,39 +3,13 @@ package require agora
 
 namespace eval check_matching {}
 
-# instance -> variant, in the order of the file
-proc check_matching::variants {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set variants {}
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} continue
-        if {[catch {llength $line} count] || $count != 2} {
-            error "cannot read the line '$line' of $path"
-        }
-        lassign $line instance variant
-        if {[dict exists $variants $instance]} {
-            error "$path names $instance twice"
-        }
-        dict set variants $instance $variant
-    }
-    if {[dict size $variants] == 0} {
-        error "$path names no variant"
-    }
-    return $variants
-}
-
 # Lines to print and the number of variants with a problem.
 proc check_matching::main {variants_path folder} {
     set cell [file rootname [file tail $variants_path]]
     set lines {}
     set failed 0
     set checked 0
-    dict for {instance variant} [variants $variants_path] {
+    dict for {instance variant} [agora::read_variants $variants_path] {
         set manifest [agora::read_manifest [file join $folder $variant.manifest]]
         switch -- [dict get $manifest generator] {
             pair {

@@ -1,3 +1,6 @@
+lappend auto_path [file dirname [file normalize [info script]]]
+package require agora
+
 namespace eval compare {}
 
 proc compare::value {text} {
@@ -142,21 +145,7 @@ proc compare::views {schematic variants subcircuits} {
 }
 
 proc compare::main {schematic_path variants_path folder} {
-    set variants {}
-    foreach line [split [slurp $variants_path] \n] {
-        if {[string trim $line] eq ""} continue
-        if {[catch {llength $line} count] || $count != 2} {
-            error "cannot read the line '$line' of $variants_path"
-        }
-        lassign $line instance variant
-        if {[dict exists $variants $instance]} {
-            error "$variants_path names $instance twice"
-        }
-        dict set variants $instance $variant
-    }
-    if {[dict size $variants] == 0} {
-        error "$variants_path names no variant"
-    }
+    set variants [agora::read_variants $variants_path]
     set subcircuits {}
     foreach variant [dict values $variants] {
         dict set subcircuits $variant [slurp [file join $folder $variant.spice]]

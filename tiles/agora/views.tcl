@@ -98,6 +98,32 @@ proc agora::write_views {name generator params ports devices bbox {extra {}}} {
     return $manifest
 }
 
+# instance -> variant of a cell's .variants file, in the order of the file
+proc agora::read_variants {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set variants {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line} count] || $count != 2} {
+            error "cannot read the line '$line' of $path"
+        }
+        lassign $line instance variant
+        if {[dict exists $variants $instance]} {
+            error "$path names $instance twice"
+        }
+        dict set variants $instance $variant
+    }
+    if {[dict size $variants] == 0} {
+        error "$path names no variant"
+    }
+    return $variants
+}
+
 proc agora::read_manifest {path} {
     if {[catch {open $path} channel]} {
         error "agora: cannot read the manifest $path"
