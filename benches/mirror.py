@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from spice import BenchError, bench_main, check_ports as check_subcircuit, read_figures, simulate
+from spice import BenchError, bench_main, cell_entry, check_ports as check_subcircuit, read_figures, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,9 +30,7 @@ MIRROR = re.compile(r"^C \{(?:[^}]*/)?agora_mirror\.sym\}[^{\n]*\{([^}]*)\}", re
 
 
 def cell_table(cell):
-    if cell not in CELLS:
-        raise BenchError(f"no cell {cell}; the bench knows {', '.join(CELLS)}")
-    return CELLS[cell]
+    return cell_entry(CELLS, cell)
 
 
 # SCHEMATIC AND NETLIST

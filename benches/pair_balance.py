@@ -1,9 +1,7 @@
-import math
-import re
 import sys
 from pathlib import Path
 
-from spice import BenchError, bench_main, capacitors, netlist_body, simulate
+from spice import BenchError, bench_main, cell_entry, capacitors, netlist_body, read_figures, simulate
 
 # cell: device type, ports
 CELLS = {
@@ -20,13 +18,8 @@ FREQUENCY = 1e6  # Hz
 # drains 1.5 V past it, so each device conducts in saturation at every corner.
 LEVELS = {"TAIL": 0.5, "INP": 1.6, "INN": 1.6, "DP": 2.0, "DN": 2.0}
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
-
 def cell_table(cell):
-    if cell not in CELLS:
-        raise BenchError(f"no cell {cell}; the bench knows {', '.join(CELLS)}")
-    return CELLS[cell]
+    return cell_entry(CELLS, cell)
 
 
 # NETLIST
@@ -84,22 +77,13 @@ def check_levels(cell, vdd):
 
 # total capacitance of each net (F)
 def read_totals(output):
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1).startswith("c_"):
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"cannot read {match.group(1)} in '{line.strip()}'")
+    found = read_figures(output, [f"c_{net.lower()}_total" for net in NETS])
     totals = {}
     for net in NETS:
-        name = f"c_{net.lower()}_total"
-        if name not in found:
-            raise BenchError(f"ngspice printed no {name}")
-        if not (math.isfinite(found[name]) and found[name] > 0):
-            raise BenchError(f"ngspice gave {net} a total capacitance of {found[name]}")
-        totals[net] = found[name]
+        value = found[f"c_{net.lower()}_total"]
+        if not value > 0:
+            raise BenchError(f"ngspice gave {net} a total capacitance of {value}")
+        totals[net] = value
     return totals
 
 

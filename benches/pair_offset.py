@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from spice import BenchError, bench_main, check_ports as check_subcircuit, read_figures, simulate
+from spice import BenchError, bench_main, cell_entry, check_ports as check_subcircuit, read_figures, simulate
 
 # cell: device type, ports, input common mode (V), load (ohm)
 CELLS = {
@@ -30,9 +30,7 @@ NAMES = ("vin", "vout", "vtail", "vdp", "vdn", "vinp", "vinn", "vout_high", "vou
 
 
 def cell_table(cell):
-    if cell not in CELLS:
-        raise BenchError(f"no cell {cell}; the bench knows {', '.join(CELLS)}")
-    return CELLS[cell]
+    return cell_entry(CELLS, cell)
 
 
 def check_ports(netlist, cell):

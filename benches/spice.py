@@ -67,6 +67,13 @@ def read_figures(output, names):
     return found
 
 
+# what a bench holds for the named cell
+def cell_entry(cells, cell):
+    if cell not in cells:
+        raise BenchError(f"no cell {cell}; the bench knows {', '.join(cells)}")
+    return cells[cell]
+
+
 # A bench of one cell, as signoff runs it: the cell named on the command
 # line and the work folder, header, netlist and supply of the corner.
 def cell_inputs(arguments, cells):
