@@ -1,9 +1,11 @@
 # CI time
 
-`.ci/run` was run on a clean clone of main at commit f6c39f4, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds the twelve cells, checks the MIM units of cdac_side, runs the unit tests (1132 passed), the ring check, LU.b, the wide-metal spacing and the matching check on every cell and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the twelve cells, the four match_ rows missed as listed and the six faults caught.
+`.ci/run` was run on a clean clone of main at commit fde6e09, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first on all 8 cores and then on a second clean clone under `taskset -c 0,1`. The run builds the twelve cells, checks the MIM units of cdac_side, runs the unit tests (1132 passed), the ring check, LU.b, the wide-metal spacing and the matching check on every cell and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the twelve cells, the four match_ rows missed as listed and the six faults caught.
 
 | commit | machine | command | time | signoff drc / lvs / pex / spec / faults |
 |---|---|---|---|---|
+| fde6e09 | 8 cores | `bash .ci/run` | 95 s | 9 s / 2 s / 2 s / 16 s / 9 s |
+| fde6e09 | 2 cores | `taskset -c 0,1 bash .ci/run` | 140 s | 16 s / 12 s / 12 s / 58 s / 14 s |
 | f6c39f4 | 8 cores | `bash .ci/run` | 110 s | 10 s / 2 s / 2 s / 18 s / 10 s |
 | f6c39f4 | 2 cores | `taskset -c 0,1 bash .ci/run` | 154 s | 18 s / 12 s / 12 s / 66 s / 16 s |
 | e79ac88 | 8 cores | `bash .ci/run` | 126 s | 12 s / 2 s / 2 s / 22 s / 12 s |
