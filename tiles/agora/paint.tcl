@@ -193,13 +193,14 @@ proc agora::gate_contact {side y0 wf depth} {
 }
 
 # One diffusion of gates with its contacts, the diffusion from x0 y0 (nm).
-# fingers: {device gate depth}, where depth counts the gate contact rows away
-# from the diffusion on the gate side, or is "top" for a dummy whose gate is
-# strapped to its neighbour strips on the other side. strips: the net of each
+# fingers: {device gate depth ?side?}, where depth counts the gate contact
+# rows away from the diffusion on the gate side, or is "top" for a dummy whose
+# gate is strapped to its neighbour strips on the other side. A finger's own
+# side, below or above, takes the place of the row's. strips: the net of each
 # strip, one more than the fingers. reach: the depth to which every gate's
 # poly runs, so that each strap crosses the poly of every other gate net
 # alike. widths: inner strip widths, wider than the rule's to set a pitch.
-# Returns the strip centres, the gates {net x depth} and the diffusion box.
+# Returns the strip centres, the gates {net x depth side} and the diffusion box.
 proc agora::fingers {type wf l fingers strips x0 y0 side {reach 0} {widths {}}} {
     variable layers
     variable rows
@@ -249,17 +250,17 @@ proc agora::fingers {type wf l fingers strips x0 y0 side {reach 0} {widths {}}} 
     set recorded {}
     set i 0
     foreach finger $fingers gate_left $lefts {
-        lassign $finger device gate depth
+        lassign $finger device gate depth own
         set gate_right [expr {$gate_left + $l}]
         set centre [expr {$gate_left + $l / 2}]
         set half [expr {max($l / 2, $contact / 2 + $poly_enclosure)}]
         if {$depth eq "top"} {
-            lassign [gate_contact $other $y0 $wf 0] bottom top
-            set far $other
+            set far [expr {$own eq "" ? $other : $own}]
+            lassign [gate_contact $far $y0 $wf 0] bottom top
         } else {
-            lassign [gate_contact $side $y0 $wf $depth] bottom top
-            set far $side
-            lappend gates [list $gate $centre $depth]
+            set far [expr {$own eq "" ? $side : $own}]
+            lassign [gate_contact $far $y0 $wf $depth] bottom top
+            lappend gates [list $gate $centre $depth $far]
         }
         if {$far eq "below"} {
             set end [lindex [gate_contact below $y0 $wf [expr {$depth eq "top" ? 0 : max($depth, $reach)}]] 0]

@@ -153,29 +153,96 @@ proc agora::pair_row {sides dummies depths} {
     return [list $fingers $strips]
 }
 
-# Interdigitated row. Returns the n-well box.
+# Interdigitated row, drawn so that a half turn about its centre with A and
+# B exchanged maps it onto itself. The gates of A run up past the buses DA
+# and S to the GA strap and those of B down past DB and S to the GB strap.
+# The dummies next to A are tied below and those next to B above, away from
+# the poly that runs out beside them. Returns the n-well box.
 proc agora::pair_single {type wf l sides dummies} {
-    namespace upvar ::agora::rule bus_clear clear bus_pitch pitch bus bus \
-        metal1_enclosure metal1_enclosure nwell_enclosure well
-    lassign [pair_row $sides $dummies {A 0 B 1}] fingers strips
-    set row [fingers $type $wf $l $fingers $strips 0 0 below 1]
+    namespace upvar ::agora::rule bus_pitch pitch bus bus gate_extension extension \
+        metal1_space m1_space metal1_enclosure m1_enclosure diff_enclosure enclosure \
+        poly_contact_activ clear row_pitch row_pitch contact contact nwell_enclosure well
+
+    # The drain buses keep off the poly ends of the other device, and the
+    # straps lie a whole number of gate rows out, past the ends of the S
+    # columns.
+    set near [expr {$extension + 20}]
+    set far [expr {$near + $pitch + $bus}]
+    set depth [expr {int(ceil(($far + $m1_space + $m1_enclosure - $clear) / double($row_pitch)))}]
+
+    lassign [pair_row $sides $dummies {A 0 B 0}] fingers strips
+    set fingers [pair_single_fingers $fingers $depth]
+    set row [fingers $type $wf $l $fingers $strips 0 0 below]
     lassign [dict get $row box] x0 y0 x1 y1
-    set straps [gate_straps $row below {*}[strap_span [lmap gate [dict get $row gates] {lindex $gate 1}]]]
-    foreach net {GA GB} {
-        pin $net metal1 {*}[lindex [dict get $straps $net] 0]
+
+    # gate straps
+    set straps {}
+    foreach net {GA GB} side {above below} {
+        set xs [lmap gate [dict get $row gates] {
+            expr {[lindex $gate 0] eq $net ? [lindex $gate 1] : [continue]}
+        }]
+        set box [strap $net {*}[strap_span $xs] [gate_contact $side $y0 $wf $depth]]
+        pin $net metal1 {*}$box
+        lappend straps $box
     }
 
-    # The lowest bus stays clear of the poly ends, which only it could cross.
-    set levels {}
-    set base [expr {$y1 + max($clear, $::agora::rule::gate_extension + 20)}]
-    foreach net {DA S DB} index {0 1 2} {
-        dict set levels $net [expr {$base + $index * $pitch}]
+    # columns and buses, DA and S above, DB and S below
+    set levels [dict create DA [expr {$y1 + $near}] S.above [expr {$y1 + $near + $pitch}] \
+        DB [expr {$y0 - $near - $bus}] S.below [expr {$y0 - $near - $pitch - $bus}]]
+    set reach {}
+    foreach net [dict get $row nets] x [dict get $row strips] {
+        switch $net {
+            DA {
+                column DA $x [expr {$y0 + $enclosure - $m1_enclosure}] [expr {[dict get $levels DA] + $bus}]
+                set keys DA
+            }
+            DB {
+                column DB $x [dict get $levels DB] [expr {$y1 - $enclosure + $m1_enclosure}]
+                set keys DB
+            }
+            default {
+                column S $x [dict get $levels S.below] [expr {[dict get $levels S.above] + $bus}]
+                set keys {S.above S.below}
+            }
+        }
+        foreach key $keys {
+            via1 $net $x [expr {[dict get $levels $key] + $bus / 2}]
+            dict lappend reach $key $x
+        }
     }
-    set top [expr {[dict get $levels DB] + $bus}]
-    buses_above $row $levels $top
-    set bottom [lindex [gate_contact below $y0 $wf 1] 0]
-    return [list [expr {$x0 - $well}] [expr {min($bottom - $metal1_enclosure, $y0 - $well)}] \
+    dict for {key level} $levels {
+        set net [lindex [split $key .] 0]
+        set box [bus_over $net [dict get $reach $key] $level]
+        if {$key ne "S.below"} {
+            pin $net metal2 {*}$box
+        }
+    }
+
+    set bottom [lindex $straps 1 1]
+    set top [lindex $straps 0 3]
+    return [list [expr {$x0 - $well}] [expr {min($bottom, $y0 - $well)}] \
         [expr {$x1 + $well}] [expr {max($top, $y1 + $well)}]]
+}
+
+# Finger specs of the interdigitated row: gates of A above, of B below, each
+# at the strap depth, the dummies of each end tied on the side its
+# neighbouring unit keeps free.
+proc agora::pair_single_fingers {fingers depth} {
+    set first [lsearch -not -exact -index 0 $fingers DUM]
+    set last [expr {[llength $fingers] - 1 - [lsearch -not -exact -index 0 [lreverse $fingers] DUM]}]
+    set result {}
+    set index 0
+    foreach finger $fingers {
+        lassign $finger device gate
+        if {$device eq "DUM"} {
+            set neighbour [lindex $fingers [expr {$index < $first ? $first : $last}] 0]
+            lappend result [list DUM S top [expr {$neighbour eq "A" ? "below" : "above"}]]
+        } else {
+            lappend result [list $device $gate $depth [expr {$device eq "A" ? "above" : "below"}]]
+        }
+        incr index
+    }
+    return $result
 }
 
 # Centroid rows, stacked in pairs. Returns the n-well box.
