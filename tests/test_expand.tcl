@@ -18,7 +18,7 @@ proc pair_line {params} {
 }
 
 # Lines from a correct set of attributes with some changed or removed
-set pair_attributes {type nmos w 8 l 1 nf 4 pattern interdigitated rows 1 dummies 1 sensitive 0}
+set pair_attributes {type nmos w 8 l 1 nf 4 pattern interdigitated rows 1 dummies 1 sensitive 0 ties auto}
 set device_attributes {type nmos w 6 l 1 nf 2 sensitive 0}
 set ring_attributes {kind substrate width 0.5}
 
@@ -47,7 +47,7 @@ source [file join $root tests exit_code.tcl]
 
 # PAIR
 test expand-pair {a pair gives A, B and the dummies} -body {
-    agora::expand_line [pair_line {type=nmos w=6 l=0.5 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=1}]
+    agora::expand_line [pair_line {type=nmos w=6 l=0.5 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=1 ties=auto}]
 } -result [join {
     {Xx1_A DP INP TAIL VSS sg13_hv_nmos w=6u l=0.5u ng=4}
     {Xx1_B DN INN TAIL VSS sg13_hv_nmos w=6u l=0.5u ng=4}
@@ -55,11 +55,11 @@ test expand-pair {a pair gives A, B and the dummies} -body {
 } \n]
 
 test expand-pair-dummies-two {the dummy W is 2 * dummies * w / nf} -body {
-    lindex [split [agora::expand_line [pair_line {type=pmos w=9 l=1 nf=6 pattern=interdigitated rows=1 dummies=2 sensitive=0}]] \n] 2
+    lindex [split [agora::expand_line [pair_line {type=pmos w=9 l=1 nf=6 pattern=interdigitated rows=1 dummies=2 sensitive=0 ties=auto}]] \n] 2
 } -result {Xx1_DUM TAIL TAIL TAIL VSS sg13_hv_pmos w=6u l=1u ng=4}
 
 test expand-pair-dummies-zero {no dummies, no dummy line} -body {
-    agora::expand_line [pair_line {type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=0 sensitive=0}]
+    agora::expand_line [pair_line {type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=0 sensitive=0 ties=auto}]
 } -result [join {
     {Xx1_A DP INP TAIL VSS sg13_hv_nmos w=8u l=1u ng=4}
     {Xx1_B DN INN TAIL VSS sg13_hv_nmos w=8u l=1u ng=4}
@@ -76,7 +76,7 @@ test expand-ring {a ring gives a comment only} -body {
 
 # CONTINUATION
 test expand-continuation {a "*+" line is joined to the line above} -body {
-    set text "*agora pair x1 $pins| type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1\n*+ dummies=2 sensitive=1\n.ends"
+    set text "*agora pair x1 $pins| type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1\n*+ dummies=2 sensitive=1 ties=auto\n.ends"
     lassign [agora::expand $text] count out
     list $count [lsearch -all -inline [split $out \n] X*]
 } -result {1 {{Xx1_A DP INP TAIL VSS sg13_hv_nmos w=8u l=1u ng=4} {Xx1_B DN INN TAIL VSS sg13_hv_nmos w=8u l=1u ng=4} {Xx1_DUM TAIL TAIL TAIL VSS sg13_hv_nmos w=8u l=1u ng=4}}}
@@ -88,15 +88,15 @@ test expand-keeps-other-lines {lines that are not agora lines pass through} -bod
 
 # REFUSALS
 test expand-value-unset {a value left as "?" fails} -body {
-    agora::expand_line [pair_line {type=nmos w=? l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0}]
+    agora::expand_line [pair_line {type=nmos w=? l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0 ties=auto}]
 } -returnCodes error -result {agora::expand: x1 has no value for w}
 
 test expand-value-attribute {a value left as "@w" fails} -body {
-    agora::expand_line [pair_line {type=nmos w=@w l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0}]
+    agora::expand_line [pair_line {type=nmos w=@w l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0 ties=auto}]
 } -returnCodes error -result {agora::expand: x1 has no value for w}
 
 test expand-pins-garbled {a pin without its "?1" fails} -body {
-    agora::expand_line {*agora pair x1 DA=DP DB=?1 DN  GA=?1 INP  GB=?1 INN  S=?1 TAIL  B=?1 VSS  | type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0}
+    agora::expand_line {*agora pair x1 DA=DP DB=?1 DN  GA=?1 INP  GB=?1 INN  S=?1 TAIL  B=?1 VSS  | type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0 ties=auto}
 } -returnCodes error -match glob -result {agora::expand: cannot read the pins 'DA=DP*}
 
 test expand-kind-unknown {an unknown kind fails} -body {
@@ -108,11 +108,11 @@ test expand-line-unreadable {an agora line without "|" fails} -body {
 } -returnCodes error -match glob -result {agora::expand: cannot read *}
 
 test expand-width-text {a width that is not a number fails} -body {
-    agora::expand_line [pair_line {type=nmos w=abc l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0}]
+    agora::expand_line [pair_line {type=nmos w=abc l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0 ties=auto}]
 } -returnCodes error -result {agora::netlist: x1 has w = 'abc', not a number}
 
 test expand-type-unknown {a type that is not nmos or pmos fails} -body {
-    agora::expand_line [pair_line {type=nokit w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0}]
+    agora::expand_line [pair_line {type=nokit w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0 ties=auto}]
 } -returnCodes error -result {agora::netlist: x1 has type = 'nokit', not nmos or pmos}
 
 # SYMBOL ATTRIBUTES
@@ -146,7 +146,7 @@ test expand-device-pin-missing {a device without the pin B fails} -body {
 } -returnCodes error -result {agora::netlist: m1 lacks the pin B}
 
 test expand-pair-pin-missing {a pair without the pin S fails} -body {
-    agora::expand_line {*agora pair x1 DA=?1 DP  DB=?1 DN  GA=?1 INP  GB=?1 INN  B=?1 VSS  | type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0}
+    agora::expand_line {*agora pair x1 DA=?1 DP  DB=?1 DN  GA=?1 INP  GB=?1 INN  B=?1 VSS  | type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0 ties=auto}
 } -returnCodes error -result {agora::netlist: x1 lacks the pin S}
 
 test expand-ring-pin-missing {a ring without the pin TIE fails} -body {
@@ -397,7 +397,7 @@ test expand-pair-centroid-split-off-grid {w that gives off-grid fingers fails fo
 
 # MIRROR
 set mirror_pins {S=?1 VSS  G=?1 IREF  GC=?1 VC  D=?1 IREF,OUT1,OUT2  B=?1 VSS  }
-set mirror_attributes {type nmos w 4 l 2 wc 4 lc 1 ratio 1,4,4 dummies 1 sensitive 0 diode reference}
+set mirror_attributes {type nmos w 4 l 2 wc 4 lc 1 ratio 1,4,4 dummies 1 sensitive 0 diode reference ties auto}
 
 proc mirror_with {args} {
     return "*agora mirror x1 $::mirror_pins| [attribute_text [dict merge $::mirror_attributes $args]]"
@@ -459,7 +459,7 @@ test expand-mirror-dummies-two {two dummies give four fingers per row} -body {
 } -result {{Xx1_DUM VSS VSS VSS VSS sg13_hv_nmos w=8u l=2u ng=4} {Xx1_DUMC VC VC VC VSS sg13_hv_nmos w=6u l=1u ng=4}}
 
 test expand-mirror-continuation {a mirror line folded with "*+" is read whole} -body {
-    set text "*agora mirror x1 $mirror_pins| type=nmos w=4 l=2 wc=4 lc=1 ratio=1,4,4\n*+ dummies=1 sensitive=0 diode=reference"
+    set text "*agora mirror x1 $mirror_pins| type=nmos w=4 l=2 wc=4 lc=1 ratio=1,4,4\n*+ dummies=1 sensitive=0 diode=reference ties=auto"
     lassign [agora::expand $text] count out
     list $count [llength [lsearch -all [split $out \n] X*]]
 } -result {1 20}
@@ -767,7 +767,7 @@ test expand-mimarray-tracks-binary {the binary groups at 1.6 um fill five tracks
 
 # COMMAND
 test expand-command-normal {the command writes the expanded netlist} -body {
-    set source [makeFile [pair_line {type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0}] normal.xschem]
+    set source [makeFile [pair_line {type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0 ties=auto}] normal.xschem]
     set target [file join $folder normal.spice]
     set code [exit_code $source $target]
     list $code [llength [lsearch -all [split [viewFile normal.spice] \n] X*]]
@@ -791,7 +791,7 @@ test expand-command-no-agora {a netlist with no agora line fails} -body {
 } -result {1 0}
 
 test expand-command-bad-line {a netlist with a bad agora line fails} -body {
-    set source [makeFile [pair_line {type=nmos w=? l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0}] unset.xschem]
+    set source [makeFile [pair_line {type=nmos w=? l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0 ties=auto}] unset.xschem]
     set target [file join $folder unset.spice]
     list [exit_code $source $target] [file exists $target]
 } -result {1 0}
@@ -809,7 +809,7 @@ test expand-command-input-unreadable {a folder as netlist gives one line and exi
 } -result [list 1 "expand.tcl: cannot read [file join $folder folder.xschem]: illegal operation on a directory" 0]
 
 test expand-command-output-unwritable {an output in a missing folder gives one line and exit 1} -body {
-    set source [makeFile [pair_line {type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0}] written.xschem]
+    set source [makeFile [pair_line {type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0 ties=auto}] written.xschem]
     command_result $source [file join $folder none written.spice]
 } -result [list 1 "expand.tcl: cannot write [file join $folder none written.spice]: no such file or directory"]
 

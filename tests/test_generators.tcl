@@ -353,7 +353,7 @@ if {[catch {
 
                 test pair-manifest-$type-$pattern-dummies$dummies {the manifest records params, ports and devices} -body {
                     manifest [agora::pair $params]
-                } -result [list pair $params {DA DB GA GB S B} $recorded]
+                } -result [list pair [dict merge $params {ties auto}] {DA DB GA GB S B} $recorded]
             }
         }
     }

@@ -13,8 +13,8 @@ configure -tmpdir $folder
 # HELPERS
 
 set header "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-set pair_attributes "name=x1 type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=1"
-set pair_params {type nmos w 8 l 1 nf 4 pattern interdigitated rows 1 dummies 1 sensitive 1}
+set pair_attributes "name=x1 type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=1 ties=auto"
+set pair_params {type nmos w 8 l 1 nf 4 pattern interdigitated rows 1 dummies 1 sensitive 1 ties auto}
 
 proc schematic {name body} {
     return [makeFile "$::header$body" $name.sch]
@@ -110,7 +110,7 @@ test schematic-attributes-multiline {an attribute block over several lines is re
         "C {agora_pair.sym} 0 0 0 0 {name=x1"
         "type=nmos"
         "w=8 l=1"
-        "nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=1}"
+        "nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=1 ties=auto}"
         "N 0 80 0 120 {lab=VSS}"
         "C {agora_ring.sym} 200 0 0 0 {name=x2 kind=substrate width=0.5}"
     } \n]]
@@ -163,7 +163,7 @@ test schematic-symbol-embedded {an instance with its own copy of the symbol is r
         "v {xschem version=3.4.6 file_version=1.2}" \
         "G {}" \
         "K {type=agora" \
-        "template=\"name=x1 type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0\"" \
+        "template=\"name=x1 type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0 ties=auto\"" \
         "}" \
         "L 4 -60 -60 60 -60 {}" \
         "\]" \
@@ -199,20 +199,20 @@ test instance-params-spice-kept {spice_ignore=false is accepted} -body {
 
 test instance-params-key-missing {a format key left to the template is refused by name} -body {
     agora::instance_params [pair_schematic no_nf \
-        "name=x1 type=nmos w=8 l=1 pattern=interdigitated rows=1 dummies=1 sensitive=1"] x1 agora_pair
+        "name=x1 type=nmos w=8 l=1 pattern=interdigitated rows=1 dummies=1 sensitive=1 ties=auto"] x1 agora_pair
 } -returnCodes error -match glob -result {*does not set 'nf'*}
 
 test instance-params-rows-missing {a pair without rows is refused by name} -body {
     agora::instance_params [pair_schematic no_rows \
-        "name=x1 type=nmos w=8 l=1 nf=4 pattern=interdigitated dummies=1 sensitive=1"] x1 agora_pair
+        "name=x1 type=nmos w=8 l=1 nf=4 pattern=interdigitated dummies=1 sensitive=1 ties=auto"] x1 agora_pair
 } -returnCodes error -match glob -result {*does not set 'rows'*}
 
 test instance-params-mirror {the parameters of a mirror follow the format of agora_mirror.sym} -body {
     agora::instance_params [schematic mirror [join {
         "C {agora_mirror.sym} 0 0 0 0 {name=x4 diode=reference type=pmos w=4 l=2 wc=4 lc=1"
-        "ratio=1,4,4 dummies=1 sensitive=0}"
+        "ratio=1,4,4 dummies=1 ties=2 sensitive=0}"
     } \n]] x4 agora_mirror
-} -result {type pmos w 4 l 2 wc 4 lc 1 ratio 1,4,4 dummies 1 sensitive 0 diode reference}
+} -result {type pmos w 4 l 2 wc 4 lc 1 ratio 1,4,4 dummies 1 sensitive 0 diode reference ties 2}
 
 test instance-params-key-unknown {an attribute that is no parameter is refused by name} -body {
     agora::instance_params [pair_schematic colour "$pair_attributes colour=red"] x1 agora_pair
@@ -233,11 +233,11 @@ test instance-params-symbol-wrong {an instance of another symbol is refused} -bo
 # SYMBOLS
 test symbol-pair-format {the pair format holds rows between pattern and dummies} -body {
     dict get [agora::symbol agora_pair] format
-} -result {type w l nf pattern rows dummies sensitive}
+} -result {type w l nf pattern rows dummies sensitive ties}
 
 test symbol-mirror-format {the mirror format holds the keys that expand.tcl reads} -body {
     dict get [agora::symbol agora_mirror] format
-} -result {type w l wc lc ratio dummies sensitive diode}
+} -result {type w l wc lc ratio dummies sensitive diode ties}
 
 # PROPERTIES
 test properties-quote-open {a quote never closed is refused} -body {

@@ -56,7 +56,7 @@ if {[catch {
 
     test views-schematic-params {the pair of pair_n_in as the schematic gives it} -body {
         set params
-    } -result {type nmos w 8 l 1 nf 4 pattern centroid rows 2 dummies 1 sensitive 1}
+    } -result {type nmos w 8 l 1 nf 4 pattern centroid rows 2 dummies 1 sensitive 1 ties auto}
 
     test views-correct {the pair as drawn agrees with the schematic} -body {
         compare_drawn correct

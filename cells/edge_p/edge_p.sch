@@ -54,8 +54,8 @@ C {lab_pin.sym} 60 0 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 300 120 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 600 120 0 0 {name=l3 lab=VDD}
 C {agora_device.sym} 0 0 0 0 {name=x1 type=pmos w=0.3 l=0.4 nf=1 sensitive=0}
-C {agora_pair.sym} 300 0 0 0 {name=x2 type=pmos w=1.2 l=0.4 nf=4 pattern=centroid rows=2 dummies=0 sensitive=0}
-C {agora_pair.sym} 600 0 0 0 {name=x3 type=pmos w=1.8 l=0.4 nf=6 pattern=interdigitated rows=1 dummies=2 sensitive=0}
+C {agora_pair.sym} 300 0 0 0 {name=x2 type=pmos w=1.2 l=0.4 nf=4 pattern=centroid rows=2 dummies=0 sensitive=0 ties=auto}
+C {agora_pair.sym} 600 0 0 0 {name=x3 type=pmos w=1.8 l=0.4 nf=6 pattern=interdigitated rows=1 dummies=2 sensitive=0 ties=auto}
 C {agora_ring.sym} 850 0 0 0 {name=x4 kind=nwell width=0.5}
 N 990 40 990 120 {lab=VSS}
 N 1130 40 1130 120 {lab=VDD}
@@ -71,6 +71,6 @@ C {lab_pin.sym} 1880 0 0 1 {name=l8 lab=D4A,D4B,D4C}
 C {lab_pin.sym} 1800 -80 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 2180 0 0 1 {name=l10 lab=G5,D5B}
 C {lab_pin.sym} 2100 -80 0 0 {name=l11 lab=VDD}
-C {agora_pair.sym} 1500 0 0 0 {name=x8 type=pmos w=2.4 l=0.4 nf=8 pattern=centroid rows=4 dummies=2 sensitive=0}
-C {agora_mirror.sym} 1800 0 0 0 {name=x9 type=pmos w=0.6 l=0.4 wc=0.6 lc=0.4 ratio=2,1,1 dummies=0 sensitive=0 diode=none}
-C {agora_mirror.sym} 2100 0 0 0 {name=x10 type=pmos w=1 l=0.4 wc=2 lc=3 ratio=3,5 dummies=2 sensitive=0 diode=reference}
+C {agora_pair.sym} 1500 0 0 0 {name=x8 type=pmos w=2.4 l=0.4 nf=8 pattern=centroid rows=4 dummies=2 sensitive=0 ties=auto}
+C {agora_mirror.sym} 1800 0 0 0 {name=x9 type=pmos w=0.6 l=0.4 wc=0.6 lc=0.4 ratio=2,1,1 dummies=0 sensitive=0 diode=none ties=auto}
+C {agora_mirror.sym} 2100 0 0 0 {name=x10 type=pmos w=1 l=0.4 wc=2 lc=3 ratio=3,5 dummies=2 sensitive=0 diode=reference ties=auto}

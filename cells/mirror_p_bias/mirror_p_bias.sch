@@ -20,6 +20,6 @@ C {iopin.sym} 0 120 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 340 120 0 0 {name=p6 lab=VSS}
 C {lab_pin.sym} 140 0 0 1 {name=l1 lab=IREF,OUT1,OUT2}
 C {lab_pin.sym} 0 -120 0 0 {name=l2 lab=VDD}
-C {agora_mirror.sym} 0 0 0 0 {name=x1 type=pmos w=8 l=2 wc=8 lc=1 ratio=1,4,4 dummies=1 sensitive=1 diode=reference}
+C {agora_mirror.sym} 0 0 0 0 {name=x1 type=pmos w=8 l=2 wc=8 lc=1 ratio=1,4,4 dummies=1 sensitive=1 diode=reference ties=auto}
 C {agora_ring.sym} 200 0 0 0 {name=x2 kind=nwell width=0.5}
 C {agora_ring.sym} 340 0 0 0 {name=x3 kind=substrate width=0.5}

@@ -20,6 +20,6 @@ C {iopin.sym} 140 30 0 0 {name=p4 lab=DN}
 C {iopin.sym} 0 -120 0 0 {name=p5 lab=TAIL}
 C {iopin.sym} 0 120 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 340 120 0 0 {name=p7 lab=VSS}
-C {agora_pair.sym} 0 0 0 0 {name=x1 type=pmos w=8 l=1 nf=4 pattern=centroid rows=2 dummies=1 sensitive=1}
+C {agora_pair.sym} 0 0 0 0 {name=x1 type=pmos w=8 l=1 nf=4 pattern=centroid rows=2 dummies=1 sensitive=1 ties=auto}
 C {agora_ring.sym} 200 0 0 0 {name=x2 kind=nwell width=0.5}
 C {agora_ring.sym} 340 0 0 0 {name=x3 kind=substrate width=0.5}

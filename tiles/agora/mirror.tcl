@@ -368,39 +368,26 @@ proc agora::mirror {given} {
         {dummies count:0 =}
         {sensitive flag =}
         {diode choice:none,reference =}
+        {ties ties =}
     } $given]
     set counts [mirror_ratio [dict get $params ratio]]
     set wf [device_checks mirror [dict merge $params {nf 2}]]
     set wfc [device_checks mirror [dict merge $params {nf 2}] wc lc]
     set dummies [dict get $params dummies]
     set diode [expr {[dict get $params diode] eq "reference"}]
-
-    # A long ratio goes into the name as its count and checksum.
-    set head "agora_mirror_[dict get $params type]"
-    foreach key {w l wc lc} {
-        append head "_$key[name_number [dict get $params $key]]"
-    }
-    set tail "_d$dummies"
-    if {$diode} {
-        append tail "_ref"
-    }
-    if {[dict get $params sensitive]} {
-        append tail "_sensitive"
-    }
-    set list [join $counts x]
-    set name "${head}_r$list$tail"
-    if {[string length $name] > $::agora::rule::name_most} {
-        set name "${head}_r[llength $counts]b[format %08x [zlib crc32 $list]]$tail"
-    }
-    if {![open_cell $name]} {
-        return $name
-    }
-
     set type [dict get $params type]
     set l [to_nm mirror l [dict get $params l]]
     set lc [to_nm mirror lc [dict get $params lc]]
     set order [mirror_order $counts]
-    set pitch [mirror_draw $type $wf $l $wfc $lc $order $dummies $diode]
+    set geometry [mirror_geometry $type $wf $l $wfc $lc $order $dummies]
+    set boundaries [mirror_ties $params $geometry $order]
+
+    set name [mirror_name $params $counts [llength $boundaries]]
+    if {![open_cell $name]} {
+        return $name
+    }
+    set drawn [mirror_draw $geometry $order $dummies $diode $boundaries]
+    set pitch [dict get $drawn pitch]
 
     set tags [expr {[dict get $params sensitive] ? "sensitive" : ""}]
     set model [dict get $::agora::models $type]
@@ -424,10 +411,101 @@ proc agora::mirror {given} {
     }
     set devices [collect mirror $meant]
     set bbox [close_cell $name]
+    set ties [ties_record [dict get $params ties] $boundaries [dict get $drawn ties] \
+        [dict get $drawn pieces] [dict get $drawn rows] [lmap value $bbox {expr {round($value * 1000)}}] \
+        [dict get $geometry tie_extra]]
     write_views $name mirror $params $ports $devices $bbox \
         [dict merge [centroids] [net_summary] \
-            [dict create order $order offsets [mirror_offsets $pitch] pitch $pitch]]
+            [dict create order $order offsets [mirror_offsets $pitch] pitch $pitch ties $ties]]
     return $name
+}
+
+# A long ratio goes into the name as its count and checksum.
+proc agora::mirror_name {params counts tie_count} {
+    set head "agora_mirror_[dict get $params type]"
+    foreach key {w l wc lc} {
+        append head "_$key[name_number [dict get $params $key]]"
+    }
+    set tail "_d[dict get $params dummies]"
+    if {[dict get $params diode] eq "reference"} {
+        append tail "_ref"
+    }
+    if {[dict get $params sensitive]} {
+        append tail "_sensitive"
+    }
+    if {$tie_count > 0} {
+        append tail "_t$tie_count"
+    }
+    set list [join $counts x]
+    set name "${head}_r$list$tail"
+    if {[string length $name] > $::agora::rule::name_most} {
+        set name "${head}_r[llength $counts]b[format %08x [zlib crc32 $list]]$tail"
+    }
+    return $name
+}
+
+# MIRROR GEOMETRY
+#
+# Sizes that both the tie plan and the drawing take (nm): the unit pitch,
+# the source strip, the cascode island, the gap that a tie column needs
+# beside the islands, and the heights of the two rows and the bus levels.
+proc agora::mirror_geometry {type wf l wfc lc order dummies} {
+    namespace upvar ::agora::rule inner_strip inner end_strip end bus_clear clear bus bus \
+        bus_pitch pitch metal1_column column_width metal1_enclosure m1_enclosure \
+        island_space island_space metal1_space m1_space gate_extension extension
+    set island [expr {2 * $lc + 2 * $end + $inner}]
+    set unit_pitch [expr {max(2 * $l + 2 * $inner, $island + $island_space)}]
+    set source_strip [expr {$unit_pitch - 2 * $l - $inner}]
+
+    # The islands of the units beside a tie reach past the ends of the
+    # mirror row when the cascodes are longer, and the tie keeps its space
+    # from them too.
+    set overhang [expr {$lc - $l - $dummies * ($l + $source_strip)}]
+    set tie_extra [expr {2 * max(0, $overhang)}]
+
+    set source_level [expr {$wf + $clear}]
+    set dummy_top [expr {[lindex [gate_contact above 0 $wf 0] 1] + $m1_enclosure}]
+    set jog_bottom [expr {max($source_level + $bus, $dummy_top) + $m1_space}]
+    set jog_top [expr {$jog_bottom + $column_width}]
+    set lowest [expr {$jog_top + $m1_space}]
+    set branches [llength [lsort -unique $order]]
+    set upper_y [expr {$lowest + ($branches - 1) * $pitch + $bus + max($clear, $extension)}]
+    set bottom [expr {[lindex [gate_contact below 0 $wf 0] 0] - $m1_enclosure}]
+    set top [expr {[lindex [gate_contact above $upper_y $wfc 0] 1] + $m1_enclosure}]
+    return [dict create type $type wf $wf l $l wfc $wfc lc $lc island $island unit_pitch $unit_pitch \
+        source_strip $source_strip tie_extra $tie_extra source_level $source_level jog_bottom $jog_bottom \
+        jog_top $jog_top lowest $lowest upper_y $upper_y bottom $bottom top $top]
+}
+
+# Unit boundaries of the inner ties of a mirror, each branch keeping its
+# centroid.
+proc agora::mirror_ties {params geometry order} {
+    namespace upvar ::agora::rule nwell_enclosure well tie_finger_least least end_strip end
+    set groups {}
+    set position 0
+    foreach branch $order {
+        dict lappend groups $branch $position
+        incr position
+    }
+    dict with geometry {}
+    set d [dict get $params dummies]
+    set ends [expr {2 * $end + (2 * $d - 1) * $source_strip + 2 * $d * $l}]
+    set margin [expr {$type eq "pmos" ? $well : 0}]
+    set rows [list [list 0 $wf] [list $upper_y [expr {$upper_y + $wfc}]]]
+    set box_y [list [expr {min($bottom, -$margin)}] [expr {max($top, $upper_y + $wfc + $margin)}]]
+    set model [list ::agora::mirror_ties_model $unit_pitch $ends $tie_extra $rows $box_y]
+    set boundaries [ties_plan mirror [dict get $params ties] [llength $order] $groups $model]
+    if {[llength $boundaries] && min($wf, $wfc) < $least} {
+        fail mirror "parameters 'w' and 'wc' give fingers of [um $wf] um and [um $wfc] um, and inner ties\
+            need [um $least] um"
+    }
+    return $boundaries
+}
+
+proc agora::mirror_ties_model {pitch ends extra rows box_y counts} {
+    set pieces [ties_model $counts $pitch $ends $extra]
+    lassign $box_y y1 y2
+    return [list $pieces $rows [list 0 $y1 [lindex $pieces end 1] $y2] $extra]
 }
 
 # Centroid offset of each branch's mirror fingers from the centre of all
@@ -450,51 +528,75 @@ proc agora::mirror_offsets {pitch} {
     return $result
 }
 
-# Paints both rows and their wiring. Returns the unit pitch (um).
-proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
-    namespace upvar ::agora::rule inner_strip inner end_strip end bus_clear clear \
-        bus bus bus_pitch pitch via via metal1_column column_width metal1_enclosure m1_enclosure \
-        diff_enclosure enclosure island_space island_space nwell_enclosure well \
-        track track metal2_least_length m2_least metal1_space m1_space gate_extension extension
-    set island [expr {2 * $lc + 2 * $end + $inner}]
-    set unit_pitch [expr {max(2 * $l + 2 * $inner, $island + $island_space)}]
-    set source_strip [expr {$unit_pitch - 2 * $l - $inner}]
+# Paints both rows, their wiring and the inner ties. Returns the unit pitch
+# (um), the tie record, and the pieces and rows of the drawing.
+proc agora::mirror_draw {geometry order dummies diode boundaries} {
+    set type [dict get $geometry type]
     set branches [lsort -integer -unique $order]
+    set lower [mirror_lower $geometry $order $dummies $boundaries]
+    set units [dict get $lower units]
+    set levels [mirror_levels $geometry $order]
+    mirror_sources $geometry $lower
+    set cascodes [mirror_cascodes $geometry $lower $order $units $dummies $levels $diode]
+    set g_strap [dict get $lower g_strap]
+    mirror_drains $branches [dict get $cascodes reach] $levels $diode $g_strap
 
-    # mirror row
-    set fingers [lrepeat $dummies {DUM S top}]
-    set strips [lrepeat [expr {$dummies + 1}] S]
+    # inner ties across both rows, joined on their B lines
+    dict with geometry {}
+    set extents [list [list 0 [expr {$upper_y + $wfc}] [list [expr {$wf / 2}]]]]
+    set ties [tie_columns $type [dict get $lower row ties] $extents $bottom $top]
+
+    if {$type eq "pmos"} {
+        namespace upvar ::agora::rule nwell_enclosure well
+        lassign [dict get $lower row box] x0 - x1
+        set islands [dict get $cascodes islands]
+        set left [tcl::mathfunc::min $x0 {*}[lmap box $islands {lindex $box 0}]]
+        set right [tcl::mathfunc::max $x1 {*}[lmap box $islands {lindex $box 2}]]
+        rect nwell [expr {$left - $well}] [expr {min($bottom, -$well)}] \
+            [expr {$right + $well}] [expr {max($top, $upper_y + $wfc + $well)}]
+    }
+    set rows [list [list 0 $wf] [list $upper_y [expr {$upper_y + $wfc}]]]
+    return [dict create pitch [um $unit_pitch] ties $ties pieces [dict get $lower row pieces] rows $rows]
+}
+
+# Mirror row in pieces between the ties, each unit two fingers around its
+# drain, dummies at the ends of every piece, and the G strap below.
+proc agora::mirror_lower {geometry order dummies boundaries} {
+    namespace upvar ::agora::rule inner_strip inner
+    dict with geometry {}
     set units {}
     set seen {}
     foreach branch $order {
         dict incr seen $branch
-        set unit ${branch}_[dict get $seen $branch]
-        lappend units $unit
-        lappend fingers [list M$unit G 0] [list M$unit G 0]
-        lappend strips m$unit S
+        lappend units ${branch}_[dict get $seen $branch]
     }
-    lappend fingers {*}[lrepeat $dummies {DUM S top}]
-    lappend strips {*}[lrepeat $dummies S]
-    set widths {}
-    foreach net [lrange $strips 1 end-1] {
-        lappend widths [expr {$net eq "S" ? $source_strip : $inner}]
+    set pieces {}
+    foreach piece [ties_split $units $boundaries] {
+        set fingers [lrepeat $dummies {DUM S top}]
+        set strips [lrepeat [expr {$dummies + 1}] S]
+        foreach unit $piece {
+            lappend fingers [list M$unit G 0] [list M$unit G 0]
+            lappend strips m$unit S
+        }
+        lappend fingers {*}[lrepeat $dummies {DUM S top}]
+        lappend strips {*}[lrepeat $dummies S]
+        set widths [lmap net [lrange $strips 1 end-1] {expr {$net eq "S" ? $source_strip : $inner}}]
+        lappend pieces [list $fingers $strips $widths]
     }
-    set lower [fingers $type $wf $l $fingers $strips 0 0 below 0 $widths]
-    lassign [dict get $lower box] x0 y0 x1 y1
-    set unit_gates [lmap gate [dict get $lower gates] {lindex $gate 1}]
-    set g_strap [strap G {*}[strap_span $unit_gates] [gate_contact below $y0 $wf 0]]
+    set row [finger_pieces $type $wf $l $pieces 0 0 below 0 $tie_extra]
+    set unit_gates [lmap gate [dict get $row gates] {lindex $gate 1}]
+    set g_strap [strap G {*}[strap_span $unit_gates] [gate_contact below 0 $wf 0]]
     pin G metal1 {*}$g_strap
+    return [dict create row $row units $units g_strap $g_strap]
+}
 
-    # levels between the rows
-    set source_level [expr {$y1 + $clear}]
-    set dummy_top [expr {[lindex [gate_contact above $y0 $wf 0] 1] + $m1_enclosure}]
-    set jog_bottom [expr {max($source_level + $bus, $dummy_top) + $m1_space}]
-    set jog_top [expr {$jog_bottom + $column_width}]
-    set lowest [expr {$jog_top + $m1_space}]
-
-    # Branches without a twin take the lowest levels and twins the ones above
-    # in neighbouring pairs, so that every other bus lies above both twins or
-    # below both, and neither twin alone faces the source bus.
+# Drain bus level of each branch. Branches without a twin take the lowest
+# levels and twins the ones above in neighbouring pairs, so that every other
+# bus lies above both twins or below both, and neither twin alone faces the
+# source bus.
+proc agora::mirror_levels {geometry order} {
+    namespace upvar ::agora::rule bus_pitch pitch
+    set branches [lsort -integer -unique $order]
     set counts [lmap branch $branches {llength [lsearch -all -exact $order $branch]}]
     set twin {}
     foreach {first second} [mirror_twins $counts] {
@@ -515,30 +617,40 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
     set levels {}
     set index 0
     foreach branch $stack {
-        dict set levels $branch [expr {$lowest + $index * $pitch}]
+        dict set levels $branch [expr {[dict get $geometry lowest] + $index * $pitch}]
         incr index
     }
+    return $levels
+}
 
-    # The cascode poly ends above the top bus, which would otherwise cross
-    # the gates of every unit it spans.
-    set upper_y [expr {$lowest + ($index - 1) * $pitch + $bus + max($clear, $extension)}]
-
-    # source bus
+# Source columns up to the source bus, and the mirror drains up to their jogs.
+proc agora::mirror_sources {geometry lower} {
+    namespace upvar ::agora::rule bus bus diff_enclosure enclosure metal1_enclosure m1_enclosure
+    dict with geometry {}
+    set row [dict get $lower row]
     set reach {}
-    foreach net $strips x [dict get $lower strips] {
+    foreach net [dict get $row nets] x [dict get $row strips] {
         if {$net eq "S"} {
-            column S $x [expr {$y0 + $enclosure - $m1_enclosure}] [expr {$source_level + $bus}]
+            column S $x [expr {$enclosure - $m1_enclosure}] [expr {$source_level + $bus}]
             via1 S $x [expr {$source_level + $bus / 2}]
             lappend reach $x
         } else {
-            column $net $x [expr {$y0 + $enclosure - $m1_enclosure}] $jog_top
+            column $net $x [expr {$enclosure - $m1_enclosure}] $jog_top
         }
     }
-    set source_bus [bus_over S $reach $source_level]
-    pin S metal2 {*}$source_bus
+    pin S metal2 {*}[bus_over S $reach $source_level]
+}
 
-    # cascode islands over the units, dummy islands beyond
-    set drains [lmap net $strips x [dict get $lower strips] {
+# Cascode islands over the units, each joined to its mirror drain by a
+# Metal1 jog, and dummy islands beyond, tied to GC. The cascode poly ends
+# above the top bus, which would otherwise cross the gates of every unit it
+# spans. Returns the drain columns by branch and the island boxes.
+proc agora::mirror_cascodes {geometry lower order units dummies levels diode} {
+    namespace upvar ::agora::rule inner_strip inner end_strip end bus bus metal1_column column_width \
+        metal1_enclosure m1_enclosure diff_enclosure enclosure island_space island_space
+    dict with geometry {}
+    set row [dict get $lower row]
+    set drains [lmap net [dict get $row nets] x [dict get $row strips] {
         if {[string match m* $net]} {list $net $x} else continue
     }]
     set gc_gates {}
@@ -549,9 +661,9 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
         lassign $item net x
         set drain [expr {$diode && $branch == 0 ? "G" : "D$branch"}]
         set left [expr {$x - $inner / 2 - $lc - $end}]
-        set row [fingers $type $wfc $lc [lrepeat 2 [list C$unit GC 0]] [list $net $drain $net] \
+        set island [fingers $type $wfc $lc [lrepeat 2 [list C$unit GC 0]] [list $net $drain $net] \
             $left $upper_y above]
-        lassign [dict get $row strips] source_left drain_x source_right
+        lassign [dict get $island strips] source_left drain_x source_right
         foreach xs [list $source_left $source_right] {
             column $net $xs $jog_bottom $top_cover
         }
@@ -561,27 +673,32 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
         column $drain $drain_x $level $top_cover
         via1 $drain $drain_x [expr {$level + $bus / 2}]
         dict lappend drain_reach $branch $drain_x
-        lappend gc_gates {*}[lmap gate [dict get $row gates] {lindex $gate 1}]
-        lappend islands [dict get $row box]
+        lappend gc_gates {*}[lmap gate [dict get $island gates] {lindex $gate 1}]
+        lappend islands [dict get $island box]
     }
     set outer [list [lindex $islands 0 0] [lindex $islands end 2]]
     if {$dummies > 0} {
         set span [expr {2 * $end + $dummies * $lc + ($dummies - 1) * $inner}]
         foreach left [list [expr {[lindex $outer 0] - $island_space - $span}] [expr {[lindex $outer 1] + $island_space}]] {
-            set row [fingers $type $wfc $lc [lrepeat $dummies {DUMC GC 0}] \
+            set island [fingers $type $wfc $lc [lrepeat $dummies {DUMC GC 0}] \
                 [lrepeat [expr {$dummies + 1}] GC] $left $upper_y above]
             set strap_bottom [lindex [gate_contact above $upper_y $wfc 0] 0]
-            foreach xs [dict get $row strips] {
+            foreach xs [dict get $island strips] {
                 column GC $xs [expr {$upper_y + $enclosure - $m1_enclosure}] $strap_bottom
             }
-            lappend gc_gates {*}[lmap gate [dict get $row gates] {lindex $gate 1}] {*}[dict get $row strips]
-            lappend islands [dict get $row box]
+            lappend gc_gates {*}[lmap gate [dict get $island gates] {lindex $gate 1}] {*}[dict get $island strips]
+            lappend islands [dict get $island box]
         }
     }
     set gc_strap [strap GC {*}[strap_span $gc_gates] [gate_contact above $upper_y $wfc 0]]
     pin GC metal1 {*}$gc_strap
+    return [dict create reach $drain_reach islands $islands]
+}
 
-    # drain buses
+# Drain buses of the branches, and with a diode reference its drain bus down
+# to the G strap on Metal3.
+proc agora::mirror_drains {branches drain_reach levels diode g_strap} {
+    namespace upvar ::agora::rule bus bus via via track track metal2_least_length m2_least
     foreach branch $branches {
         set xs [dict get $drain_reach $branch]
         set drain [expr {$diode && $branch == 0 ? "G" : "D$branch"}]
@@ -590,29 +707,18 @@ proc agora::mirror_draw {type wf l wfc lc order dummies diode} {
             pin D$branch metal2 {*}$box
         }
     }
-
-    # diode: reference drain bus down to the G strap
-    if {$diode} {
-        set x [lindex [dict get $drain_reach 0] 0]
-        set y_bus [expr {[dict get $levels 0] + $bus / 2}]
-        lassign $g_strap - strap_bottom - strap_top
-        set y_strap [expr {($strap_bottom + $strap_top) / 2}]
-        via1 G $x $y_strap
-        wire G metal2 [expr {$x - $bus / 2}] [expr {$y_strap - $m2_least / 2}] [expr {$x + $bus / 2}] [expr {$y_strap + $m2_least / 2}]
-        foreach y [list $y_strap $y_bus] {
-            via2 G $x $y
-        }
-        wire G metal3 [expr {$x - $track / 2}] [expr {$y_strap - $via / 2 - 50}] \
-            [expr {$x + $track / 2}] [expr {$y_bus + $via / 2 + 50}]
+    if {!$diode} {
+        return
     }
-
-    if {$type eq "pmos"} {
-        set top [lindex [gate_contact above $upper_y $wfc 0] 1]
-        set bottom [lindex [gate_contact below $y0 $wf 0] 0]
-        set left [tcl::mathfunc::min $x0 {*}[lmap box $islands {lindex $box 0}]]
-        set right [tcl::mathfunc::max $x1 {*}[lmap box $islands {lindex $box 2}]]
-        rect nwell [expr {$left - $well}] [expr {min($bottom - $m1_enclosure, $y0 - $well)}] \
-            [expr {$right + $well}] [expr {max($top + $m1_enclosure, $upper_y + $wfc + $well)}]
+    set x [lindex [dict get $drain_reach 0] 0]
+    set y_bus [expr {[dict get $levels 0] + $bus / 2}]
+    lassign $g_strap - strap_bottom - strap_top
+    set y_strap [expr {($strap_bottom + $strap_top) / 2}]
+    via1 G $x $y_strap
+    wire G metal2 [expr {$x - $bus / 2}] [expr {$y_strap - $m2_least / 2}] [expr {$x + $bus / 2}] [expr {$y_strap + $m2_least / 2}]
+    foreach y [list $y_strap $y_bus] {
+        via2 G $x $y
     }
-    return [um $unit_pitch]
+    wire G metal3 [expr {$x - $track / 2}] [expr {$y_strap - $via / 2 - 50}] \
+        [expr {$x + $track / 2}] [expr {$y_bus + $via / 2 + 50}]
 }

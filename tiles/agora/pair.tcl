@@ -82,14 +82,60 @@ proc agora::pair {given} {
         {rows count:1 =}
         {dummies count:0 =}
         {sensitive flag =}
+        {ties ties =}
     } $given]
+    pair_checks $params
+    set wf [device_checks pair $params]
+    set type [dict get $params type]
+    set l [to_nm pair l [dict get $params l]]
+    set pattern [dict get $params pattern]
+    set rows [dict get $params rows]
+    set dummies [dict get $params dummies]
+    set plan [pair_plan $pattern [expr {[dict get $params nf] / 2}] $rows]
+    set boundaries [pair_ties $params $wf $l $plan]
+
+    set name "[device_name agora_pair $params]_d$dummies"
+    if {$pattern eq "centroid"} {
+        append name "_cc$rows"
+    }
+    if {[llength $boundaries]} {
+        append name "_t[llength $boundaries]"
+    }
+    if {![open_cell $name]} {
+        return $name
+    }
+
+    if {$pattern eq "interdigitated"} {
+        set drawn [pair_single $type $wf $l [lindex $plan 0] $dummies $boundaries]
+    } else {
+        set drawn [pair_stacked $type $wf $l $plan $dummies $boundaries]
+    }
+    if {$type eq "pmos"} {
+        rect nwell {*}[dict get $drawn box]
+    }
+
+    set tags [expr {[dict get $params sensitive] ? "sensitive" : ""}]
+    set model [dict get $::agora::models $type]
+    set meant [list [list A $model DA GA S B $tags] [list B $model DB GB S B $tags]]
+    if {$dummies > 0} {
+        lappend meant [list DUM $model S S S B dummy]
+    }
+    set devices [collect pair $meant]
+    set bbox [close_cell $name]
+    set ties [ties_record [dict get $params ties] $boundaries [dict get $drawn ties] \
+        [dict get $drawn pieces] [dict get $drawn rows] [lmap value $bbox {expr {round($value * 1000)}}]]
+    write_views $name pair $params {DA DB GA GB S B} $devices $bbox \
+        [dict merge [centroids] [net_summary] [dict create ties $ties]]
+    return $name
+}
+
+proc agora::pair_checks {params} {
     set nf [dict get $params nf]
     set rows [dict get $params rows]
-    set pattern [dict get $params pattern]
     if {$nf % 2} {
         fail pair "parameter 'nf' = $nf must be even, because fingers pair up around a drain"
     }
-    if {$pattern eq "interdigitated"} {
+    if {[dict get $params pattern] eq "interdigitated"} {
         if {$rows != 1} {
             fail pair "parameter 'rows' = $rows must be 1 with pattern interdigitated, which draws one row"
         }
@@ -104,38 +150,47 @@ proc agora::pair {given} {
             fail pair "parameter 'nf' = $nf must be a multiple of 2 x rows = [expr {2 * $rows}] with pattern centroid"
         }
     }
-    set wf [device_checks pair $params]
-    set name "[device_name agora_pair $params]_d[dict get $params dummies]"
-    if {$pattern eq "centroid"} {
-        append name "_cc$rows"
-    }
-    if {![open_cell $name]} {
-        return $name
-    }
+}
 
-    set type [dict get $params type]
-    set l [to_nm pair l [dict get $params l]]
-    set plan [pair_plan $pattern [expr {$nf / 2}] $rows]
-    if {$pattern eq "interdigitated"} {
-        set box [pair_single $type $wf $l [lindex $plan 0] [dict get $params dummies]]
+# Unit boundaries of the inner ties of a pair. The model lays the rows of
+# the plan out as the drawing does, with every tie adding a gap and a piece
+# adding its end strips and dummies.
+proc agora::pair_ties {params wf l plan} {
+    namespace upvar ::agora::rule inner_strip inner tie_finger_least least
+    set request [dict get $params ties]
+    set groups {}
+    foreach row $plan {
+        set position 0
+        foreach side $row {
+            dict lappend groups $side $position
+            incr position
+        }
+    }
+    set pitch [expr {2 * ($l + $inner)}]
+    set ends [expr {300 + [dict get $params dummies] * $pitch}]
+    if {[dict get $params pattern] eq "interdigitated"} {
+        set margin [pair_single_margin]
+        if {[dict get $params type] eq "pmos"} {
+            set margin [expr {max($margin, $::agora::rule::nwell_enclosure)}]
+        }
+        set rows [list [list 0 $wf]]
+        set box_y [list [expr {-$margin}] [expr {$wf + $margin}]]
     } else {
-        set box [pair_stacked $type $wf $l $plan [dict get $params dummies]]
+        set rows [lmap y [pair_row_heights $wf [llength $plan]] {list $y [expr {$y + $wf}]}]
+        set box_y [list 0 [expr {[lindex $rows end 1] + [pair_region]}]]
     }
-    if {$type eq "pmos"} {
-        rect nwell {*}$box
+    set model [list ::agora::pair_ties_model $pitch $ends $rows $box_y]
+    set boundaries [ties_plan pair $request [llength [lindex $plan 0]] $groups $model]
+    if {[llength $boundaries] && $wf < $least} {
+        fail pair "parameter 'w' gives [um $wf] um a finger, below the [um $least] um that inner ties need"
     }
+    return $boundaries
+}
 
-    set tags [expr {[dict get $params sensitive] ? "sensitive" : ""}]
-    set model [dict get $::agora::models $type]
-    set meant [list [list A $model DA GA S B $tags] [list B $model DB GB S B $tags]]
-    if {[dict get $params dummies] > 0} {
-        lappend meant [list DUM $model S S S B dummy]
-    }
-    set devices [collect pair $meant]
-    set bbox [close_cell $name]
-    write_views $name pair $params {DA DB GA GB S B} $devices $bbox \
-        [dict merge [centroids] [net_summary]]
-    return $name
+proc agora::pair_ties_model {pitch ends rows box_y counts} {
+    set pieces [ties_model $counts $pitch $ends]
+    lassign $box_y y1 y2
+    return [list $pieces $rows [list 0 $y1 [lindex $pieces end 1] $y2]]
 }
 
 # Fingers and strips of one row of units, dummies at both ends.
@@ -157,22 +212,21 @@ proc agora::pair_row {sides dummies depths} {
 # B exchanged maps it onto itself. The gates of A run up past the buses DA
 # and S to the GA strap and those of B down past DB and S to the GB strap.
 # The dummies next to A are tied below and those next to B above, away from
-# the poly that runs out beside them. Returns the n-well box.
-proc agora::pair_single {type wf l sides dummies} {
+# the poly that runs out beside them. Inner ties split the row at the
+# boundaries. Returns the n-well box, the tie record, and the pieces and
+# rows of the drawing.
+proc agora::pair_single {type wf l sides dummies boundaries} {
     namespace upvar ::agora::rule bus_pitch pitch bus bus gate_extension extension \
-        metal1_space m1_space metal1_enclosure m1_enclosure diff_enclosure enclosure \
-        poly_contact_activ clear row_pitch row_pitch contact contact nwell_enclosure well
-
-    # The drain buses keep off the poly ends of the other device, and the
-    # straps lie a whole number of gate rows out, past the ends of the S
-    # columns.
+        metal1_enclosure m1_enclosure diff_enclosure enclosure nwell_enclosure well
     set near [expr {$extension + 20}]
-    set far [expr {$near + $pitch + $bus}]
-    set depth [expr {int(ceil(($far + $m1_space + $m1_enclosure - $clear) / double($row_pitch)))}]
+    set depth [pair_single_depth]
 
-    lassign [pair_row $sides $dummies {A 0 B 0}] fingers strips
-    set fingers [pair_single_fingers $fingers $depth]
-    set row [fingers $type $wf $l $fingers $strips 0 0 below]
+    set pieces {}
+    foreach piece [ties_split $sides $boundaries] {
+        lassign [pair_row $piece $dummies {A 0 B 0}] fingers strips
+        lappend pieces [list [pair_single_fingers $fingers $depth] $strips {}]
+    }
+    set row [finger_pieces $type $wf $l $pieces 0 0 below]
     lassign [dict get $row box] x0 y0 x1 y1
 
     # gate straps
@@ -220,8 +274,28 @@ proc agora::pair_single {type wf l sides dummies} {
 
     set bottom [lindex $straps 1 1]
     set top [lindex $straps 0 3]
-    return [list [expr {$x0 - $well}] [expr {min($bottom, $y0 - $well)}] \
+    set extents [list [list $y0 $y1 [list [expr {($y0 + $y1) / 2}]]]]
+    set ties [tie_columns $type [dict get $row ties] $extents $bottom $top]
+    set box [list [expr {$x0 - $well}] [expr {min($bottom, $y0 - $well)}] \
         [expr {$x1 + $well}] [expr {max($top, $y1 + $well)}]]
+    return [dict create box $box ties $ties pieces [dict get $row pieces] rows [list [list $y0 $y1]]]
+}
+
+# Gate rows out from the diffusion to the straps of the interdigitated row:
+# the drain buses keep off the poly ends of the other device, and the straps
+# lie past the ends of the S columns.
+proc agora::pair_single_depth {} {
+    namespace upvar ::agora::rule bus_pitch pitch bus bus gate_extension extension \
+        metal1_space m1_space metal1_enclosure m1_enclosure poly_contact_activ clear row_pitch row_pitch
+    set far [expr {$extension + 20 + $pitch + $bus}]
+    return [expr {int(ceil(($far + $m1_space + $m1_enclosure - $clear) / double($row_pitch)))}]
+}
+
+# From the diffusion to the outer edge of a strap of the interdigitated row.
+proc agora::pair_single_margin {} {
+    namespace upvar ::agora::rule poly_contact_activ clear row_pitch row_pitch contact contact \
+        metal1_enclosure m1_enclosure
+    return [expr {$clear + [pair_single_depth] * $row_pitch + $contact + $m1_enclosure}]
 }
 
 # Finger specs of the interdigitated row: gates of A above, of B below, each
@@ -245,20 +319,38 @@ proc agora::pair_single_fingers {fingers depth} {
     return $result
 }
 
-# Centroid rows, stacked in pairs. Returns the n-well box.
-proc agora::pair_stacked {type wf l plan dummies} {
-    namespace upvar ::agora::rule bus_clear clear bus_pitch pitch bus bus via via \
-        diff_enclosure enclosure metal1_enclosure metal1_enclosure nwell_enclosure well \
-        metal1_column column_width link_gap gap strap_gap strap_gap \
-        poly_contact_activ poly_contact_activ row_pitch row_pitch contact contact track track
-    set region [expr {$poly_contact_activ + $row_pitch + $contact + $metal1_enclosure}]
+# Gate region below or above a row of a centroid pair, both straps and the
+# poly contact clearance.
+proc agora::pair_region {} {
+    namespace upvar ::agora::rule poly_contact_activ clear row_pitch row_pitch contact contact \
+        metal1_enclosure m1_enclosure
+    return [expr {$clear + $row_pitch + $contact + $m1_enclosure}]
+}
+
+# Bottom of the diffusion of each row of a centroid pair: five buses between
+# the rows of a pair, two gate regions and the strap gap between pairs.
+proc agora::pair_row_heights {wf rows} {
+    namespace upvar ::agora::rule bus_clear clear bus_pitch pitch bus bus strap_gap strap_gap
+    set region [pair_region]
     set middle [expr {2 * $clear + 4 * $pitch + $bus}]
+    set heights {}
+    set y $region
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend heights $y
+        incr y [expr {$r % 2 ? $wf + 2 * $region + $strap_gap : $wf + $middle}]
+    }
+    return $heights
+}
+
+# Centroid rows, stacked in pairs, and inner ties at the boundaries. Returns
+# the n-well box, the tie record, and the pieces and rows of the drawing.
+proc agora::pair_stacked {type wf l plan dummies boundaries} {
+    namespace upvar ::agora::rule nwell_enclosure well
+    set region [pair_region]
 
     # rows
-    set y [expr {$region}]
     set drawn {}
-    set r 0
-    foreach sides $plan {
+    foreach sides $plan y [pair_row_heights $wf [llength $plan]] r [lsearch -all $plan *] {
         if {$r % 2 == 0} {
             set side below
             set depths {A 0 B 1}
@@ -266,19 +358,41 @@ proc agora::pair_stacked {type wf l plan dummies} {
             set side above
             set depths {B 0 A 1}
         }
-        lassign [pair_row $sides $dummies $depths] fingers strips
-        lappend drawn [list [fingers $type $wf $l $fingers $strips 0 $y $side 1] $side $strips]
-        if {$r % 2 == 0} {
-            incr y [expr {$wf + $middle}]
-        } else {
-            incr y [expr {$wf + 2 * $region + $strap_gap}]
-        }
-        incr r
+        set pieces [lmap piece [ties_split $sides $boundaries] {
+            concat [pair_row $piece $dummies $depths] [list {}]
+        }]
+        lappend drawn [list [finger_pieces $type $wf $l $pieces 0 $y $side 1] $side]
     }
     lassign [dict get [lindex $drawn 0 0] box] x0 - x1
+    lassign [pair_stacked_straps $drawn $wf] left right
 
-    # gate straps, GA out to the left link and GB to the right, each over the
-    # whole row
+    # columns and buses between the rows of each pair
+    set buses_all {}
+    set extents {}
+    foreach {lower upper} $drawn {
+        lappend buses_all [pair_middle $lower $upper $dummies [expr {![llength $buses_all]}]]
+        set y0 [lindex [dict get [lindex $lower 0] box] 1]
+        set y1 [lindex [dict get [lindex $upper 0] box] 3]
+        lappend extents [list $y0 $y1 [list [expr {$y0 + $wf / 2}] [expr {$y1 - $wf / 2}]]]
+    }
+    if {[llength $buses_all] > 1} {
+        pair_bus_links $buses_all $left $right
+    }
+
+    set bottom [expr {[lindex [dict get [lindex $drawn 0 0] box] 1] - $region}]
+    set top [expr {[lindex [dict get [lindex $drawn end 0] box] 3] + $region}]
+    set ties [tie_columns $type [dict get [lindex $drawn 0 0] ties] $extents $bottom $top]
+    set box [list [expr {min($left, $x0 - $well)}] $bottom [expr {max($right, $x1 + $well)}] $top]
+    set rows [lmap item $drawn {lmap index {1 3} {lindex [dict get [lindex $item 0] box] $index}}]
+    return [dict create box $box ties $ties pieces [dict get [lindex $drawn 0 0] pieces] rows $rows]
+}
+
+# Gate straps of the centroid rows, GA out to the left link and GB to the
+# right, each over the whole row. Returns the x of both links.
+proc agora::pair_stacked_straps {drawn wf} {
+    namespace upvar ::agora::rule diff_enclosure enclosure metal1_enclosure metal1_enclosure \
+        metal1_column column_width link_gap gap
+    lassign [dict get [lindex $drawn 0 0] box] x0 - x1
     set left [expr {$x0 + $enclosure - $metal1_enclosure - $gap - $column_width}]
     set right [expr {$x1 - $enclosure + $metal1_enclosure + $gap + $column_width}]
     set ends {}
@@ -299,69 +413,62 @@ proc agora::pair_stacked {type wf l plan dummies} {
         set top [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 3}]]
         wire $net metal1 $x $bottom [expr {$x + $column_width}] $top
     }
+    return [list $left $right]
+}
 
-    # columns and buses between the rows of each pair
-    set pair 0
-    set buses_all {}
-    foreach {lower upper} $drawn {
-        set row_lower [lindex $lower 0]
-        set base [expr {[lindex [dict get $row_lower box] 3] + $clear}]
-        set levels {}
-        foreach key {DA.below DB.below S DA.above DB.above} index {0 1 2 3 4} {
-            dict set levels $key [expr {$base + $index * $pitch}]
-        }
-        set reach {}
-        foreach item [list $lower $upper] {
-            lassign $item row side strips
-            lassign [dict get $row box] - y0 - y1
-            foreach net $strips x [dict get $row strips] {
-                set key [expr {$net eq "S" ? "S" : "$net.$side"}]
-                set level [dict get $levels $key]
-                if {$side eq "below"} {
-                    column $net $x [expr {$y0 + $enclosure - $metal1_enclosure}] [expr {$level + $bus}]
-                } else {
-                    column $net $x $level [expr {$y1 - $enclosure + $metal1_enclosure}]
-                }
-                via1 $net $x [expr {$level + $bus / 2}]
-                dict lappend reach $net $x
-            }
-        }
-
-        # drain buses over every unit, joined on Metal3 at the outer sources
-        set sources [lindex [dict get $row_lower strips] $dummies]
-        set sources [list $sources [lindex [dict get $row_lower strips] end-$dummies]]
-        set buses {}
-        foreach key {DA.below DB.below DA.above DB.above} {
-            set net [lindex [split $key .] 0]
-            dict set buses $key [bus_over $net $sources [dict get $levels $key]]
-        }
-        dict set buses S [bus_over S [dict get $reach S] [dict get $levels S]]
-        foreach net {DA DB} x $sources {
-            set y1_jumper [expr {[dict get $levels $net.below] + ($bus - $via) / 2 - 50}]
-            set y2_jumper [expr {[dict get $levels $net.above] + ($bus + $via) / 2 + 50}]
-            wire $net metal3 [expr {$x - $track / 2}] $y1_jumper [expr {$x + $track / 2}] $y2_jumper
-            foreach side {below above} {
-                set y [expr {[dict get $levels $net.$side] + $bus / 2}]
-                via2 $net $x $y
-            }
-        }
-        if {$pair == 0} {
-            foreach key {DA.below DB.below S} {
-                pin [lindex [split $key .] 0] metal2 {*}[dict get $buses $key]
-            }
-        }
-        lappend buses_all [dict create DA [dict get $buses DA.below] DB [dict get $buses DB.above] \
-            S [dict get $buses S]]
-        incr pair
+# Columns and the five buses between the rows of one pair of rows, the
+# drains joined on Metal3 at the outer sources, pins on the first pair.
+# Returns the buses that link stacked pairs.
+proc agora::pair_middle {lower upper dummies first} {
+    namespace upvar ::agora::rule bus_clear clear bus_pitch pitch bus bus via via \
+        diff_enclosure enclosure metal1_enclosure metal1_enclosure track track
+    set row_lower [lindex $lower 0]
+    set base [expr {[lindex [dict get $row_lower box] 3] + $clear}]
+    set levels {}
+    foreach key {DA.below DB.below S DA.above DB.above} index {0 1 2 3 4} {
+        dict set levels $key [expr {$base + $index * $pitch}]
     }
-    if {[llength $buses_all] > 1} {
-        pair_bus_links $buses_all $left $right
+    set reach {}
+    foreach item [list $lower $upper] {
+        lassign $item row side
+        lassign [dict get $row box] - y0 - y1
+        foreach net [dict get $row nets] x [dict get $row strips] {
+            set key [expr {$net eq "S" ? "S" : "$net.$side"}]
+            set level [dict get $levels $key]
+            if {$side eq "below"} {
+                column $net $x [expr {$y0 + $enclosure - $metal1_enclosure}] [expr {$level + $bus}]
+            } else {
+                column $net $x $level [expr {$y1 - $enclosure + $metal1_enclosure}]
+            }
+            via1 $net $x [expr {$level + $bus / 2}]
+            dict lappend reach $net $x
+        }
     }
 
-    set bottom [lindex [dict get [lindex $drawn 0 0] box] 1]
-    set top [lindex [dict get [lindex $drawn end 0] box] 3]
-    return [list [expr {min($left, $x0 - $well)}] [expr {$bottom - $region}] \
-        [expr {max($right, $x1 + $well)}] [expr {$top + $region}]]
+    # drain buses over every unit, joined on Metal3 at the outer sources
+    set strips [dict get $row_lower strips]
+    set sources [list [lindex $strips $dummies] [lindex $strips end-$dummies]]
+    set buses {}
+    foreach key {DA.below DB.below DA.above DB.above} {
+        set net [lindex [split $key .] 0]
+        dict set buses $key [bus_over $net $sources [dict get $levels $key]]
+    }
+    dict set buses S [bus_over S [dict get $reach S] [dict get $levels S]]
+    foreach net {DA DB} x $sources {
+        set y1_jumper [expr {[dict get $levels $net.below] + ($bus - $via) / 2 - 50}]
+        set y2_jumper [expr {[dict get $levels $net.above] + ($bus + $via) / 2 + 50}]
+        wire $net metal3 [expr {$x - $track / 2}] $y1_jumper [expr {$x + $track / 2}] $y2_jumper
+        foreach side {below above} {
+            set y [expr {[dict get $levels $net.$side] + $bus / 2}]
+            via2 $net $x $y
+        }
+    }
+    if {$first} {
+        foreach key {DA.below DB.below S} {
+            pin [lindex [split $key .] 0] metal2 {*}[dict get $buses $key]
+        }
+    }
+    return [dict create DA [dict get $buses DA.below] DB [dict get $buses DB.above] S [dict get $buses S]]
 }
 
 # Buses of stacked row pairs joined on Metal3 outside the gate links: DA on

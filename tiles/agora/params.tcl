@@ -87,6 +87,13 @@ proc agora::check_value {generator key kind value} {
                 fail $generator "parameter '$key' must be at least $least, not $value"
             }
         }
+        ties {
+            if {$value ne "auto"} {
+                if {![regexp {^(0|[1-9][0-9]*)$} $value]} {
+                    fail $generator "parameter '$key' must be auto or a whole number of tie columns, not '$value'"
+                }
+            }
+        }
         flag {
             if {![string is boolean -strict $value]} {
                 fail $generator "parameter '$key' must be 0 or 1, not '$value'"

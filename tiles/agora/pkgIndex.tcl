@@ -4,6 +4,7 @@ package ifneeded agora 0.1 [list apply {{dir} {
     source [file join $dir views.tcl]
     source [file join $dir matching.tcl]
     source [file join $dir paint.tcl]
+    source [file join $dir ties.tcl]
     source [file join $dir device.tcl]
     source [file join $dir pair.tcl]
     source [file join $dir mirror.tcl]

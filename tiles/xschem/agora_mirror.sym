@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=agora
-format="*agora mirror @name S=@@S G=@@G GC=@@GC D=@@D B=@@B | type=@type w=@w l=@l wc=@wc lc=@lc ratio=@ratio dummies=@dummies sensitive=@sensitive diode=@diode"
-template="name=x1 type=nmos w=4 l=2 wc=4 lc=1 ratio=1,4 dummies=1 sensitive=0 diode=reference"
+format="*agora mirror @name S=@@S G=@@G GC=@@GC D=@@D B=@@B | type=@type w=@w l=@l wc=@wc lc=@lc ratio=@ratio dummies=@dummies sensitive=@sensitive diode=@diode ties=@ties"
+template="name=x1 type=nmos w=4 l=2 wc=4 lc=1 ratio=1,4 dummies=1 sensitive=0 diode=reference ties=auto"
 }
 V {}
 S {}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=agora
-format="*agora pair @name DA=@@DA DB=@@DB GA=@@GA GB=@@GB S=@@S B=@@B | type=@type w=@w l=@l nf=@nf pattern=@pattern rows=@rows dummies=@dummies sensitive=@sensitive"
-template="name=x1 type=nmos w=8 l=1 nf=4 pattern=centroid rows=2 dummies=1 sensitive=0"
+format="*agora pair @name DA=@@DA DB=@@DB GA=@@GA GB=@@GB S=@@S B=@@B | type=@type w=@w l=@l nf=@nf pattern=@pattern rows=@rows dummies=@dummies sensitive=@sensitive ties=@ties"
+template="name=x1 type=nmos w=8 l=1 nf=4 pattern=centroid rows=2 dummies=1 sensitive=0 ties=auto"
 }
 V {}
 S {}

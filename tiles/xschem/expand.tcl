@@ -9,8 +9,8 @@ namespace eval agora {
     }
     variable symbol_keys {
         device {type w l nf sensitive}
-        pair {type w l nf pattern rows dummies sensitive}
-        mirror {type w l wc lc ratio dummies sensitive diode}
+        pair {type w l nf pattern rows dummies sensitive ties}
+        mirror {type w l wc lc ratio dummies sensitive diode ties}
         ring {kind width}
         mimarray {w l groups rings pitch}
         route {layer width length spacing shield_width below above direction}
@@ -157,6 +157,11 @@ proc agora::attributes {kind name nets params} {
             below - above {set value [choice $name $key $value {0 1}]}
             direction {set value [choice $name $key $value {horizontal vertical}]}
             nf - rows - dummies {set value [count $name $key $value]}
+            ties {
+                if {$value ne "auto"} {
+                    set value [count $name $key $value]
+                }
+            }
             pattern {set value [choice $name $key $value {interdigitated centroid}]}
             ratio {set value [ratio $name $value]}
             diode {set value [choice $name $key $value {none reference}]}
