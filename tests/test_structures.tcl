@@ -115,12 +115,105 @@ if {[catch {
         string map {GA GB GB GA DA DB DB DA} $net
     }
 
+    # value under a key, or the default where the key is absent
+    proc lookup {values key {default {}}} {
+        if {[dict exists $values $key]} {
+            return [dict get $values $key]
+        }
+        return $default
+    }
+
+    # length and cuts per layer
+    proc wiring_problems {nets a b} {
+        set problems {}
+        foreach field {length cuts} {
+            set values_a [dict get $nets $a $field]
+            set values_b [dict get $nets $b $field]
+            foreach layer [lsort -unique [concat [dict keys $values_a] [dict keys $values_b]]] {
+                set value_a [lookup $values_a $layer 0]
+                set value_b [lookup $values_b $layer 0]
+                if {abs($value_a - $value_b) > 1e-6} {
+                    lappend problems "$a has $field $value_a on $layer and $b $value_b"
+                }
+            }
+        }
+        return $problems
+    }
+
+    # crossings of every other net, with A and B swapped on the side of b
+    proc crossing_problems {crossings a b} {
+        set problems {}
+        set over_a [lookup $crossings $a]
+        set over_b [lookup $crossings $b]
+        set others [concat [dict keys $over_a] [lmap net [dict keys $over_b] {swap $net}]]
+        foreach other [lsort -unique $others] {
+            set count_a [lookup $over_a $other 0]
+            set twin [swap $other]
+            set count_b [lookup $over_b $twin 0]
+            if {$count_a != $count_b} {
+                lappend problems "$a crosses $other $count_a times and $b crosses $twin $count_b times"
+            }
+        }
+        return $problems
+    }
+
+    # facing runs by "other layer space", the other net swapped on the side of b
+    proc facing_problems {facing a b} {
+        set problems {}
+        set runs_a [lookup $facing $a]
+        set runs_b [lookup $facing $b]
+        set sides [concat [dict keys $runs_a] \
+            [lmap side [dict keys $runs_b] {lreplace $side 0 0 [swap [lindex $side 0]]}]]
+        foreach side [lsort -unique $sides] {
+            lassign $side other layer space
+            set twin [list [swap $other] $layer $space]
+            set run_a [lookup $runs_a $side 0]
+            set run_b [lookup $runs_b $twin 0]
+            if {abs($run_a - $run_b) > 1e-6} {
+                lappend problems [format "%s faces %s on %s at %s um over %.3f um and %s faces %s over %.3f um" \
+                    $a $other $layer $space $run_a $b [lindex $twin 0] $run_b]
+            }
+        }
+        return $problems
+    }
+
+    # overlap areas by other net and "layer other_layer", swapped as above
+    proc overlap_problems {overlaps a b} {
+        set problems {}
+        set by_a [lookup $overlaps $a]
+        set by_b [lookup $overlaps $b]
+        set others [concat [dict keys $by_a] [lmap net [dict keys $by_b] {swap $net}]]
+        foreach other [lsort -unique $others] {
+            set twin [swap $other]
+            set areas_a [lookup $by_a $other]
+            set areas_b [lookup $by_b $twin]
+            foreach layers [lsort -unique [concat [dict keys $areas_a] [dict keys $areas_b]]] {
+                lassign $layers layer other_layer
+                set area_a [lookup $areas_a $layers 0]
+                set area_b [lookup $areas_b $layers 0]
+                if {abs($area_a - $area_b) > 1e-6} {
+                    lappend problems [format "%s on %s overlaps %s on %s by %.6f um2 and %s overlaps %s by %.6f um2" \
+                        $a $layer $other $other_layer $area_a $b $twin $area_b]
+                }
+            }
+        }
+        return $problems
+    }
+
     # GA against GB and DA against DB: length and cuts per layer, and the
-    # crossings of every other net with the roles of A and B swapped
+    # crossings, facing runs and overlaps of every other net with the roles
+    # of A and B swapped
     proc balance_problems {summary} {
+        set problems {}
+        foreach key {facing overlaps} {
+            if {![dict exists $summary $key]} {
+                lappend problems "the summary has no $key"
+            }
+        }
         set nets [dict get $summary nets]
         set crossings [dict get $summary crossings]
-        set problems {}
+        set facing [lookup $summary facing]
+        set overlaps [lookup $summary overlaps]
         foreach {a b} {GA GB DA DB} {
             foreach net [list $a $b] {
                 if {![dict exists $nets $net]} {
@@ -128,34 +221,8 @@ if {[catch {
                 }
             }
             if {![dict exists $nets $a] || ![dict exists $nets $b]} continue
-            foreach field {length cuts} {
-                set values_a [dict get $nets $a $field]
-                set values_b [dict get $nets $b $field]
-                foreach layer [lsort -unique [concat [dict keys $values_a] [dict keys $values_b]]] {
-                    set value_a 0
-                    set value_b 0
-                    if {[dict exists $values_a $layer]} {
-                        set value_a [dict get $values_a $layer]
-                    }
-                    if {[dict exists $values_b $layer]} {
-                        set value_b [dict get $values_b $layer]
-                    }
-                    if {abs($value_a - $value_b) > 1e-6} {
-                        lappend problems "$a has $field $value_a on $layer and $b $value_b"
-                    }
-                }
-            }
-            set over_a [expr {[dict exists $crossings $a] ? [dict get $crossings $a] : {}}]
-            set over_b [expr {[dict exists $crossings $b] ? [dict get $crossings $b] : {}}]
-            set others [concat [dict keys $over_a] [lmap net [dict keys $over_b] {swap $net}]]
-            foreach other [lsort -unique $others] {
-                set count_a [expr {[dict exists $over_a $other] ? [dict get $over_a $other] : 0}]
-                set twin [swap $other]
-                set count_b [expr {[dict exists $over_b $twin] ? [dict get $over_b $twin] : 0}]
-                if {$count_a != $count_b} {
-                    lappend problems "$a crosses $other $count_a times and $b crosses $twin $count_b times"
-                }
-            }
+            lappend problems {*}[wiring_problems $nets $a $b] {*}[crossing_problems $crossings $a $b] \
+                {*}[facing_problems $facing $a $b] {*}[overlap_problems $overlaps $a $b]
         }
         return $problems
     }
@@ -872,6 +939,52 @@ if {[catch {
         dict get [summary {{GA metal1 0 0 100 100} {S metal2 100 0 200 100}}] crossings
     } -result {}
 
+    # FACING RUNS AND OVERLAPS
+    # The window is three least spaces: 540 nm on Metal1, 630 nm on Metal2.
+    test facing-metal1-window {GB at the window below GA} -body {
+        dict get [summary {{GA metal1 0 0 1000 200} {GB metal1 0 740 1000 940}}] facing
+    } -result {GA {{GB metal1 0.540} 1.000} GB {{GA metal1 0.540} 1.000}}
+
+    test facing-metal1-past {GB 5 nm past the window} -body {
+        dict get [summary {{GA metal1 0 0 1000 200} {GB metal1 0 745 1000 945}}] facing
+    } -result {}
+
+    test facing-metal2-window {DA at the window beside S, over half its length} -body {
+        dict get [summary {{S metal2 0 0 1000 300} {DA metal2 500 930 1500 1230}}] facing
+    } -result {DA {{S metal2 0.630} 0.500} S {{DA metal2 0.630} 0.500}}
+
+    test facing-metal2-past {DA 5 nm past the window} -body {
+        dict get [summary {{S metal2 0 0 1000 300} {DA metal2 500 935 1500 1235}}] facing
+    } -result {}
+
+    test facing-diagonal {apart along both axes} -body {
+        dict get [summary {{GA metal1 0 0 100 100} {GB metal1 200 200 300 300}}] facing
+    } -result {}
+
+    test facing-spaces {two shapes of GB at two spaces from GA} -body {
+        dict get [summary {{GA metal1 0 0 1000 200} {GB metal1 0 400 300 600} {GB metal1 500 450 1000 650}}] facing
+    } -result {GA {{GB metal1 0.200} 0.300 {GB metal1 0.250} 0.500} GB {{GA metal1 0.200} 0.300 {GA metal1 0.250} 0.500}}
+
+    test facing-summed {two shapes of GB at one space from GA} -body {
+        dict get [summary {{GA metal1 0 0 1000 200} {GB metal1 0 400 300 600} {GB metal1 500 400 1000 600}}] facing
+    } -result {GA {{GB metal1 0.200} 0.800} GB {{GA metal1 0.200} 0.800}}
+
+    test facing-layer-unknown {a layer without a least space stops the summary} -body {
+        summary {{S metal1 0 0 1000 200} {S topmetal1 0 0 2000 2000}}
+    } -returnCodes error -result {agora: no least space for topmetal1, so the edges that face each other on it cannot be measured}
+
+    test overlap-area {two nets overlapping on different layers} -body {
+        dict get [summary {{GA metal1 0 0 100 100} {S metal2 50 50 150 150}}] overlaps
+    } -result {GA {S {{metal1 metal2} 0.002500}} S {GA {{metal2 metal1} 0.002500}}}
+
+    test overlap-summed {two shapes of S over one of GA} -body {
+        dict get [summary {{GA metal1 0 0 1000 200} {S metal2 0 0 100 300} {S metal2 500 100 700 300}}] overlaps
+    } -result {GA {S {{metal1 metal2} 0.040000}} S {GA {{metal2 metal1} 0.040000}}}
+
+    test overlap-abutting {two nets that only abut on different layers} -body {
+        dict get [summary {{GA metal1 0 0 100 100} {S metal2 100 0 200 100}}] overlaps
+    } -result {}
+
     # BALANCE CHECK ON HAND-MADE SHAPES
     # Straps GA and GB, buses DA and DB, each net with a poly stub over a bus.
     set straps {
@@ -907,19 +1020,61 @@ if {[catch {
 
     test balance-hand-ga-crosses {S crosses GA only} -body {
         balance_problems [summary [concat $straps {{S poly 100 -50 200 250}}]]
-    } -result {{GA crosses S 1 times and GB crosses S 0 times}}
+    } -result {{GA crosses S 1 times and GB crosses S 0 times} {GA on metal1 overlaps S on poly by 0.020000 um2 and GB overlaps S by 0.000000 um2}}
 
     test balance-hand-gb-crosses {S crosses GB only} -body {
         balance_problems [summary [concat $straps {{S poly 100 350 200 650}}]]
-    } -result {{GA crosses S 0 times and GB crosses S 1 times}}
+    } -result {{GA crosses S 0 times and GB crosses S 1 times} {GA on metal1 overlaps S on poly by 0.000000 um2 and GB overlaps S by 0.020000 um2}}
 
     test balance-hand-same-bus {GA and GB both over DA} -body {
         balance_problems [summary [concat $straps {{GA poly 100 1050 200 1250} {GB poly 300 1050 400 1250}}]]
-    } -result {{GA crosses DA 1 times and GB crosses DB 0 times} {GA crosses DB 0 times and GB crosses DA 1 times} {DA crosses GA 1 times and DB crosses GB 0 times} {DA crosses GB 1 times and DB crosses GA 0 times}}
+    } -result {{GA crosses DA 1 times and GB crosses DB 0 times} {GA crosses DB 0 times and GB crosses DA 1 times} {GA on poly overlaps DA on metal2 by 0.020000 um2 and GB overlaps DB by 0.000000 um2} {GA on poly overlaps DB on metal2 by 0.000000 um2 and GB overlaps DA by 0.020000 um2} {DA crosses GA 1 times and DB crosses GB 0 times} {DA crosses GB 1 times and DB crosses GA 0 times} {DA on metal2 overlaps GA on poly by 0.020000 um2 and DB overlaps GB by 0.000000 um2} {DA on metal2 overlaps GB on poly by 0.020000 um2 and DB overlaps GA by 0.000000 um2}}
 
     test balance-hand-net-missing {no DB at all} -body {
         balance_problems [summary [lrange $straps 0 2]]
     } -result {{no net DB}}
+
+    test balance-hand-ga-faces {S faces GA only} -body {
+        balance_problems [summary [concat $straps {{S metal1 0 -400 1000 -200}}]]
+    } -result {{GA faces S on metal1 at 0.200 um over 1.000 um and GB faces S over 0.000 um}}
+
+    test balance-hand-gb-faces {S faces GB only} -body {
+        balance_problems [summary [concat $straps {{S metal1 0 800 1000 1000}}]]
+    } -result {{GA faces S on metal1 at 0.200 um over 0.000 um and GB faces S over 1.000 um}}
+
+    test balance-hand-facing-space {S faces GA at 0.2 um and GB at 0.25 um} -body {
+        balance_problems [summary [concat $straps {{S metal1 0 -400 1000 -200} {S metal1 0 850 1000 950}}]]
+    } -result {{GA faces S on metal1 at 0.200 um over 1.000 um and GB faces S over 0.000 um} {GA faces S on metal1 at 0.250 um over 0.000 um and GB faces S over 1.000 um}}
+
+    # One Metal3 crossing of S over each bus, the one over DA wider.
+    test balance-hand-da-overlaps {S over more of DA than of DB} -body {
+        balance_problems [summary [concat $straps {{S metal3 100 950 300 1350} {S metal3 600 1450 700 1850}}]]
+    } -result {{DA on metal2 overlaps S on metal3 by 0.060000 um2 and DB overlaps S by 0.030000 um2}}
+
+    test balance-hand-db-overlaps {S over more of DB than of DA} -body {
+        balance_problems [summary [concat $straps {{S metal3 100 950 200 1350} {S metal3 600 1450 800 1850}}]]
+    } -result {{DA on metal2 overlaps S on metal3 by 0.030000 um2 and DB overlaps S by 0.060000 um2}}
+
+    test balance-hand-keys-missing {a summary written before facing and overlaps} -body {
+        balance_problems [dict remove [summary $straps] facing overlaps]
+    } -result {{the summary has no facing} {the summary has no overlaps}}
+
+    # LANDED INTERDIGITATED PAIR
+    # Written by the script beside it from the generator that placed both
+    # gate straps below the row: lengths, cuts and crossings balance, but the
+    # GA strap alone runs beside the columns.
+    set landed [file join $root tests cases pair_balance interdigitated_landed.manifest]
+
+    test landed-generated {the manifest names the script that wrote it} -body {
+        set channel [open $landed]
+        set first [gets $channel]
+        close $channel
+        list [lindex $first 0] [lindex $first 1 1]
+    } -result {generated tests/cases/pair_balance/interdigitated_landed.tcl}
+
+    test balance-landed-interdigitated {GA alone faces the DA, DB and S columns on Metal1} -body {
+        balance_problems [agora::read_manifest $landed]
+    } -result {{GA faces DA on metal1 at 0.220 um over 0.520 um and GB faces DB over 0.000 um} {GA faces DB on metal1 at 0.220 um over 0.520 um and GB faces DA over 0.000 um} {GA faces S on metal1 at 0.220 um over 0.780 um and GB faces S over 0.000 um} {DA faces GA on metal1 at 0.220 um over 0.520 um and DB faces GB over 0.000 um} {DA faces GB on metal1 at 0.220 um over 0.000 um and DB faces GA over 0.520 um}}
 
     # TOTALS
     set failed $tcltest::numTests(Failed)

@@ -174,10 +174,28 @@ proc agora::overlap {a b} {
     return [expr {$x1 < $u2 && $u1 < $x2 && $y1 < $v2 && $v1 < $y2}]
 }
 
-# Wire length (um) by layer, contacts and vias of each net, and the shapes of
-# other nets that each net crosses on another layer. Shapes of two nets that
-# touch on one layer are a short, and stop the drawing.
-proc agora::net_summary {} {
+# LEAST SPACES OF ROUTED LAYERS (nm)
+# Metal1 takes metal1_space (M1.b) of mirror.tcl.
+
+namespace eval agora::rule {
+    variable poly_space 180           ;# Gat.b
+    variable metal_space 210          ;# Mn.b, Metal2 to Metal5
+}
+
+proc agora::least_space {layer} {
+    namespace upvar ::agora::rule poly_space poly metal1_space metal1 metal_space metal
+    switch -- $layer {
+        poly {return $poly}
+        metal1 {return $metal1}
+        metal2 - metal3 - metal4 - metal5 {return $metal}
+    }
+    error "agora: no least space for $layer, so the edges that face each other on it cannot be measured"
+}
+
+# NET SUMMARY
+
+# Wire length (um) by layer and the contacts and vias of each net.
+proc agora::net_lengths {} {
     variable wires
     variable cuts
     set lengths {}
@@ -202,33 +220,80 @@ proc agora::net_summary {} {
         lassign $key net layer
         dict set nets $net cuts $layer $count
     }
+    return $nets
+}
 
+# Wire length (um) by layer, contacts and vias of each net, and for every
+# pair of shapes of two nets: on one layer the run of the edges that face
+# each other within three least spaces (facing, um by "other layer space"),
+# on two layers the crossing and its area (overlaps, um2 by other net and
+# "layer other_layer"). Shapes of two nets that touch on one layer are a
+# short, and stop the drawing.
+proc agora::net_summary {} {
+    variable wires
+    set windows {}
+    foreach layer [lsort -unique [lmap shape $wires {lindex $shape 1}]] {
+        dict set windows $layer [expr {3 * [least_space $layer]}]
+    }
+
+    # wires only, every cut lies inside wires of its own net
     set crossings {}
+    set runs {}
+    set areas {}
     set count [llength $wires]
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $wires $i] net layer
-        set box [lrange [lindex $wires $i] 2 5]
+        lassign [lindex $wires $i] net layer x1 y1 x2 y2
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $wires $j] other other_layer
+            lassign [lindex $wires $j] other other_layer u1 v1 u2 v2
             if {$other eq $net} continue
-            set other_box [lrange [lindex $wires $j] 2 5]
-            if {$layer eq $other_layer} {
-                lassign $box x1 y1 x2 y2
-                if {[overlap [list [expr {$x1 - 1}] [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]] $other_box]} {
-                    error "agora: $net and $other touch on $layer at [lmap value $box {um $value}]"
+
+            # two layers: crossing and its area
+            if {$layer ne $other_layer} {
+                if {$x1 < $u2 && $u1 < $x2 && $y1 < $v2 && $v1 < $y2} {
+                    dict incr crossings "$net $other"
+                    dict incr crossings "$other $net"
+                    set area [expr {(min($x2, $u2) - max($x1, $u1)) * (min($y2, $v2) - max($y1, $v1))}]
+                    dict incr areas [list $net $other [list $layer $other_layer]] $area
+                    dict incr areas [list $other $net [list $other_layer $layer]] $area
                 }
                 continue
             }
-            if {[overlap $box $other_box]} {
-                dict incr crossings "$net $other"
-                dict incr crossings "$other $net"
+
+            # one layer: short, or facing along one axis
+            set gap_x [expr {$u1 - $x2 > $x1 - $u2 ? $u1 - $x2 : $x1 - $u2}]
+            set gap_y [expr {$v1 - $y2 > $y1 - $v2 ? $v1 - $y2 : $y1 - $v2}]
+            if {$gap_x < 1 && $gap_y < 1} {
+                error "agora: $net and $other touch on $layer at [lmap value [list $x1 $y1 $x2 $y2] {um $value}]"
             }
+            set window [dict get $windows $layer]
+            if {$gap_x > 0 && $gap_x <= $window && $gap_y < 0} {
+                set space $gap_x
+                set run [expr {min($y2, $v2) - max($y1, $v1)}]
+            } elseif {$gap_y > 0 && $gap_y <= $window && $gap_x < 0} {
+                set space $gap_y
+                set run [expr {min($x2, $u2) - max($x1, $u1)}]
+            } else {
+                continue
+            }
+            dict incr runs [list $net [list $other $layer [um $space]]] $run
+            dict incr runs [list $other [list $net $layer [um $space]]] $run
         }
     }
+
     set by_net {}
     dict for {key count} $crossings {
         lassign $key net other
         dict set by_net $net $other $count
     }
-    return [dict create nets $nets crossings $by_net]
+    set facing {}
+    foreach key [lsort [dict keys $runs]] {
+        lassign $key net side
+        dict set facing $net $side [um [dict get $runs $key]]
+    }
+    set overlaps {}
+    foreach key [lsort [dict keys $areas]] {
+        lassign $key net other layers
+        dict set overlaps $net $other $layers [format %.6f [expr {[dict get $areas $key] / 1e6}]]
+    }
+    return [dict create nets [net_lengths] crossings $by_net facing $facing overlaps $overlaps]
 }
