@@ -1,7 +1,10 @@
+import os
+import re
 import sys
 from pathlib import Path
 
-from spice import BenchError, bench_main, cell_entry, capacitors, netlist_body, read_figures, simulate
+from spice import (BenchError, bench_main, cell_entry, capacitors, netlist_body, read_figures, read_subcircuit,
+                   simulate)
 
 # cell: device type, ports
 CELLS = {
@@ -11,6 +14,16 @@ CELLS = {
 DRAINS = ("DP", "DN")
 GATES = ("INP", "INN")
 NETS = DRAINS + GATES
+
+# edge cell: numbers of the pairs it places, each on the ports DA<k> DB<k> GA<k> GB<k> S<k>
+EDGE_CELLS = {
+    "edge_n": (1, 2, 3),
+    "edge_p": (1, 2, 3),
+}
+EDGE_DRAINS = ("DA", "DB")
+EDGE_GATES = ("GA", "GB")
+SUPPLIES = ("VSS", "VDD")
+
 FREQUENCY = 1e6  # Hz
 
 # DC levels (V) away from the source rail: VSS for NMOS, VDD for PMOS. The
@@ -28,9 +41,9 @@ def subcircuit(netlist, cell):
 
 
 # capacitance touching each net, names compared as SPICE does, case aside
-def net_capacitances(found, cell):
+def net_capacitances(found, cell, nets=NETS):
     sums = {}
-    for net in NETS:
+    for net in nets:
         touching = [value for _, first, second, value in found if net.lower() in (first.lower(), second.lower())]
         if not touching:
             raise BenchError(f"no capacitor of {cell} touches {net}")
@@ -107,8 +120,102 @@ def report(result):
         print(f"c_{net.lower()}_total_ff = {result['totals'][net] * 1e15:.4f}")
 
 
+# EDGE PAIRS
+def edge_pair(arguments):
+    cell = arguments[0]
+    numbers = cell_entry(EDGE_CELLS, cell)
+    listed = ", ".join(str(number) for number in numbers)
+    if len(arguments) != 2:
+        raise BenchError(f"give {cell} and the number of one of its pairs, {listed}")
+    if not re.fullmatch(r"[0-9]+", arguments[1]):
+        raise BenchError(f"the pair number '{arguments[1]}' of {cell} is not a whole number")
+    number = int(arguments[1])
+    if number not in numbers:
+        raise BenchError(f"{cell} has no pair {number}; it has {listed}")
+    return cell, number
+
+
+# port stem: port of pair k
+def pair_ports(number):
+    return {stem: f"{stem}{number}" for stem in EDGE_DRAINS + EDGE_GATES + ("S",)}
+
+
+def edge_subcircuit(netlist, cell, number):
+    ports, body = read_subcircuit(netlist, cell)
+    missing = [port for port in pair_ports(number).values() if port not in ports]
+    if missing:
+        raise BenchError(f"{cell} has no port {', '.join(missing)} of pair {number}")
+    return body
+
+
+# For each net, the capacitance to nets outside the given ones, and the
+# outside net it faces most (None without any), the first by name on a tie.
+def outside(found, nets, inside):
+    inside = {net.lower() for net in inside}
+    result = {}
+    for net in nets:
+        faced = {}
+        for _, first, second, value in found:
+            if net.lower() == first.lower():
+                other = second
+            elif net.lower() == second.lower():
+                other = first
+            else:
+                continue
+            if other.lower() not in inside:
+                name, total = faced.get(other.lower(), (other, 0.0))
+                faced[other.lower()] = (name, total + value)
+        largest = max(sorted(faced), key=lambda key: faced[key][1], default=None)
+        result[net] = {"sum": sum(total for _, total in faced.values()),
+                       "net": faced[largest][0] if largest is not None else None,
+                       "value": faced[largest][1] if largest is not None else 0.0}
+    return result
+
+
+def edge_run(netlist, cell, number):
+    ports = pair_ports(number)
+    found = capacitors(edge_subcircuit(netlist, cell, number), cell)
+    nets = [ports[stem] for stem in EDGE_DRAINS + EDGE_GATES]
+    sums = net_capacitances(found, cell, nets)
+    return {"ports": ports, "sums": sums, "outside": outside(found, nets, list(ports.values()) + list(SUPPLIES)),
+            "drain": mismatch(*(sums[ports[stem]] for stem in EDGE_DRAINS)),
+            "gate": mismatch(*(sums[ports[stem]] for stem in EDGE_GATES))}
+
+
+# Name each neighbour on a line without '=', since signoff takes any line of
+# the form name = word for a figure without value.
+def edge_report(result):
+    ports = result["ports"]
+    stems = EDGE_DRAINS + EDGE_GATES
+    for stem in stems:
+        print(f"c_{stem.lower()}_ff = {result['sums'][ports[stem]] * 1e15:.4f}")
+    print(f"drain_pct = {result['drain']:.4f}")
+    print(f"gate_pct = {result['gate']:.4f}")
+    for stem in stems:
+        faced = result["outside"][ports[stem]]
+        print(f"c_{stem.lower()}_outside_ff = {faced['sum'] * 1e15:.4f}")
+        largest = f"{faced['net']}, {faced['value'] * 1e15:.4f} fF" if faced["net"] else "none"
+        print(f"neighbour of {ports[stem]}: {largest}")
+
+
+def edge_main(arguments):
+    try:
+        cell, number = edge_pair(arguments)
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not netlist:
+            raise BenchError("SIGNOFF_NETLIST not set")
+        result = edge_run(netlist, cell, number)
+    except BenchError as error:
+        print(f"pair_balance: {error}")
+        return 1
+    edge_report(result)
+    return 0
+
+
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments and arguments[0] in EDGE_CELLS:
+        return edge_main(arguments)
     return bench_main("pair_balance", arguments, CELLS, run, report)
 
 

@@ -100,8 +100,8 @@ def supply():
 
 
 # EXTRACTED NETLIST
-# subcircuit lines, continuations joined
-def netlist_body(netlist, cell, ports):
+# ports and lines of a subcircuit, continuations joined
+def read_subcircuit(netlist, cell):
     try:
         text = Path(netlist).read_text()
     except OSError as error:
@@ -112,23 +112,29 @@ def netlist_body(netlist, cell, ports):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    body = None
+    ports = None
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if body is None:
+        if ports is None:
             if words[0].lower() == ".subckt" and len(words) >= 2 and words[1] == cell:
-                if words[2:] != ports:
-                    raise BenchError(f"{cell} has the ports {' '.join(words[2:])}, not {' '.join(ports)}")
-                body = []
+                ports, body = words[2:], []
         elif words[0].lower() == ".ends":
-            return body
+            return ports, body
         else:
             body.append(line.strip())
-    if body is None:
+    if ports is None:
         raise BenchError(f"{netlist} has no subcircuit {cell}")
     raise BenchError(f"the subcircuit {cell} in {netlist} has no .ends")
+
+
+# subcircuit lines of a cell with exactly the given ports
+def netlist_body(netlist, cell, ports):
+    found, body = read_subcircuit(netlist, cell)
+    if found != ports:
+        raise BenchError(f"{cell} has the ports {' '.join(found)}, not {' '.join(ports)}")
+    return body
 
 
 def capacitance(text):

@@ -29,6 +29,15 @@ def small_netlist(*capacitors, ports=PORTS, cell="pair_n_in"):
 
 BALANCED = ("C0 DP VSS 2f", "C1 DN VSS 2f", "C2 INP VSS 3f", "C3 INN VSS 3f")
 
+# two edge pairs side by side, each balanced on its own
+EDGE_PORTS = "D0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 VSS"
+EDGE_PAIRS = ("C0 DA1 VSS 2f", "C1 DB1 VSS 2f", "C2 GA1 VSS 3f", "C3 GB1 VSS 3f",
+              "C4 DA2 VSS 2f", "C5 DB2 VSS 2f", "C6 GA2 VSS 3f", "C7 GB2 VSS 3f")
+
+# hand sums of the copied edge_n, pair 1 (aF)
+EDGE_N1 = {"GA1": 25.39 + 136.43 + 80.33 + 2.41 + 2000.28 + 966.74 + 1100.85,
+           "GB1": 80.33 + 136.43 + 2.75 + 2000.28 + 4.29 + 2.03 + 966.74 + 31.44 + 1118.03}
+
 
 class PairBalance(SpiceTest):
     prefix = "pair_balance."
@@ -225,6 +234,152 @@ class PairBalance(SpiceTest):
         self.assertAlmostEqual(figures["drain_pct"], 24.9305, places=3)
         self.assertAlmostEqual(figures["gate_pct"], abs(N_IN["INP"] - N_IN["INN"]) / ((N_IN["INP"] + N_IN["INN"]) / 2) * 100,
                                places=3)
+
+
+class EdgePairs(SpiceTest):
+    prefix = "pair_balance_edge."
+
+    def edge(self, name, *capacitors, ports=EDGE_PORTS, number=1):
+        path = self.file(name, small_netlist(*capacitors, ports=ports, cell="edge_n"))
+        return pair_balance.edge_run(path, "edge_n", number)
+
+    def command(self, name, arguments, netlist):
+        return self.run_main(pair_balance.main, arguments, self.signoff_environment(name, netlist))
+
+    # SUMS ON THE PAIR'S OWN NETS
+    def test_two_pairs_side_by_side(self):
+        capacitors = EDGE_PAIRS + ("C8 GB1 GA2 0.2f", "C9 DA1 GA1 0.5f", "C10 DA1 S1 0.3f", "C11 GA1 VDD 0.1f")
+        first = self.edge("two.spice", *capacitors)
+        self.assertAlmostEqual(first["sums"]["DA1"], 2.8e-15, delta=1e-24)
+        self.assertAlmostEqual(first["sums"]["DB1"], 2e-15, delta=1e-24)
+        self.assertAlmostEqual(first["sums"]["GA1"], 3.6e-15, delta=1e-24)
+        self.assertAlmostEqual(first["sums"]["GB1"], 3.2e-15, delta=1e-24)
+        self.assertAlmostEqual(first["drain"], 0.8 / 2.4 * 100, places=9)
+        self.assertAlmostEqual(first["gate"], 0.4 / 3.4 * 100, places=9)
+        # The pair's own nets and the supplies are not outside.
+        for net in ("DA1", "DB1", "GA1"):
+            self.assertEqual(first["outside"][net], {"sum": 0.0, "net": None, "value": 0.0}, net)
+        self.assertAlmostEqual(first["outside"]["GB1"]["sum"], 2e-16, delta=1e-24)
+        self.assertEqual(first["outside"]["GB1"]["net"], "GA2")
+
+        second = self.edge("two.spice", *capacitors, number=2)
+        self.assertAlmostEqual(second["sums"]["GA2"], 3.2e-15, delta=1e-24)
+        self.assertAlmostEqual(second["sums"]["GB2"], 3e-15, delta=1e-24)
+        self.assertAlmostEqual(second["outside"]["GA2"]["sum"], 2e-16, delta=1e-24)
+        self.assertEqual(second["outside"]["GA2"]["net"], "GB1")
+        self.assertIsNone(second["outside"]["GB2"]["net"])
+
+    def test_neighbours_both_orders(self):
+        for larger, smaller in (("D0", "S2"), ("S2", "D0")):
+            with self.subTest(larger=larger):
+                result = self.edge(f"{larger}.spice", *EDGE_PAIRS, f"C8 GA1 {smaller} 0.1f", f"C9 {larger} GA1 0.3f")
+                faced = result["outside"]["GA1"]
+                self.assertAlmostEqual(faced["sum"], 4e-16, delta=1e-24)
+                self.assertEqual(faced["net"], larger)
+                self.assertAlmostEqual(faced["value"], 3e-16, delta=1e-24)
+
+    def test_neighbour_summed_over_capacitors(self):
+        result = self.edge("split.spice", *EDGE_PAIRS, "C8 GA1 D0 0.15f", "C9 GA1 S2 0.1f", "C10 s2 GA1 0.1f")
+        faced = result["outside"]["GA1"]
+        self.assertAlmostEqual(faced["sum"], 3.5e-16, delta=1e-24)
+        self.assertEqual(faced["net"], "S2")
+        self.assertAlmostEqual(faced["value"], 2e-16, delta=1e-24)
+
+    def test_neighbour_tie_takes_first_name(self):
+        for order in (("S2", "D0"), ("D0", "S2")):
+            with self.subTest(order=order):
+                result = self.edge("tie.spice", *EDGE_PAIRS, *(f"C{8 + i} GA1 {net} 0.1f" for i, net in enumerate(order)))
+                self.assertEqual(result["outside"]["GA1"]["net"], "D0")
+
+    def test_real_extraction(self):
+        result = pair_balance.edge_run(FIXTURES / "edge_n.spice", "edge_n", 1)
+        for net, value in EDGE_N1.items():
+            self.assertAlmostEqual(result["sums"][net] * 1e18, value, places=6, msg=net)
+        self.assertAlmostEqual(result["gate"], 0.691, places=3)
+        self.assertAlmostEqual(result["outside"]["GA1"]["sum"] * 1e18, 25.39 + 2.41, places=6)
+        self.assertEqual(result["outside"]["GA1"]["net"], "D0")
+        self.assertAlmostEqual(result["outside"]["GB1"]["sum"] * 1e18, 2.75 + 4.29 + 2.03 + 31.44, places=6)
+        self.assertEqual(result["outside"]["GB1"]["net"], "S2")
+
+    # REFUSALS
+    def test_port_missing(self):
+        for port in ("DA1", "GB1", "S1"):
+            with self.subTest(port=port):
+                ports = " ".join(name for name in EDGE_PORTS.split() if name != port)
+                with self.assertRaisesRegex(BenchError, f"edge_n has no port {port} of pair 1"):
+                    self.edge("no_port.spice", *EDGE_PAIRS[4:], ports=ports)
+
+    def test_pair_not_in_netlist(self):
+        with self.assertRaisesRegex(BenchError, "edge_n has no port DA3, DB3, GA3, GB3, S3 of pair 3"):
+            self.edge("no_pair.spice", *EDGE_PAIRS, number=3)
+
+    def test_net_without_capacitor(self):
+        with self.assertRaisesRegex(BenchError, "no capacitor of edge_n touches GB2"):
+            self.edge("no_gb2.spice", *EDGE_PAIRS[:7], number=2)
+
+    def test_pair_number_lacking(self):
+        for number in ("0", "4", "12"):
+            with self.subTest(number=number):
+                with self.assertRaisesRegex(BenchError, f"edge_n has no pair {int(number)}; it has 1, 2, 3"):
+                    pair_balance.edge_pair(["edge_n", number])
+
+    def test_pair_number_garbled(self):
+        for number in ("x", "1.5", "-1", "1a", " 1", "", "one"):
+            with self.subTest(number=number):
+                with self.assertRaisesRegex(BenchError, "is not a whole number"):
+                    pair_balance.edge_pair(["edge_p", number])
+
+    def test_pair_number_missing_or_doubled(self):
+        for arguments in (["edge_n"], ["edge_n", "1", "2"]):
+            with self.subTest(arguments=arguments):
+                with self.assertRaisesRegex(BenchError, "give edge_n and the number of one of its pairs, 1, 2, 3"):
+                    pair_balance.edge_pair(arguments)
+
+    # COMMAND
+    def test_main_prints_figures(self):
+        code, output = self.command("main", ["edge_n", "1"], FIXTURES / "edge_n.spice")
+        self.assertEqual(code, 0, output)
+        figures, neighbours = {}, {}
+        for line in output.splitlines():
+            if "=" in line:
+                name, value = (word.strip() for word in line.split("="))
+                figures[name] = float(value)
+            else:
+                net, faced = line.removeprefix("neighbour of ").split(": ")
+                neighbours[net] = faced.split(",")[0]
+        expected = ["c_da_ff", "c_db_ff", "c_ga_ff", "c_gb_ff", "drain_pct", "gate_pct",
+                    "c_da_outside_ff", "c_db_outside_ff", "c_ga_outside_ff", "c_gb_outside_ff"]
+        self.assertEqual(list(figures), expected)
+        self.assertAlmostEqual(figures["c_gb_ff"], EDGE_N1["GB1"] / 1000, places=4)
+        self.assertAlmostEqual(figures["gate_pct"], 0.6907, places=4)
+        self.assertAlmostEqual(figures["c_ga_outside_ff"], 0.0278, places=4)
+        self.assertEqual(neighbours, {"DA1": "S0", "DB1": "S2", "GA1": "D0", "GB1": "S2"})
+
+    def test_main_neighbour_none(self):
+        path = self.file("alone.spice", small_netlist(*EDGE_PAIRS, ports=EDGE_PORTS, cell="edge_n"))
+        code, output = self.command("alone", ["edge_n", "1"], path)
+        self.assertEqual(code, 0, output)
+        self.assertIn("\nc_ga_outside_ff = 0.0000\nneighbour of GA1: none\n", output)
+
+    def test_main_refusals(self):
+        path = self.file("pairs.spice", small_netlist(*EDGE_PAIRS, ports=EDGE_PORTS, cell="edge_n"))
+        for index, (arguments, message) in enumerate( ((["edge_n"], "give edge_n and the number"), (["edge_n", "4"], "has no pair 4"),
+                                   (["edge_p", "x"], "not a whole number"), (["edge_n", "3"], "has no port DA3"))):
+            with self.subTest(arguments=arguments):
+                code, output = self.command(f"refused{index}", arguments, path)
+                self.assertEqual(code, 1)
+                self.assertIn(message, output)
+                self.assertNotIn("=", output)
+
+    def test_main_without_signoff_netlist(self):
+        code, output = self.run_main(pair_balance.main, ["edge_n", "1"], {})
+        self.assertEqual(code, 1)
+        self.assertIn("SIGNOFF_NETLIST not set", output)
+
+    def test_main_input_pair_takes_no_number(self):
+        code, output = self.command("numbered", ["pair_n_in", "1"], FIXTURES / "pair_n_in.spice")
+        self.assertEqual(code, 1)
+        self.assertIn("give one cell", output)
 
 
 if __name__ == "__main__":
