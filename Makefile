@@ -1,6 +1,6 @@
 KIT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(KIT_MAGICRC)
-CELLS := pair_n_in pair_p_in mirror_n_bias mirror_p_bias edge_n edge_p cdac_side edge_mim edge_mim_bare sense_route open_route edge_route
+CELLS := pair_n_in pair_p_in mirror_n_bias mirror_p_bias edge_n edge_p cdac_side edge_mim edge_mim_bare sense_route open_route edge_route edge_n_large edge_p_large
 TILES := $(wildcard tiles/agora/*.tcl)
 SYMBOLS := $(wildcard tiles/xschem/*)
 

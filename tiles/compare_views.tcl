@@ -32,7 +32,7 @@ proc compare::device {line} {
         error "the device line '$line' lacks w or l"
     }
     set device [dict create name [string range [lindex $words 0] 1 end] \
-        model [lindex $words $first-1] \
+        model [lindex $words $first-1] nets [lrange $words 1 $first-2] \
         w [value [dict get $sizes w]] l [value [dict get $sizes l]] ng -]
     if {[dict exists $sizes ng]} {
         if {![string is integer -strict [dict get $sizes ng]]} {
@@ -102,6 +102,16 @@ proc compare::slurp {path} {
     return $text
 }
 
+# The dummies beside inner ties (DUMT) are not in the schematic, because
+# their number follows the tie plan, which only the layout path makes. LVS
+# drops them as shorted dummies, and the matching check holds every piece of
+# a row to its dummies at both ends. A DUMT whose drain, gate and source are
+# not one net is compared like any other device.
+proc compare::tie_dummy {name device} {
+    lassign [dict get $device nets] drain gate source
+    return [expr {$name eq "DUMT" && $drain eq $gate && $gate eq $source}]
+}
+
 # schematic: the expanded netlist text; variants: dict instance -> variant;
 # subcircuits: dict variant -> its subcircuit text. Compares the instances that
 # the variants name and returns a list of differences.
@@ -119,6 +129,7 @@ proc compare::views {schematic variants subcircuits} {
         set wanted [dict get $instances $instance]
         set drawn [devices [dict get $subcircuits $variant]]
         dict for {name device} $drawn {
+            if {[tie_dummy $name $device]} continue
             if {![dict exists $wanted $name]} {
                 lappend problems "$instance: $variant draws $name, which the schematic lacks"
                 continue

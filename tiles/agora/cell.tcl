@@ -219,3 +219,28 @@ proc agora::load_wiring {gate_load geometry shield} {
         paint via1
     }
 }
+
+# Runs the B line of every inner tie of a placed variant down on Metal3 to
+# y (um), the centre of a ring side below it, and drops it there on Via2 and
+# Via1, so that the ties reach the ring's net on metal.
+proc agora::ties_down {variant offset y} {
+    variable outdir
+    set manifest [read_manifest [file join $outdir $variant.manifest]]
+    if {![dict exists $manifest ties lines]} {
+        error "agora: $variant records no inner ties"
+    }
+    foreach line [dict get $manifest ties lines] {
+        lassign [shift $line $offset] x1 y1 x2
+        set x [expr {($x1 + $x2) / 2.0}]
+        if {$y1 < $y} {
+            error "agora: a B line of $variant ends at $y1 um, below the ring side at $y um"
+        }
+        box values $x1 [expr {$y - 0.15}] $x2 $y1
+        paint metal3
+        box values [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+        paint metal2
+        box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        paint via2
+        paint via1
+    }
+}

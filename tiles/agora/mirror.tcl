@@ -408,6 +408,9 @@ proc agora::mirror {given} {
     lappend ports B
     if {$dummies > 0} {
         lappend meant [list DUM $model S S S B dummy] [list DUMC $model GC GC GC B dummy]
+        if {[llength $boundaries]} {
+            lappend meant [list DUMT $model S S S B dummy]
+        }
     }
     set devices [collect mirror $meant]
     set bbox [close_cell $name]
@@ -571,7 +574,8 @@ proc agora::mirror_lower {geometry order dummies boundaries} {
         lappend units ${branch}_[dict get $seen $branch]
     }
     set pieces {}
-    foreach piece [ties_split $units $boundaries] {
+    set split [ties_split $units $boundaries]
+    foreach piece $split index [lsearch -all $split *] {
         set fingers [lrepeat $dummies {DUM S top}]
         set strips [lrepeat [expr {$dummies + 1}] S]
         foreach unit $piece {
@@ -580,6 +584,7 @@ proc agora::mirror_lower {geometry order dummies boundaries} {
         }
         lappend fingers {*}[lrepeat $dummies {DUM S top}]
         lappend strips {*}[lrepeat $dummies S]
+        set fingers [tie_dummies $fingers $index [llength $split]]
         set widths [lmap net [lrange $strips 1 end-1] {expr {$net eq "S" ? $source_strip : $inner}}]
         lappend pieces [list $fingers $strips $widths]
     }

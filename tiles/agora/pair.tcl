@@ -119,6 +119,9 @@ proc agora::pair {given} {
     set meant [list [list A $model DA GA S B $tags] [list B $model DB GB S B $tags]]
     if {$dummies > 0} {
         lappend meant [list DUM $model S S S B dummy]
+        if {[llength $boundaries]} {
+            lappend meant [list DUMT $model S S S B dummy]
+        }
     }
     set devices [collect pair $meant]
     set bbox [close_cell $name]
@@ -222,8 +225,10 @@ proc agora::pair_single {type wf l sides dummies boundaries} {
     set depth [pair_single_depth]
 
     set pieces {}
-    foreach piece [ties_split $sides $boundaries] {
+    set split [ties_split $sides $boundaries]
+    foreach piece $split index [lsearch -all $split *] {
         lassign [pair_row $piece $dummies {A 0 B 0}] fingers strips
+        set fingers [tie_dummies $fingers $index [llength $split]]
         lappend pieces [list [pair_single_fingers $fingers $depth] $strips {}]
     }
     set row [finger_pieces $type $wf $l $pieces 0 0 below]
@@ -302,15 +307,15 @@ proc agora::pair_single_margin {} {
 # at the strap depth, the dummies of each end tied on the side its
 # neighbouring unit keeps free.
 proc agora::pair_single_fingers {fingers depth} {
-    set first [lsearch -not -exact -index 0 $fingers DUM]
-    set last [expr {[llength $fingers] - 1 - [lsearch -not -exact -index 0 [lreverse $fingers] DUM]}]
+    set first [lsearch -not -regexp -index 0 $fingers {^DUMT?$}]
+    set last [expr {[llength $fingers] - 1 - [lsearch -not -regexp -index 0 [lreverse $fingers] {^DUMT?$}]}]
     set result {}
     set index 0
     foreach finger $fingers {
         lassign $finger device gate
-        if {$device eq "DUM"} {
+        if {$device in {DUM DUMT}} {
             set neighbour [lindex $fingers [expr {$index < $first ? $first : $last}] 0]
-            lappend result [list DUM S top [expr {$neighbour eq "A" ? "below" : "above"}]]
+            lappend result [list $device S top [expr {$neighbour eq "A" ? "below" : "above"}]]
         } else {
             lappend result [list $device $gate $depth [expr {$device eq "A" ? "above" : "below"}]]
         }
@@ -358,8 +363,10 @@ proc agora::pair_stacked {type wf l plan dummies boundaries} {
             set side above
             set depths {B 0 A 1}
         }
-        set pieces [lmap piece [ties_split $sides $boundaries] {
-            concat [pair_row $piece $dummies $depths] [list {}]
+        set split [ties_split $sides $boundaries]
+        set pieces [lmap piece $split index [lsearch -all $split *] {
+            lassign [pair_row $piece $dummies $depths] fingers strips
+            list [tie_dummies $fingers $index [llength $split]] $strips {}
         }]
         lappend drawn [list [finger_pieces $type $wf $l $pieces 0 $y $side 1] $side]
     }

@@ -204,6 +204,24 @@ proc agora::ties_plan {generator request units groups model} {
 
 # PIECES OF A ROW
 
+# Fingers of piece index of count with the dummies on a tie's side named
+# DUMT, those at the ends of the row staying DUM.
+proc agora::tie_dummies {fingers index count} {
+    set first [lsearch -not -exact -index 0 $fingers DUM]
+    set last [expr {[llength $fingers] - 1 - [lsearch -not -exact -index 0 [lreverse $fingers] DUM]}]
+    set result {}
+    set position 0
+    foreach finger $fingers {
+        if {[lindex $finger 0] eq "DUM" && (($position < $first && $index > 0)
+                || ($position > $last && $index < $count - 1))} {
+            lset finger 0 DUMT
+        }
+        lappend result $finger
+        incr position
+    }
+    return $result
+}
+
 # Draws the pieces {fingers strips widths} of one finger row from x0, a tie
 # gap apart (widened by extra), and returns what agora::fingers returns for
 # one, over all the pieces, with the x spans {x1 x2} of the tie columns
