@@ -380,7 +380,8 @@ proc agora::mirror {given} {
     set lc [to_nm mirror lc [dict get $params lc]]
     set order [mirror_order $counts]
     set geometry [mirror_geometry $type $wf $l $wfc $lc $order $dummies]
-    set boundaries [mirror_ties $params $geometry $order]
+    set tie_plan [mirror_ties $params $geometry $order]
+    set boundaries [dict get $tie_plan boundaries]
 
     set name [mirror_name $params $counts [llength $boundaries]]
     if {![open_cell $name]} {
@@ -414,7 +415,7 @@ proc agora::mirror {given} {
     }
     set devices [collect mirror $meant]
     set bbox [close_cell $name]
-    set ties [ties_record [dict get $params ties] $boundaries [dict get $drawn ties] \
+    set ties [ties_record $tie_plan [dict get $drawn ties] \
         [dict get $drawn pieces] [dict get $drawn rows] [lmap value $bbox {expr {round($value * 1000)}}] \
         [dict get $geometry tie_extra]]
     write_views $name mirror $params $ports $devices $bbox \
@@ -496,19 +497,38 @@ proc agora::mirror_ties {params geometry order} {
     set margin [expr {$type eq "pmos" ? $well : 0}]
     set rows [list [list 0 $wf] [list $upper_y [expr {$upper_y + $wfc}]]]
     set box_y [list [expr {min($bottom, -$margin)}] [expr {max($top, $upper_y + $wfc + $margin)}]]
-    set model [list ::agora::mirror_ties_model $unit_pitch $ends $tie_extra $rows $box_y]
-    set boundaries [ties_plan mirror [dict get $params ties] [llength $order] $groups $model]
-    if {[llength $boundaries] && min($wf, $wfc) < $least} {
+    set side [mirror_side_margin $geometry $d]
+    set model [list ::agora::mirror_ties_model $unit_pitch $ends $tie_extra $side $rows $box_y]
+    set tie_plan [ties_plan mirror [dict get $params ties] [llength $order] $groups $model]
+    if {[llength [dict get $tie_plan boundaries]] && min($wf, $wfc) < $least} {
         fail mirror "parameters 'w' and 'wc' give fingers of [um $wf] um and [um $wfc] um, and inner ties\
             need [um $least] um"
     }
-    return $boundaries
+    return $tie_plan
 }
 
-proc agora::mirror_ties_model {pitch ends extra rows box_y counts} {
+proc agora::mirror_ties_model {pitch ends extra side rows box_y counts} {
     set pieces [ties_model $counts $pitch $ends $extra]
     lassign $box_y y1 y2
-    return [list $pieces $rows [list 0 $y1 [lindex $pieces end 1] $y2] $extra]
+    return [list $pieces $rows [list [expr {-$side}] $y1 [expr {[lindex $pieces end 1] + $side}] $y2] $extra]
+}
+
+# How far the box of a mirror reaches past the ends of its mirror row: the
+# outer cascode island, or the dummy island beyond it, and the n-well.
+proc agora::mirror_side_margin {geometry dummies} {
+    namespace upvar ::agora::rule island_space island_space end_strip end inner_strip inner \
+        nwell_enclosure well
+    dict with geometry {}
+    set island_left [expr {$dummies * ($l + $source_strip) + $l - $lc}]
+    set left [expr {min(0, $island_left)}]
+    if {$dummies > 0} {
+        set span [expr {2 * $end + $dummies * $lc + ($dummies - 1) * $inner}]
+        set left [expr {min($left, $island_left - $island_space - $span)}]
+    }
+    if {$type eq "pmos"} {
+        set left [expr {$left - $well}]
+    }
+    return [expr {-$left}]
 }
 
 # Centroid offset of each branch's mirror fingers from the centre of all

@@ -92,7 +92,8 @@ proc agora::pair {given} {
     set rows [dict get $params rows]
     set dummies [dict get $params dummies]
     set plan [pair_plan $pattern [expr {[dict get $params nf] / 2}] $rows]
-    set boundaries [pair_ties $params $wf $l $plan]
+    set tie_plan [pair_ties $params $wf $l $plan]
+    set boundaries [dict get $tie_plan boundaries]
 
     set name "[device_name agora_pair $params]_d$dummies"
     if {$pattern eq "centroid"} {
@@ -125,7 +126,7 @@ proc agora::pair {given} {
     }
     set devices [collect pair $meant]
     set bbox [close_cell $name]
-    set ties [ties_record [dict get $params ties] $boundaries [dict get $drawn ties] \
+    set ties [ties_record $tie_plan [dict get $drawn ties] \
         [dict get $drawn pieces] [dict get $drawn rows] [lmap value $bbox {expr {round($value * 1000)}}]]
     write_views $name pair $params {DA DB GA GB S B} $devices $bbox \
         [dict merge [centroids] [net_summary] [dict create ties $ties]]
@@ -182,18 +183,37 @@ proc agora::pair_ties {params wf l plan} {
         set rows [lmap y [pair_row_heights $wf [llength $plan]] {list $y [expr {$y + $wf}]}]
         set box_y [list 0 [expr {[lindex $rows end 1] + [pair_region]}]]
     }
-    set model [list ::agora::pair_ties_model $pitch $ends $rows $box_y]
-    set boundaries [ties_plan pair $request [llength [lindex $plan 0]] $groups $model]
-    if {[llength $boundaries] && $wf < $least} {
+    set side [pair_side_margin [dict get $params type] [dict get $params pattern] [llength $plan]]
+    set model [list ::agora::pair_ties_model $pitch $ends $side $rows $box_y]
+    set tie_plan [ties_plan pair $request [llength [lindex $plan 0]] $groups $model]
+    if {[llength [dict get $tie_plan boundaries]] && $wf < $least} {
         fail pair "parameter 'w' gives [um $wf] um a finger, below the [um $least] um that inner ties need"
     }
-    return $boundaries
+    return $tie_plan
 }
 
-proc agora::pair_ties_model {pitch ends rows box_y counts} {
+proc agora::pair_ties_model {pitch ends side rows box_y counts} {
     set pieces [ties_model $counts $pitch $ends]
     lassign $box_y y1 y2
-    return [list $pieces $rows [list 0 $y1 [lindex $pieces end 1] $y2]]
+    return [list $pieces $rows [list [expr {-$side}] $y1 [expr {[lindex $pieces end 1] + $side}] $y2]]
+}
+
+# How far the box of a pair reaches past the ends of its rows: the n-well,
+# the gate links of a centroid pair, and for stacked pairs of rows the
+# Metal2 stubs to the S links beyond the drain links.
+proc agora::pair_side_margin {type pattern rows} {
+    namespace upvar ::agora::rule nwell_enclosure well diff_enclosure enclosure \
+        metal1_enclosure m1_enclosure link_gap gap metal1_column column_width \
+        track track track_pitch track_pitch via via
+    set margin [expr {$type eq "pmos" ? $well : 0}]
+    if {$pattern eq "centroid"} {
+        set link [expr {$gap + $column_width + $m1_enclosure - $enclosure}]
+        if {$rows > 2} {
+            set link [expr {$link + $gap + $track + $track_pitch + $via / 2 + 50}]
+        }
+        set margin [expr {max($margin, $link)}]
+    }
+    return $margin
 }
 
 # Fingers and strips of one row of units, dummies at both ends.

@@ -7,6 +7,7 @@ namespace eval agora::rule {
     variable tie_finger_least 600     ;# room for the via stack of the B line in a row
     variable tie_pad 500              ;# Metal2 under the stack, over M2.d
     variable ties_most 8              ;# most ties that auto tries
+    variable tie_model_error 200      ;# plan against drawing, shapes such as poly ends past the model's box
 }
 
 # TIE PLANS
@@ -170,36 +171,43 @@ proc agora::ties_model {counts pitch ends {extra 0}} {
     return $pieces
 }
 
-# The boundaries of a tie request: a given count, or with auto the fewest
-# ties that bring the model's distance within the rule. model: a command
-# that takes the unit counts of the pieces and returns {pieces rows box}.
+# The boundaries of a tie request, a given count or with auto the fewest
+# ties that bring the model's distance within the rule, and that distance
+# (nm). The plan keeps tie_model_error inside the rule, which is as far as
+# the drawing may then differ from it. model: a command that takes the unit counts of the pieces and
+# returns {pieces rows box ?extra?}.
 proc agora::ties_plan {generator request units groups model} {
-    namespace upvar ::agora::rule tie_distance limit
+    namespace upvar ::agora::rule tie_distance tie_distance ties_most most tie_model_error model_error
+    set limit [expr {$tie_distance - $model_error}]
     if {$request ne "auto"} {
-        if {$request == 0} {
-            return {}
+        set boundaries {}
+        if {$request > 0} {
+            set boundaries [ties_choose $units $request $groups]
+            if {![llength $boundaries]} {
+                fail $generator "parameter 'ties' = $request has no placement in a row of $units units that keeps\
+                    the centroids; an odd count needs an even number of units"
+            }
         }
-        set boundaries [ties_choose $units $request $groups]
-        if {![llength $boundaries]} {
-            fail $generator "parameter 'ties' = $request has no placement in a row of $units units that keeps\
-                the centroids; an odd count needs an even number of units"
-        }
-        return $boundaries
+        return [dict create boundaries $boundaries distance [ties_planned $units $boundaries $model]]
     }
-    for {set count 0} {$count < min($units, $::agora::rule::ties_most + 1)} {incr count} {
-        if {$count == 0} {
-            set boundaries {}
-        } else {
+    for {set count 0} {$count < min($units, $most + 1)} {incr count} {
+        set boundaries {}
+        if {$count > 0} {
             set boundaries [ties_choose $units $count $groups]
             if {![llength $boundaries]} continue
         }
-        set counts [lmap piece [ties_split [lrepeat $units u] $boundaries] {llength $piece}]
-        if {[ties_distance {*}[{*}$model $counts]] <= $limit} {
-            return $boundaries
+        set distance [ties_planned $units $boundaries $model]
+        if {$distance <= $limit} {
+            return [dict create boundaries $boundaries distance $distance]
         }
     }
     fail $generator "no placement of inner ties in a row of $units units brings every active point within\
-        [um $limit] um of a tie; use more rows or shorter fingers"
+        [um $tie_distance] um of a tie; use more rows or shorter fingers"
+}
+
+proc agora::ties_planned {units boundaries model} {
+    set counts [lmap piece [ties_split [lrepeat $units u] $boundaries] {llength $piece}]
+    return [ties_distance {*}[{*}$model $counts]]
 }
 
 # PIECES OF A ROW
@@ -309,14 +317,18 @@ proc agora::tie_columns {type xs extents bottom top} {
         lines [lmap box $lines {lmap value $box {um $value}}]]
 }
 
-# Tie record of a drawn variant: count, boxes, B lines and the model's
-# distance from the drawn pieces and rows. An auto request whose drawing
-# misses the rule is a fault of the plan, not of the parameters.
-proc agora::ties_record {request boundaries record pieces rows box {extra 0}} {
+# Tie record of a drawn variant: count, boundaries, boxes, B lines, and the
+# model's distance from the drawn pieces, rows and box, which must agree
+# with the plan within tie_model_error. A larger difference is a fault of
+# the plan's model.
+proc agora::ties_record {plan record pieces rows box {extra 0}} {
     set distance [ties_distance $pieces $rows $box $extra]
-    if {$request eq "auto" && $distance > $::agora::rule::tie_distance} {
-        error "agora: the tie plan left a point [um [expr {round($distance)}]] um from a tie"
+    set planned [dict get $plan distance]
+    if {abs($distance - $planned) > $::agora::rule::tie_model_error} {
+        error "agora: the tie plan gave [um [expr {round($planned)}]] um to a tie and the drawing\
+            [um [expr {round($distance)}]] um"
     }
+    set boundaries [dict get $plan boundaries]
     return [dict merge [dict create count [llength $boundaries] boundaries $boundaries \
-        distance [um [expr {round($distance)}]]] $record]
+        distance [um [expr {round($distance)}]] planned [um [expr {round($planned)}]]] $record]
 }
