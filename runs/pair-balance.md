@@ -4,18 +4,56 @@ pair_n_in and pair_p_in are drawn as common-centroid pairs: W = 8 um per side in
 
 ## Results
 
-Runs of `signoff run signoff/refdrv.toml` on commit 9191630. The wiring figures come from the extraction and are the same at every corner.
+The wiring figures come from the extraction and are the same at every corner. The centroid rows are runs of `signoff run signoff/refdrv.toml` on commit 9191630, and the same figures came out again on commit 22e06dc.
 
 | cell | C(DP) fF | C(DN) fF | drain % | C(INP) fF | C(INN) fF | gate % |
 |---|---|---|---|---|---|---|
 | pair_n_in, centroid | 4.1611 | 4.1609 | 0.0036 | 11.5415 | 11.5406 | 0.0075 |
 | pair_p_in, centroid | 4.1682 | 4.1680 | 0.0036 | 10.9701 | 10.9694 | 0.0068 |
-| pair_n_in, interdigitated, this generator | 2.2803 | 2.3611 | 3.48 | 5.5060 | 6.3948 | 14.94 |
+| pair_n_in, interdigitated, commit d3fc037 | 1.8931 | 1.8931 | 0.000 | 4.6510 | 4.6510 | 0.000 |
+| pair_p_in, interdigitated, commit d3fc037 | 1.8941 | 1.8941 | 0.000 | 4.6545 | 4.6545 | 0.000 |
+| pair_n_in, interdigitated, commit 9191630 | 2.2803 | 2.3611 | 3.48 | 5.5060 | 6.3948 | 14.94 |
 | pair_n_in, interdigitated, commit 35dce17 | | | 24.93 | | | 6.5 |
 
-The interdigitated rows come from the same project with the pattern of x1 in pair_n_in.sch set to `interdigitated rows=1`, built and extracted in a scratch copy. pair_p_in gives 3.51 % and 14.93 % there. The last row is the bench on the extraction of 35dce17, which is kept as the fixture `tests/fixtures/pair_balance/pair_n_in.spice`.
+The interdigitated rows come from the same project with the pattern of x1 in pair_n_in.sch and pair_p_in.sch set to `interdigitated rows=1`, built, checked in signoff's drc and lvs (both pass) and extracted with `signoff extract` in a scratch copy. On d3fc037 pair_n_in takes 123.31 um2 that way and pair_p_in 233.89 um2. pair_p_in gave 3.51 % and 14.93 % on 9191630. The last row is the bench on the extraction of 35dce17, which is kept as the fixture `tests/fixtures/pair_balance/pair_n_in.spice`.
 
-A half turn about the centre of a centroid pair, with A and B exchanged, maps its gate straps and their links, its buses, its Metal3 joins and its source columns onto themselves. The units follow only from four units per row (ABBA over BAAB). pair_n_in and pair_p_in have two units per row (A B over B A), and there the half turn takes each unit of A onto the other unit of A. Its gate poly and drain contacts land on A's own shapes, and its drain columns and gate contacts on nothing, while the straps and buses go over to B. These pairs balance to a few parts in 10^5 all the same, because every strap and bus runs over the whole row. The crossings that the turn adds are the same kinds in the same numbers as those it takes away, and each device has one unit at each end of the pair. The half-turn tests in tests/test_structures.tcl record both cases. The interdigitated row cannot be balanced by symmetry, since both gate straps lie below the single row. Its wire lengths, cuts and crossings are equal (tests/test_structures.tcl checks them), but GB runs next to the ring and GA next to the diffusion, which leaves INN 0.9 fF above INP. Putting the S bus between the DA and DB buses brought the drains from 24.6 % to 3.5 % in the scratch copy, because each drain bus then has one neighbour.
+A half turn about the centre of a centroid pair, with A and B exchanged, maps its gate straps and their links, its buses, its Metal3 joins and its source columns onto themselves. The units follow only from four units per row (ABBA over BAAB). pair_n_in and pair_p_in have two units per row (A B over B A), and there the half turn takes each unit of A onto the other unit of A. Its gate poly and drain contacts land on A's own shapes, and its drain columns and gate contacts on nothing, while the straps and buses go over to B. These pairs balance to a few parts in 10^5 all the same, because every strap and bus runs over the whole row. The crossings that the turn adds are the same kinds in the same numbers as those it takes away, and each device has one unit at each end of the pair. The half-turn tests in tests/test_structures.tcl record both cases.
+
+The interdigitated row up to 9191630 had both gate straps below the single row and the buses DA, S and DB above. Its wire lengths, cuts and crossings were equal, but GA ran next to the diffusion and the ends of every column, and GB only next to GA and the ring, which left INN 0.9 fF above INP. The manifest now also records, for each net, the runs of its edges that face another net on the same layer within three least spaces (`facing`) and the overlap area of every crossing (`overlaps`). The equal-wiring tests compare both, and the manifest of the old row, kept in tests/cases/pair_balance/, fails them on five facing runs.
+
+The row is now drawn so that the half turn about its centre, with A and B exchanged, maps it onto itself. The gates of A run up past the buses DA and S to the GA strap above, and those of B down past DB and S to the GB strap below. The dummies next to A are tied below and those next to B above. The cost is gate poly that runs 1.8 um past the diffusion to its strap instead of 0.92 um, and each gate crossing its own drain bus and one S bus.
+
+## Pairs of the edge cells
+
+The bench judges each pair of the edge cells on its own four nets (`benches/pair_balance.py CELL K`). It also prints each net's capacitance to nets outside the pair and the supplies, with the largest such neighbour. Figures of `make test` on commit 22e06dc, tt (the same at every corner). Rows balance_edge_* hold each at 2 %.
+
+| cell | pair | drain % | gate % | largest outside coupling |
+|---|---|---|---|---|
+| edge_n | x2, least centroid pair | 0.0019 | 0.7375 | GB1 to S2, 0.039 fF |
+| edge_n | x3, interdigitated nf 6 | 0.0149 | 1.4690 | GA2 to DB1, 0.005 fF |
+| edge_n | x8, centroid, 4 rows | 0.0011 | 0.0230 | GB3 to a cascode node of x9, 0.025 fF |
+| edge_p | x2, least centroid pair | 0.1020 | 0.6707 | GB1 to S2, 0.028 fF |
+| edge_p | x3, interdigitated nf 6 | 0.0125 | 1.5974 | GB2 to GB1, 0.003 fF |
+| edge_p | x8, centroid, 4 rows | 0.0231 | 0.0197 | GB3 to a cascode node of x9, 0.021 fF |
+| edge_n_large | x1, 38.9 / 3.03 um | 0.0031 | 0.0172 | GB1 to S2, 0.007 fF |
+| edge_n_large | x2, 256 / 2 um, 4 rows, 1 tie | 0.0012 | 0.0007 | DA2 to S1, 0.004 fF |
+| edge_n_large | x3, interdigitated 20 / 1 um, 1 tie | 0.0020 | 0.0027 | none |
+| edge_p_large | x1, 53.6 / 1.42 um | 0.0658 | 0.0470 | GB1 to S2, 0.015 fF |
+| edge_p_large | x2, 256 / 2 um, 4 rows, 1 tie | 0.0104 | 0.0006 | DA2 to DB1, 0.007 fF |
+| edge_p_large | x3, interdigitated 20 / 1 um, 1 tie | 0.0000 | 0.0179 | none |
+
+The interdigitated pair x3 read 7.8 % (edge_n) and 8.4 % (edge_p) on its gates before the repair. In edge_n and edge_p it now reads 1.5 % and 1.6 %, while the same row in a ring of its own reads 0.000 % (pair_n_in above) and 0.003 % (edge_n_large). The rest comes from the placement, as for the least pair below: edge_n puts every variant's bottom 1 um above the ring, so GB runs 1 um from the ring's bottom side and GA, at the top of a short variant, far from the top side. Its coupling to the neighbouring variants is under 0.013 fF a net. In the large cells every variant stands in a ring of its own at equal margins, and their pairs read 0.07 % or less.
+
+Wiring capacitance of the new variants, from the same run (sums of the capacitors on each net, fF):
+
+| cell | pair | DA | DB | GA | GB |
+|---|---|---|---|---|---|
+| edge_n_large | x1 | 9.8092 | 9.8089 | 35.4082 | 35.4143 |
+| edge_n_large | x2 | 69.3575 | 69.3583 | 157.3022 | 157.3033 |
+| edge_n_large | x3 | 3.4797 | 3.4796 | 6.3182 | 6.3180 |
+| edge_p_large | x1 | 11.5669 | 11.5592 | 29.3226 | 29.3364 |
+| edge_p_large | x2 | 69.3812 | 69.3884 | 157.3131 | 157.3141 |
+| edge_p_large | x3 | 3.4871 | 3.4871 | 6.3182 | 6.3193 |
 
 ## Least centroid pair of edge_n
 
@@ -54,7 +92,7 @@ The difference comes from where edge_n places the pair in its ring, and not from
 - The top side of the ring stands 6.65 um above the outer GA strap of the upper row, and its left side 4.33 um from the GA link column. In Magic's extraction these take 3.8 and 6.2 aF off GA1.
 - The neighbours 2 um away, x1 beside the GA link column and x3 beside the GB link column, mostly turn capacitance to VSS into coupling. x1 takes 29.2 aF of GA1 to VSS and gives 27.8 aF to D0 and G0, x3 takes 41.3 aF of GB1 and gives 37.8 aF to S2, GA2 and GB2. Together they change the difference by -2.2 aF.
 
-Since the variant balances to 0.017 % in a ring of its own, issue 16 has nothing to repair in agora::pair for this figure. A balance row on edge_n or edge_p would judge the cell's placement. For such a row to judge the generator, the least pair must see the same surroundings after a half turn, for example a ring of its own at equal margins.
+Since the variant balances to 0.017 % in a ring of its own, there is nothing to repair in agora::pair for this figure. The rows balance_edge_n1 and balance_edge_p1 judge the cell's placement as much as the generator, and hold with 1.3 % to spare.
 
 ## Drain capacitance by hand
 
