@@ -14,7 +14,7 @@ failed=0
 
 # Names on the command line pick test files, as the fault entries do.
 plain=(test_params test_expand test_compare test_schematic)
-in_magic=(test_generators test_views test_matching test_structures test_routes)
+in_magic=(test_generators test_views test_matching test_structures test_routes test_ties)
 in_python=(test_mim_uniformity test_cdac_ratio test_mirror test_pair_balance test_pair_offset test_pelgrom test_route test_ring_check test_lu_b test_wide_metal)
 wanted=("$@")
 for name in "${wanted[@]}"; do

@@ -97,6 +97,57 @@ test compare-device-missing-schematic {a drawn device that the schematic lacks} 
     compare_with [list "\nXx1_DUM TAIL TAIL TAIL VSS sg13_hv_nmos w=4u l=1u ng=2" ""] {}
 } -result {{x1: agora_pair draws DUM, which the schematic lacks}}
 
+# DUMMIES BESIDE TIES
+# LVS drops a dummy whose drain, gate and source are one net, so a DUMT
+# drawn so is left out of the comparison. Any other DUMT is compared.
+set drawn_dum {XDUM S S S B sg13_hv_nmos w=4u l=1u ng=2}
+
+proc with_tie_dummy {line} {
+    list $::drawn_dum "$::drawn_dum\n$line"
+}
+
+test compare-tie-dummy-shorted {a DUMT on S alone is left out} -body {
+    compare_with {} [with_tie_dummy {XDUMT S S S B sg13_hv_nmos w=4u l=1u ng=2}]
+} -result {}
+
+test compare-tie-dummy-shorted-size {a DUMT on S alone is left out whatever its size} -body {
+    compare_with {} [with_tie_dummy {XDUMT S S S B sg13_hv_pmos w=12u l=3u ng=6}]
+} -result {}
+
+test compare-tie-dummy-shorted-other-net {a DUMT on GA alone is left out} -body {
+    compare_with {} [with_tie_dummy {XDUMT GA GA GA B sg13_hv_nmos w=4u l=1u ng=2}]
+} -result {}
+
+foreach {label nets} {
+    drain  {DA S S}
+    gate   {S GA S}
+    source {S S DB}
+    all    {DA GA S}
+} {
+    test compare-tie-dummy-$label-differs "a DUMT on $nets is compared" -body {
+        compare_with {} [with_tie_dummy "XDUMT $nets B sg13_hv_nmos w=4u l=1u ng=2"]
+    } -result {{x1: agora_pair draws DUMT, which the schematic lacks}}
+}
+
+test compare-tie-dummy-in-schematic {a DUMT whose nets differ is compared with the schematic's DUMT} -body {
+    compare_with [list $schematic_b "$schematic_b\nXx1_DUMT TAIL INP TAIL VSS sg13_hv_nmos w=4u l=1u ng=2"] \
+        [with_tie_dummy {XDUMT S GA S B sg13_hv_nmos w=4u l=1u ng=4}]
+} -result {{x1 DUMT: ng is 4 drawn, 2 in the schematic}}
+
+test compare-tie-dummy-plain-missing {a DUM on S alone is still compared} -body {
+    compare_with [list "\nXx1_DUM TAIL TAIL TAIL VSS sg13_hv_nmos w=4u l=1u ng=2" ""] {}
+} -result {{x1: agora_pair draws DUM, which the schematic lacks}}
+
+test compare-tie-dummy-plain-width {a DUM on S alone with another W is still compared} -body {
+    compare_with {} [list $drawn_dum {XDUM S S S B sg13_hv_nmos w=6u l=1u ng=2}]
+} -result {{x1 DUM: w is 6.0u drawn, 4.0u in the schematic}}
+
+test compare-tie-dummy-name {only the name DUMT is left out} -body {
+    lmap name {DUMT DUM DUMC DUMTX A} {
+        compare::tie_dummy $name {nets {S S S B}}
+    }
+} -result {1 0 0 0 0}
+
 # UNREADABLE VIEWS
 test compare-line-unparsed {a device line that does not end in w, l and ng} -body {
     compare_with {} [list $drawn_b {XB DB GB S B sg13_hv_nmos w=8u l=1u nf=4}]
@@ -278,6 +329,11 @@ test compare-mirror-branch-extra {a mirror drawn with a fourth branch} -body {
     compare_mirror [list $mirror_c1_2 "$mirror_c1_2\nXC3_1 D3 GC m3_1 B sg13_hv_nmos w=4u l=1u ng=2"]
 } -result {{x1: agora_mirror draws C3_1, which the schematic lacks}}
 
+test compare-tie-dummy-mirror {a DUMT of a mirror on S alone is left out} -body {
+    set dummy {XDUM S S S B sg13_hv_nmos w=4u l=2u ng=2}
+    compare_mirror [list $dummy "$dummy\nXDUMT S S S B sg13_hv_nmos w=8u l=2u ng=4"]
+} -result {}
+
 # FILES
 set spice_file [makeFile $schematic pair_n_in.spice]
 set variants_file [makeFile "x1 agora_pair\nx2 agora_ring" pair_n_in.variants]
@@ -342,6 +398,11 @@ test compare-command-mirror-differ {the command reports a mirror whose C1_2 has 
     command_result [makeFile $mirror_schematic bias.spice] [makeFile "x1 agora_mirror_narrow" narrow.variants] $tiles
 } -match glob -result {1 {*differ:
   x1 C1_2: w is 3.0u drawn, 4.0u in the schematic}}
+
+test compare-command-tie-dummy {the command exits 0 on a variant with a DUMT on S alone} -body {
+    makeFile [string map [list $drawn_dum "$drawn_dum\nXDUMT S S S B sg13_hv_nmos w=4u l=1u ng=2"] $drawn] agora_pair_tied.spice $tiles
+    exit_code $spice_file [makeFile "x1 agora_pair_tied\nx2 agora_ring" tied.variants] $tiles
+} -result 0
 
 test compare-command-empty {the command exits 1 on an empty variants file} -body {
     exit_code $spice_file [makeFile "" empty.variants] $tiles

@@ -671,6 +671,57 @@ test expand-mirror-drains-unset {a D pin without its net fails} -body {
     agora::expand_line [mirror_on ?]
 } -returnCodes error -result {agora::expand: x1 has no value for D}
 
+# TIES
+# The tie columns and the dummies beside them are left to the layout, so
+# every accepted request gives the lines of auto.
+foreach value {0 3} {
+    test expand-pair-ties-$value "ties = $value gives the lines of auto" -body {
+        string equal [agora::expand_line [pair_with ties $value]] [agora::expand_line [pair_with ties auto]]
+    } -result 1
+
+    test expand-mirror-ties-$value "ties = $value gives the lines of auto" -body {
+        string equal [agora::expand_line [mirror_with ties $value]] [agora::expand_line [mirror_with ties auto]]
+    } -result 1
+}
+
+test expand-pair-ties-auto {ties = auto gives A, B and the dummies} -body {
+    llength [split [agora::expand_line [pair_with ties auto]] \n]
+} -result 3
+
+foreach {label value message} {
+    negative     -1  {has ties = '-1', not a whole number}
+    text         x   {has ties = 'x', not a whole number}
+    leading-zero 01  {has ties = '01', a count with a leading zero}
+} {
+    test expand-pair-ties-$label "ties = '$value' fails" -body {
+        agora::expand_line [pair_with ties $value]
+    } -returnCodes error -result "agora::netlist: x1 $message"
+
+    test expand-mirror-ties-$label "ties = '$value' fails" -body {
+        agora::expand_line [mirror_with ties $value]
+    } -returnCodes error -result "agora::netlist: x1 $message"
+}
+
+test expand-pair-ties-empty {an empty ties attribute fails} -body {
+    agora::netlist pair x1 {DA DP DB DN GA INP GB INN S TAIL B VSS} [dict replace $pair_attributes ties {}]
+} -returnCodes error -result {agora::netlist: x1 has ties = '', not a whole number}
+
+test expand-mirror-ties-empty {an empty ties attribute fails} -body {
+    agora::netlist mirror x1 {S VSS G IREF GC VC D IREF,OUT1,OUT2 B VSS} [dict replace $mirror_attributes ties {}]
+} -returnCodes error -result {agora::netlist: x1 has ties = '', not a whole number}
+
+test expand-pair-ties-empty-line {"ties=" with no value on the line fails} -body {
+    agora::expand_line [pair_line {type=nmos w=8 l=1 nf=4 pattern=interdigitated rows=1 dummies=1 sensitive=0 ties=}]
+} -returnCodes error -result {agora::expand: cannot read 'ties=' of x1}
+
+test expand-pair-ties-missing {a pair without ties fails} -body {
+    agora::expand_line [pair_without ties]
+} -returnCodes error -result {agora::netlist: x1 lacks the attribute ties}
+
+test expand-mirror-ties-missing {a mirror without ties fails} -body {
+    agora::expand_line "*agora mirror x1 $mirror_pins| [attribute_text [dict remove $mirror_attributes ties]]"
+} -returnCodes error -result {agora::netlist: x1 lacks the attribute ties}
+
 # MIM ARRAY
 set mim_attributes {w 1.6 l 1.6 groups 2,1,1 rings 1 pitch auto}
 

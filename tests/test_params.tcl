@@ -146,6 +146,24 @@ test check-value-kind-unknown {a spec kind without a check is a coding error} -b
     agora::check_value device w colour red
 } -returnCodes error -result {agora: no check for kind 'colour'}
 
+# TIES
+foreach value {auto 0 3 12} {
+    test check-value-ties-$value {auto or a whole count of tie columns passes} -body {
+        agora::check_value pair ties ties $value
+    } -result $value
+}
+
+foreach {label value} {negative -1 text x leading-zero 01 empty {} fraction 1.5 upper-case AUTO} {
+    test check-value-ties-$label {a tie request that is neither auto nor a count is refused} -body {
+        agora::check_value pair ties ties $value
+    } -returnCodes error -result "agora::pair: parameter 'ties' must be auto or a whole number of tie columns, not '$value'"
+}
+
+test check-value-ties-error-code {a refused tie request carries the AGORA PARAM error code} -body {
+    catch {agora::check_value mirror ties ties -1}
+    set ::errorCode
+} -result {AGORA PARAM mirror}
+
 # TO NM
 test to-nm-whole {um to whole nm} -body {
     agora::to_nm device w 8.005

@@ -111,121 +111,7 @@ if {[catch {
         return {}
     }
 
-    proc swap {net} {
-        string map {GA GB GB GA DA DB DB DA} $net
-    }
-
-    # value under a key, or the default where the key is absent
-    proc lookup {values key {default {}}} {
-        if {[dict exists $values $key]} {
-            return [dict get $values $key]
-        }
-        return $default
-    }
-
-    # length and cuts per layer
-    proc wiring_problems {nets a b} {
-        set problems {}
-        foreach field {length cuts} {
-            set values_a [dict get $nets $a $field]
-            set values_b [dict get $nets $b $field]
-            foreach layer [lsort -unique [concat [dict keys $values_a] [dict keys $values_b]]] {
-                set value_a [lookup $values_a $layer 0]
-                set value_b [lookup $values_b $layer 0]
-                if {abs($value_a - $value_b) > 1e-6} {
-                    lappend problems "$a has $field $value_a on $layer and $b $value_b"
-                }
-            }
-        }
-        return $problems
-    }
-
-    # crossings of every other net, with A and B swapped on the side of b
-    proc crossing_problems {crossings a b} {
-        set problems {}
-        set over_a [lookup $crossings $a]
-        set over_b [lookup $crossings $b]
-        set others [concat [dict keys $over_a] [lmap net [dict keys $over_b] {swap $net}]]
-        foreach other [lsort -unique $others] {
-            set count_a [lookup $over_a $other 0]
-            set twin [swap $other]
-            set count_b [lookup $over_b $twin 0]
-            if {$count_a != $count_b} {
-                lappend problems "$a crosses $other $count_a times and $b crosses $twin $count_b times"
-            }
-        }
-        return $problems
-    }
-
-    # facing runs by "other layer space", the other net swapped on the side of b
-    proc facing_problems {facing a b} {
-        set problems {}
-        set runs_a [lookup $facing $a]
-        set runs_b [lookup $facing $b]
-        set sides [concat [dict keys $runs_a] \
-            [lmap side [dict keys $runs_b] {lreplace $side 0 0 [swap [lindex $side 0]]}]]
-        foreach side [lsort -unique $sides] {
-            lassign $side other layer space
-            set twin [list [swap $other] $layer $space]
-            set run_a [lookup $runs_a $side 0]
-            set run_b [lookup $runs_b $twin 0]
-            if {abs($run_a - $run_b) > 1e-6} {
-                lappend problems [format "%s faces %s on %s at %s um over %.3f um and %s faces %s over %.3f um" \
-                    $a $other $layer $space $run_a $b [lindex $twin 0] $run_b]
-            }
-        }
-        return $problems
-    }
-
-    # overlap areas by other net and "layer other_layer", swapped as above
-    proc overlap_problems {overlaps a b} {
-        set problems {}
-        set by_a [lookup $overlaps $a]
-        set by_b [lookup $overlaps $b]
-        set others [concat [dict keys $by_a] [lmap net [dict keys $by_b] {swap $net}]]
-        foreach other [lsort -unique $others] {
-            set twin [swap $other]
-            set areas_a [lookup $by_a $other]
-            set areas_b [lookup $by_b $twin]
-            foreach layers [lsort -unique [concat [dict keys $areas_a] [dict keys $areas_b]]] {
-                lassign $layers layer other_layer
-                set area_a [lookup $areas_a $layers 0]
-                set area_b [lookup $areas_b $layers 0]
-                if {abs($area_a - $area_b) > 1e-6} {
-                    lappend problems [format "%s on %s overlaps %s on %s by %.6f um2 and %s overlaps %s by %.6f um2" \
-                        $a $layer $other $other_layer $area_a $b $twin $area_b]
-                }
-            }
-        }
-        return $problems
-    }
-
-    # GA against GB and DA against DB: length and cuts per layer, and the
-    # crossings, facing runs and overlaps of every other net with the roles
-    # of A and B swapped
-    proc balance_problems {summary} {
-        set problems {}
-        foreach key {facing overlaps} {
-            if {![dict exists $summary $key]} {
-                lappend problems "the summary has no $key"
-            }
-        }
-        set nets [dict get $summary nets]
-        set crossings [dict get $summary crossings]
-        set facing [lookup $summary facing]
-        set overlaps [lookup $summary overlaps]
-        foreach {a b} {GA GB DA DB} {
-            foreach net [list $a $b] {
-                if {![dict exists $nets $net]} {
-                    lappend problems "no net $net"
-                }
-            }
-            if {![dict exists $nets $a] || ![dict exists $nets $b]} continue
-            lappend problems {*}[wiring_problems $nets $a $b] {*}[crossing_problems $crossings $a $b] \
-                {*}[facing_problems $facing $a $b] {*}[overlap_problems $overlaps $a $b]
-        }
-        return $problems
-    }
+    source [file join $root tests balance.tcl]
 
     # branches whose offset is off by more than 1e-3
     proc offset_misses {got want} {
@@ -454,16 +340,28 @@ if {[catch {
         return none
     }
 
-    # The turn of a centroid pair about the common centroid of A and B, from
-    # its manifest and the shapes that the generator recorded for it.
-    proc half_turn {manifest wires cuts} {
+    # Centre of the turn (um): the common centroid of A and B, or in an
+    # interdigitated pair, where B sits one unit pitch right of A, their
+    # midpoint.
+    proc turn_centre {manifest} {
         if {![dict exists $manifest centroids A] || ![dict exists $manifest centroids B]} {
             error "the manifest has no centroids of A and B"
         }
-        set centre [dict get $manifest centroids A]
-        if {$centre ne [dict get $manifest centroids B]} {
-            error "A at $centre um and B at [dict get $manifest centroids B] um have no common centre"
+        set a [dict get $manifest centroids A]
+        set b [dict get $manifest centroids B]
+        if {[dict exists $manifest params pattern] && [dict get $manifest params pattern] eq "interdigitated"} {
+            return [lmap u $a v $b {expr {($u + $v) / 2.0}}]
         }
+        if {$a ne $b} {
+            error "A at $a um and B at $b um have no common centre"
+        }
+        return $a
+    }
+
+    # The turn of a pair about the centre of A and B, from its manifest and
+    # the shapes that the generator recorded for it.
+    proc half_turn {manifest wires cuts} {
+        set centre [turn_centre $manifest]
         set span {}
         foreach value $centre {
             set doubled [expr {$value * 2000}]
@@ -512,6 +410,26 @@ if {[catch {
             kept [list {DA hvndc} $units {DB hvndc} $units {GA poly} $nf {GB poly} $nf] \
             none [list {DA metal1} $units {DA via1} $units {DB metal1} $units {DB via1} $units {GA pc} $nf {GB pc} $nf] \
             added $moved lost $moved]
+    }
+
+    # Interdigitated rows ABAB... turned about the midpoint of A and B, and
+    # centroid pairs with ties. The tie columns lie in pairs about the row
+    # centre, so they land on themselves. One tie keeps the centroids only
+    # on the centre boundary of a row of 4 or 8 units, so nf 6 takes two.
+    foreach type {nmos pmos} {
+        foreach {nf ties} {4 0 6 0 8 0 4 1 8 1 6 2} {
+            foreach dummies {0 1 2} {
+                test half-turn-interdigitated-$type-nf$nf-dummies$dummies-ties$ties {every shape, crossing and finger lands on its exchanged twin} -body {
+                    half_turn_drawn [list type $type w [expr {$nf * 0.7}] nf $nf pattern interdigitated rows 1 \
+                        dummies $dummies ties $ties]
+                } -result {rows exchanged kept {} none {} added {} lost {}}
+            }
+        }
+        foreach {nf rows ties} {8 2 1 8 2 2 16 4 2} {
+            test half-turn-centroid-$type-nf$nf-rows$rows-ties$ties {every shape, crossing and finger lands on its exchanged twin} -body {
+                half_turn_drawn [list type $type w [expr {$nf * 0.7}] nf $nf rows $rows dummies 1 ties $ties]
+            } -result {rows exchanged kept {} none {} added {} lost {}}
+        }
     }
 
     # HALF TURN ON HAND-MADE SHAPES
@@ -594,6 +512,34 @@ if {[catch {
     test half-turn-hand-text {a shape with a corner in um} -body {
         half_turn $centred [list {*}$halves {GA metal1 0 0 1.0 200}] {}
     } -returnCodes error -result {cannot turn 'GA metal1 0 0 1.0 200': 1.0 is not a whole number of nm}
+
+    # B one unit pitch right of A, about 500, 500 nm
+    set beside [dict replace $centred params {pattern interdigitated} centroids {A {0.4 0.5} B {0.6 0.5}}]
+
+    test half-turn-hand-midpoint {an interdigitated pair turned about the midpoint of A and B} -body {
+        half_turn $beside $halves {}
+    } -result {rows exchanged kept {} none {} added {} lost {}}
+
+    test half-turn-hand-midpoint-common {an interdigitated manifest with one centroid for A and B} -body {
+        half_turn [dict replace $beside centroids {A {0.5 0.5} B {0.5 0.5}}] $halves {}
+    } -result {rows exchanged kept {} none {} added {} lost {}}
+
+    test half-turn-hand-midpoint-moved {B 10 nm further right moves the centre by 5 nm} -body {
+        half_turn [dict replace $beside centroids {A {0.4 0.5} B {0.61 0.5}}] $halves {}
+    } -result {rows exchanged kept {} none {{GA metal1} 1 {GB metal1} 1} added {} lost {}}
+
+    test half-turn-hand-midpoint-half-nm {a midpoint on a half nm} -body {
+        half_turn [dict replace $beside centroids {A {0.4 0.5} B {0.601 0.5}}] \
+            {{GA metal1 0 0 1000 200} {GB metal1 1 800 1001 1000}} {}
+    } -result {rows exchanged kept {} none {} added {} lost {}}
+
+    test half-turn-hand-midpoint-off-grid {a midpoint off the half-nm grid} -body {
+        half_turn [dict replace $beside centroids {A {0.4 0.5} B {0.6003 0.5}}] $halves {}
+    } -returnCodes error -match glob -result {the centre 0.5001* 0.5 um is off the half-nm grid}
+
+    test half-turn-hand-centroid-apart {a centroid pattern named in the manifest still needs one centre} -body {
+        half_turn [dict replace $beside params {pattern centroid}] $halves {}
+    } -returnCodes error -result {A at 0.4 0.5 um and B at 0.6 0.5 um have no common centre}
 
     test half-turn-drawn-before {a variant already in memory has no recorded shapes} -body {
         half_turn_drawn {w 4.8 nf 8 rows 2 dummies 0}

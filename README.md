@@ -115,10 +115,10 @@ The kit deck, which signoff's drc runs, is weaker on both rules: it passes an N+
 |---|---|---|
 | test_params.tcl | tclsh | parameter kinds, grid, leading zeros |
 | test_expand.tcl | tclsh | expand.tcl: device lines and every refusal |
-| test_compare.tcl | tclsh | compare_views.tcl, mixed netlists |
+| test_compare.tcl | tclsh | compare_views.tcl, mixed netlists, dummies beside ties |
 | test_schematic.tcl | tclsh | schematic reader, property syntax, template defaults |
 | test_generators.tcl | Magic | generator refusals, ring holes, consistency checks, MIM centroids against their tolerance, Metal4 slivers of the MIM shield in Magic's DRC |
-| test_structures.tcl | Magic | centroid placement, equal wiring of A and B, the half turn of centroid pairs with A and B exchanged, mirror interleave and views, equal buses and crossings of twin mirror branches, mirror and pair refusals |
+| test_structures.tcl | Magic | centroid placement, equal wiring of A and B, the half turn with A and B exchanged of centroid pairs about their common centroid and of interdigitated pairs about the midpoint of A and B, with and without ties, mirror interleave and views, equal buses and crossings of twin mirror branches, mirror and pair refusals |
 | test_views.tcl | Magic | build comparison with a planted sizing bug |
 | test_matching.tcl | Magic | placement of A and B in both patterns, nf 4 to 8 and dummies 0 to 2; mirror offsets a unit and 0.0001 finger pitch past the least, single units in both orders, garbled manifests, drawn mirrors and the generator's orders; check_matching.tcl on a drawn cell and on garbled input |
 | test_mim_uniformity.py | PYTHON_EXE | the uniformity check on small drawn GDS files |
@@ -128,6 +128,7 @@ The kit deck, which signoff's drc runs, is weaker on both rules: it passes an N+
 | test_pair_offset.py | PYTHON_EXE | the offset bench's deck, its reading of ngspice output, the residual and drain checks a step past their limits, and on stand-in pairs at tt a source in series with one gate, a wider device on INP, an offset past the loop's range, crossed drains and one mismatch sample |
 | test_pelgrom.py | PYTHON_EXE | the hand figure's reading of the kit's mismatch parameters and forms and of the schematics, its sigma by hand, and gm/ID from the kit model |
 | test_routes.tcl | Magic | route refusals a step past each limit, widths, spaces and lengths at the limits, via rows and end straps, vertical routes, views and the estimate against the kit's values by hand |
+| test_ties.tcl | Magic | tie plans, balance, pieces and the distance model on hand figures, auto on stand-in models a step either side of the limit, refused tie requests, centroids, equal wiring and matching of pairs and mirror offsets with ties, auto on drawn pairs and mirrors a 5 nm finger step either side of the limit, tie spaces, B lines, DUMT lines and the name's tie count |
 | test_route.py | PYTHON_EXE | the route bench on the two extracted cells and on small netlists, sums in both node orders, missing and garbled input |
 | test_ring_check.py | PYTHON_EXE | the ring check on small drawn layouts: rings of both kinds, a 5 nm gap, a device 5 nm out of the hole, the wrong kind, one of two devices ringed in both orders, rings without contacts or label, turned and repeated placements, missing and garbled input |
 | test_lu_b.py | PYTHON_EXE | LU.b on small drawn layouts: 20 um and 5 nm past it straight, diagonal, halfway along a tied bar and in the middle of a ring, ridges between parallel ties, the worse of two pieces and the nearer of two ties in both orders, ties in NWell or without contact or Metal1, no tie, no N+, placed and named cells, a slanted shape, missing and garbled input |
