@@ -86,7 +86,7 @@ if {[catch {
         set wf [expr {[agora::to_nm pair w [dict get $params w]] / [dict get $params nf]}]
         set l [agora::to_nm pair l [dict get $params l]]
         set plan [agora::pair_plan [dict get $params pattern] [expr {[dict get $params nf] / 2}] [dict get $params rows]]
-        llength [agora::pair_ties [dict merge $params {ties auto}] $wf $l $plan]
+        llength [dict get [agora::pair_ties [dict merge $params {ties auto}] $wf $l $plan] boundaries]
     }
 
     proc mirror_auto {params} {
@@ -94,8 +94,8 @@ if {[catch {
         set geometry [agora::mirror_geometry [dict get $params type] \
             [expr {[agora::to_nm mirror w [dict get $params w]] / 2}] [agora::to_nm mirror l [dict get $params l]] \
             [expr {[agora::to_nm mirror wc [dict get $params wc]] / 2}] [agora::to_nm mirror lc [dict get $params lc]] \
-            $order [dict get $params dummies]]
-        llength [agora::mirror_ties [dict merge $params {ties auto}] $geometry $order]
+            $order [dict get $params dummies] [expr {[dict get $params diode] eq "reference"}]]
+        llength [dict get [agora::mirror_ties [dict merge $params {ties auto}] $geometry $order] boundaries]
     }
 
     # count of the manifest's tie record and whether its distance is within
@@ -103,6 +103,19 @@ if {[catch {
     proc tie_outcome {manifest} {
         set distance [dict get $manifest ties distance]
         list [dict get $manifest ties count] [expr {$distance <= $agora::rule::tie_distance / 1000.0 ? "within" : "past"}]
+    }
+
+    # count of the manifest's tie record and whether its drawn distance lies
+    # past the 19.8 um that the plan keeps to
+    proc untied_outcome {manifest} {
+        set limit [expr {($agora::rule::tie_distance - $agora::rule::tie_model_error) / 1000.0}]
+        set distance [dict get $manifest ties distance]
+        list [dict get $manifest ties count] [expr {$distance > $limit ? "past the plan" : "within the plan"}]
+    }
+
+    # boundaries of a plan
+    proc planned {args} {
+        dict get [agora::ties_plan {*}$args] boundaries
     }
 
     # Space (um) from each tie box to the nearest device Activ on its left
@@ -355,28 +368,34 @@ if {[catch {
 
     # PLANS OF AUTO
     # Four units of 9 um and the ends make a piece L um long, whose middle
-    # lies (L + 2 um) / 2 from the ring: 19.995, 20 and 20.005 um.
+    # lies (L + 2 um) / 2 from the ring: 19.795, 19.8 and 19.805 um, about
+    # the 19.8 um that the plan keeps to, 0.2 um inside the rule.
     set groups_abba {A {0 3} B {1 2}}
-    foreach {label ends result} {under 1990 {} at 2000 {} past 2010 2} {
-        test plan-auto-$label "auto with the stand-in model $label the limit" -body {
-            agora::ties_plan pair auto 4 $groups_abba [list stand_in 9000 $ends]
+    foreach {label ends result} {under 1590 {} at 1600 {} past 1610 2} {
+        test plan-auto-$label "auto with the stand-in model $label the plan's limit" -body {
+            planned pair auto 4 $groups_abba [list stand_in 9000 $ends]
         } -result $result
     }
 
     test plan-auto-distances {the stand-in's distances without ties} -body {
-        lmap ends {1990 2000 2010} {reach {*}[stand_in 9000 $ends 4]}
-    } -result {19.995 20.000 20.005}
+        lmap ends {1590 1600 1610} {reach {*}[stand_in 9000 $ends 4]}
+    } -result {19.795 19.800 19.805}
+
+    test plan-auto-distance {the plan returns the model's distance of the ties it takes} -body {
+        agora::um [expr {round([dict get [agora::ties_plan pair auto 4 $groups_abba [list stand_in 9000 1610]] distance])}]
+    } -result [reach {*}[stand_in 9000 1610 {2 2}]]
 
     test plan-auto-none {no count up to the most brings the units within reach} -body {
         plan_error pair auto 12 {A {0 3 4 7 8 11} B {1 2 5 6 9 10}} [list stand_in 100000 0]
     } -result {{AGORA PARAM pair} {agora::pair: no placement of inner ties in a row of 12 units brings every active point within 20.000 um of a tie; use more rows or shorter fingers}}
 
-    test plan-given-zero {a count of 0 asks the model nothing} -body {
-        agora::ties_plan pair 0 4 $groups_abba [list error "no model"]
-    } -result {}
+    test plan-given-zero {a count of 0 takes no tie, however far the model reads} -body {
+        set plan [agora::ties_plan pair 0 4 $groups_abba [list stand_in 9000 1610]]
+        list [dict get $plan boundaries] [agora::um [expr {round([dict get $plan distance])}]]
+    } -result {{} 19.805}
 
-    test plan-given-two {a count of 2 asks the model nothing} -body {
-        agora::ties_plan pair 2 4 $groups_abba [list error "no model"]
+    test plan-given-two {a count of 2 is drawn as asked, even within reach without ties} -body {
+        planned pair 2 4 $groups_abba [list stand_in 9000 1590]
     } -result {1 3}
 
     test plan-given-unplaced {a count with no balanced placement} -body {
@@ -495,21 +514,31 @@ if {[catch {
     }
 
     # AUTO AT THE LIMIT
-    # Sizes found from the plan's model. A centroid pair of two rows, nf 8
-    # and l 4 um reaches 23.05 um along its row, so its height decides:
-    # fingers of 18.1 um leave a point 20 um from the ring and 18.105 um one
-    # 20.005 um away. With fingers of 30 um the row decides: l 3.39 um
-    # gives 20 um, l 3.395 um 20.025 um, and nf 12 at l 3.39 um, a unit
-    # more on each side of the row centre, 27.54 um.
+    # Sizes found from the plan's model, which keeps to 19.8 um. A centroid
+    # pair of two rows, nf 8 and l 4 um is long enough that its height
+    # decides: fingers of 17.9 um leave a point 19.8 um from the ring and
+    # 17.905 um one 19.805 um away. With fingers of 30 um the row decides,
+    # and its side margin differs by type: l 3.265 um (NMOS) or 3.225 um
+    # (PMOS) gives 19.795 um and 5 nm more 19.82 um, and nf 12, a unit more
+    # on each side of the row centre, takes a tie.
     set pair_sizes {
-        finger-under  {w 144.8 l 4 nf 8}     0
-        finger-over   {w 144.84 l 4 nf 8}    1
-        length-under  {w 240 l 3.39 nf 8}    0
-        length-over   {w 240 l 3.395 nf 8}   1
-        units-over    {w 360 l 3.39 nf 12}   1
+        nmos {
+            finger-under  {w 143.2 l 4 nf 8}      0
+            finger-over   {w 143.24 l 4 nf 8}     1
+            length-under  {w 240 l 3.265 nf 8}    0
+            length-over   {w 240 l 3.27 nf 8}     1
+            units-over    {w 360 l 3.265 nf 12}   1
+        }
+        pmos {
+            finger-under  {w 143.2 l 4 nf 8}      0
+            finger-over   {w 143.24 l 4 nf 8}     1
+            length-under  {w 240 l 3.225 nf 8}    0
+            length-over   {w 240 l 3.23 nf 8}     1
+            units-over    {w 360 l 3.225 nf 12}   1
+        }
     }
     foreach type {nmos pmos} {
-        foreach {label size ties} $pair_sizes {
+        foreach {label size ties} [dict get $pair_sizes $type] {
             set params [dict merge [list type $type pattern centroid rows 2 dummies 1] $size]
 
             test auto-model-pair-$type-$label {the plan's tie count on this side of the limit} -body {
@@ -522,22 +551,22 @@ if {[catch {
                 list [expr {[lindex $outcome 0] > 0}] [lindex $outcome 1]
             } -result [list $ties within]
         }
-        foreach {label size ties} $pair_sizes {
+        foreach {label size ties} [dict get $pair_sizes $type] {
             if {!$ties} continue
             set params [dict merge [list type $type pattern centroid rows 2 dummies 1 ties 0] $size]
-            test auto-drawn-pair-$type-$label-untied {without ties the variant is past the limit} -body {
-                tie_outcome [drawn_manifest [agora::pair $params]]
-            } -result {0 past}
+            test auto-drawn-pair-$type-$label-untied {without ties the drawn variant is past the plan's limit} -body {
+                untied_outcome [drawn_manifest [agora::pair $params]]
+            } -result {0 {past the plan}}
         }
     }
 
     # A 1,4,4 mirror of l 2 um, wc 4 um and lc 1 um: w is two fingers, so
     # 10 nm of w is a 5 nm step of the finger.
     set mirror_sizes {
-        nmos under {w 64.64} 0
-        nmos over  {w 64.65} 1
-        pmos under {w 64}    0
-        pmos over  {w 64.01} 1
+        nmos under {w 63.6}  0
+        nmos over  {w 63.61} 1
+        pmos under {w 63.2}  0
+        pmos over  {w 63.21} 1
     }
     foreach {type label size ties} $mirror_sizes {
         set params [dict merge [list type $type l 2 wc 4 lc 1 ratio 1,4,4 dummies 1 diode reference] $size]
@@ -552,9 +581,9 @@ if {[catch {
         } -result [list $ties within]
 
         if {$ties} {
-            test auto-drawn-mirror-$type-$label-untied {without ties the variant is past the limit} -body {
-                tie_outcome [drawn_manifest [agora::mirror [dict merge $params {ties 0}]]]
-            } -result {0 past}
+            test auto-drawn-mirror-$type-$label-untied {without ties the drawn variant is past the plan's limit} -body {
+                untied_outcome [drawn_manifest [agora::mirror [dict merge $params {ties 0}]]]
+            } -result {0 {past the plan}}
         }
     }
 

@@ -379,7 +379,7 @@ proc agora::mirror {given} {
     set l [to_nm mirror l [dict get $params l]]
     set lc [to_nm mirror lc [dict get $params lc]]
     set order [mirror_order $counts]
-    set geometry [mirror_geometry $type $wf $l $wfc $lc $order $dummies]
+    set geometry [mirror_geometry $type $wf $l $wfc $lc $order $dummies $diode]
     set tie_plan [mirror_ties $params $geometry $order]
     set boundaries [dict get $tie_plan boundaries]
 
@@ -452,11 +452,14 @@ proc agora::mirror_name {params counts tie_count} {
 #
 # Sizes that both the tie plan and the drawing take (nm): the unit pitch,
 # the source strip, the cascode island, the gap that a tie column needs
-# beside the islands, and the heights of the two rows and the bus levels.
-proc agora::mirror_geometry {type wf l wfc lc order dummies} {
+# beside the islands, the heights of the two rows and the bus levels, and
+# the bottom and top of the metal, down to the Metal2 pad of a diode
+# reference below the G strap.
+proc agora::mirror_geometry {type wf l wfc lc order dummies diode} {
     namespace upvar ::agora::rule inner_strip inner end_strip end bus_clear clear bus bus \
         bus_pitch pitch metal1_column column_width metal1_enclosure m1_enclosure \
-        island_space island_space metal1_space m1_space gate_extension extension
+        island_space island_space metal1_space m1_space gate_extension extension \
+        metal2_least_length m2_least
     set island [expr {2 * $lc + 2 * $end + $inner}]
     set unit_pitch [expr {max(2 * $l + 2 * $inner, $island + $island_space)}]
     set source_strip [expr {$unit_pitch - 2 * $l - $inner}]
@@ -474,7 +477,11 @@ proc agora::mirror_geometry {type wf l wfc lc order dummies} {
     set lowest [expr {$jog_top + $m1_space}]
     set branches [llength [lsort -unique $order]]
     set upper_y [expr {$lowest + ($branches - 1) * $pitch + $bus + max($clear, $extension)}]
-    set bottom [expr {[lindex [gate_contact below 0 $wf 0] 0] - $m1_enclosure}]
+    lassign [gate_contact below 0 $wf 0] contact_bottom contact_top
+    set bottom [expr {$contact_bottom - $m1_enclosure}]
+    if {$diode} {
+        set bottom [expr {min($bottom, ($contact_bottom + $contact_top) / 2 - $m2_least / 2)}]
+    }
     set top [expr {[lindex [gate_contact above $upper_y $wfc 0] 1] + $m1_enclosure}]
     return [dict create type $type wf $wf l $l wfc $wfc lc $lc island $island unit_pitch $unit_pitch \
         source_strip $source_strip tie_extra $tie_extra source_level $source_level jog_bottom $jog_bottom \
