@@ -78,7 +78,7 @@ The manifest holds the placement map, the centroids and the pitch. The symbol ag
 | edge_route | edge variants of the route for signoff's drc: a Metal2 route over Metal1 at the least length, a Metal3 route joined by end straps only, Metal3 signals of 0.39 um and 0.395 um, a 12 um Metal4 signal, a Metal4 plane of 30 um, a Metal5 route between two planes and a vertical TopMetal1 route between Metal5 and TopMetal2 planes, with an NMOS in a substrate ring; 4,843.8 um2 | SIG1 to SIG8 D0 G0 S0 VSS | 0.915 | 0.240 (M3.e, M5.e), 0.600 (M4.f) |
 | cdac_side | one side of the CDAC, capacitors only: 512 units of cap_cmim, 1.6 um x 1.6 um at a pitch of 3.4 um x 3.74 um, in groups of 256 to 1 and 1 (B256 to B1X), 16 rows of 32 with one ring of 100 dummies on VSS; 126.8 um x 74.0 um, 9,383.6 um2 | TOP B256 B128 B64 B32 B16 B8 B4 B2 B1 B1X VSS | no N+ | 0.240 (M5.e) |
 
-Areas are signoff's figures on commit 9191630, those of the two bias mirrors on commit 7657d09, and those of the route cells and the route figures on commit 82b1127 (`make test`, every corner, as the extraction does not change with it). The areas, wiring and last two columns of edge_n_large and edge_p_large are the figures of `make test` on commit 22e06dc. The area and the last two columns of edge_mim_bare come from the same steps as `make test` (with `-j2` and `signoff run -j 2`) on commit 4960f5e. The last two columns of the other cells are the figures of `make test` on commit 6ead692, the same for the two bias mirrors on commit 7657d09: the largest distance from N+ Activ outside NWell to a substrate tie (no N+ where the cell has none outside NWell), and the smallest space beside a wide line where a wide-metal rule applies, with the rule (none where no such space lies within twice the rule). The centroids from the manifests, in the variants' own coordinates, are:
+Areas are signoff's figures on commit 9191630, those of the two bias mirrors on commit 7657d09, and those of the route cells and the route figures on commit 82b1127 (`make test`, every corner, as the extraction does not change with it). The areas, wiring and last two columns of edge_n_large and edge_p_large are the figures of `make test` on commit 22e06dc, which CI on 238f2f6 repeated. The area and the last two columns of edge_mim_bare come from the same steps as `make test` (with `-j2` and `signoff run -j 2`) on commit 4960f5e. The last two columns of the other cells are the figures of `make test` on commit 6ead692, the same for the two bias mirrors on commit 7657d09: the largest distance from N+ Activ outside NWell to a substrate tie (no N+ where the cell has none outside NWell), and the smallest space beside a wide line where a wide-metal rule applies, with the rule (none where no such space lies within twice the rule). The centroids from the manifests, in the variants' own coordinates, are:
 
 | cell | variant | centroids |
 |---|---|---|

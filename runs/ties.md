@@ -20,7 +20,7 @@ With `ties=auto` the generator takes the fewest ties for which a simple model pu
 
 ## Check against our LU.b script and the kit deck
 
-The figures come from `make test` on commit 6fedd94. The cells are edge_n_large and edge_p_large, each variant in a ring of its own 1 um from its box.
+The figures come from `make test` on commit 6fedd94, and CI on 238f2f6 gave the same. The cells are edge_n_large and edge_p_large, each variant in a ring of its own 1 um from its box.
 
 | variant | ties | model (um) | rules/lu_b.py (um) |
 |---|---|---|---|
