@@ -160,7 +160,7 @@ proc agora::pair_checks {params} {
 # the plan out as the drawing does, with every tie adding a gap and a piece
 # adding its end strips and dummies.
 proc agora::pair_ties {params wf l plan} {
-    namespace upvar ::agora::rule inner_strip inner tie_finger_least least
+    namespace upvar ::agora::rule inner_strip inner end_strip end tie_finger_least least
     set request [dict get $params ties]
     set groups {}
     foreach row $plan {
@@ -171,7 +171,7 @@ proc agora::pair_ties {params wf l plan} {
         }
     }
     set pitch [expr {2 * ($l + $inner)}]
-    set ends [expr {300 + [dict get $params dummies] * $pitch}]
+    set ends [expr {2 * $end - $inner + [dict get $params dummies] * $pitch}]
     if {[dict get $params pattern] eq "interdigitated"} {
         set margin [pair_single_margin]
         if {[dict get $params type] eq "pmos"} {
