@@ -19,8 +19,8 @@ NETS = DRAINS + GATES
 EDGE_CELLS = {
     "edge_n": (1, 2, 3),
     "edge_p": (1, 2, 3),
-    "edge_n_large": (1, 2, 3),
-    "edge_p_large": (1, 2, 3),
+    "edge_n_large": (1, 2, 3, 5),
+    "edge_p_large": (1, 2, 3, 5),
 }
 EDGE_DRAINS = ("DA", "DB")
 EDGE_GATES = ("GA", "GB")

@@ -416,6 +416,7 @@ if {[catch {
         negative       {ties -1}                  {parameter 'ties' must be auto or a whole number of tie columns, not '-1'}
         odd-row        {ratio 1,4,4 ties 1}       {parameter 'ties' = 1 has no placement in a row of 9 units that keeps the centroids*}
         singles        {ties 1}                   {parameter 'ties' = 1 has no placement in a row of 4 units that keeps the centroids*}
+        even-count     {ties 4}                   {parameter 'ties' = 4 has no placement in a row of 4 units that keeps the centroids}
         finger-narrow  {w 1.19 ties 2}            {parameters 'w' and 'wc' give fingers of 0.595 um and 0.600 um, and inner ties need 0.600 um}
         cascode-narrow {wc 1.19 ties 2}           {parameters 'w' and 'wc' give fingers of 0.600 um and 0.595 um, and inner ties need 0.600 um}
     } {
@@ -559,6 +560,26 @@ if {[catch {
             test auto-drawn-mirror-$type-$label-untied {without ties the drawn variant is past the plan's limit} -body {
                 untied_outcome [drawn_manifest [agora::mirror [dict merge $params {ties 0}]]]
             } -result {0 {past the plan}}
+        }
+    }
+
+    # SHORT TIES
+    # A tie of a row of short fingers grows past the row to 0.635 um or
+    # more, so that the pSD around its 0.3 um tap holds the 0.25 um2 of
+    # pSD.k. At 0.6 um fingers it then holds two contacts. At 0.605 um it
+    # holds one, and its Metal1 grows to 0.4 um for M1.d and the endcap of
+    # V1.c1. Drawings without these failed the kit deck at both widths.
+    foreach type {nmos pmos} {
+        foreach {w result} {2.4 {0.640 0.600} 2.42 {0.635 0.400}} {
+            test tie-short-$type-w$w {a tie of a row of short fingers: Activ and Metal1 heights} -body {
+                set manifest [fresh pair [list type $type w $w l 0.5 nf 4 pattern interdigitated rows 1 dummies 0 ties 1]]
+                lassign [lindex [dict get $manifest ties boxes] 0] - y1 - y2
+                set metal [lmap shape $agora::wires {
+                    lassign $shape net layer - low - high
+                    expr {$net eq "B" && $layer eq "metal1" ? $high - $low : [continue]}
+                }]
+                list [format %.3f [expr {$y2 - $y1}]] [agora::um [lindex $metal 0]]
+            } -result $result
         }
     }
 

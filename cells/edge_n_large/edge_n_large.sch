@@ -12,6 +12,8 @@ C {agora_ring.sym} 1600 0 0 0 {name=x5 kind=substrate width=0.5}
 C {agora_ring.sym} 1800 0 0 0 {name=x6 kind=substrate width=0.5}
 C {agora_ring.sym} 2000 0 0 0 {name=x7 kind=substrate width=0.5}
 C {agora_ring.sym} 2200 0 0 0 {name=x8 kind=substrate width=0.5}
+C {agora_pair.sym} 2800 0 0 0 {name=x9 type=nmos w=2.4 l=0.45 nf=4 pattern=interdigitated rows=1 dummies=0 sensitive=1 ties=1}
+C {agora_ring.sym} 3000 0 0 0 {name=x10 kind=substrate width=0.5}
 C {lab_pin.sym} 1600 40 0 0 {name=r5 lab=VSS}
 C {lab_pin.sym} 1800 40 0 0 {name=r6 lab=VSS}
 C {lab_pin.sym} 2000 40 0 0 {name=r7 lab=VSS}
@@ -39,6 +41,13 @@ C {lab_pin.sym} 1120 30 0 0 {name=l20 lab=C4}
 C {lab_pin.sym} 1280 0 0 0 {name=l21 lab=G4,D4B,D4C}
 C {lab_pin.sym} 1200 80 0 0 {name=l22 lab=S4}
 C {lab_pin.sym} 1200 -80 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 2720 -30 0 0 {name=m1 lab=GA5}
+C {lab_pin.sym} 2720 30 0 0 {name=m2 lab=GB5}
+C {lab_pin.sym} 2880 -30 0 0 {name=m3 lab=DA5}
+C {lab_pin.sym} 2880 30 0 0 {name=m4 lab=DB5}
+C {lab_pin.sym} 2800 -80 0 0 {name=m5 lab=S5}
+C {lab_pin.sym} 2800 80 0 0 {name=m6 lab=VSS}
+C {lab_pin.sym} 3000 40 0 0 {name=m7 lab=VSS}
 C {ipin.sym} 100 400 0 0 {name=p1 lab=GA1}
 C {ipin.sym} 200 400 0 0 {name=p2 lab=GB1}
 C {iopin.sym} 300 400 0 0 {name=p3 lab=DA1}
@@ -59,4 +68,9 @@ C {ipin.sym} 1700 400 0 0 {name=p17 lab=C4}
 C {iopin.sym} 1800 400 0 0 {name=p18 lab=S4}
 C {iopin.sym} 1900 400 0 0 {name=p19 lab=D4B}
 C {iopin.sym} 2000 400 0 0 {name=p20 lab=D4C}
+C {ipin.sym} 2400 500 0 0 {name=q1 lab=GA5}
+C {ipin.sym} 2500 500 0 0 {name=q2 lab=GB5}
+C {iopin.sym} 2600 500 0 0 {name=q3 lab=DA5}
+C {iopin.sym} 2700 500 0 0 {name=q4 lab=DB5}
+C {iopin.sym} 2800 500 0 0 {name=q5 lab=S5}
 C {iopin.sym} 2100 400 0 0 {name=p21 lab=VSS}

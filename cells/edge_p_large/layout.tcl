@@ -8,6 +8,7 @@ set input [agora::pair [agora::instance_params $schematic x1 agora_pair]]
 set tied [agora::pair [agora::instance_params $schematic x2 agora_pair]]
 set single [agora::pair [agora::instance_params $schematic x3 agora_pair]]
 set mirror [agora::mirror [agora::instance_params $schematic x4 agora_mirror]]
+set least [agora::pair [agora::instance_params $schematic x10 agora_pair]]
 
 # RINGS
 # Each variant stands in a n-well ring of its own, 1 um from its box, which
@@ -16,10 +17,10 @@ set mirror [agora::mirror [agora::instance_params $schematic x4 agora_mirror]]
 # their n-wells overlap into one, which NW.b1 asks of wells 1.8 um apart or
 # less. The substrate ring keeps 0.65 um from the n-wells, above the 0.62 um
 # of NW.f1.
-set row [list $input $tied $single $mirror]
+set row [list $input $tied $single $mirror $least]
 set at [agora::row_offsets $row 0.0 0.0 4.0]
 set holes [lmap variant $row offset $at {agora::grow [agora::shift [agora::bbox $variant] $offset] 1.0}]
-set rings [lmap hole $holes instance {x5 x6 x7 x8} {
+set rings [lmap hole $holes instance {x5 x6 x7 x8 x11} {
     agora::ring_around [agora::instance_params $schematic $instance agora_ring] $hole
 }]
 set wells [lmap ring $rings hole $holes {agora::shift [agora::bbox $ring] $hole}]
@@ -28,16 +29,16 @@ set substrate [agora::ring_around [agora::instance_params $schematic x9 agora_ri
 
 # TOP CELL
 agora::begin_cell edge_p_large build/cells
-foreach variant $row instance {x1 x2 x3 x4} offset $at {
+foreach variant $row instance {x1 x2 x3 x4 x10} offset $at {
     agora::place $variant $instance {*}$offset
 }
-foreach ring $rings instance {x5 x6 x7 x8} hole $holes {
+foreach ring $rings instance {x5 x6 x7 x8 x11} hole $holes {
     set offset [agora::place $ring $instance {*}[lrange $hole 0 1]]
     agora::port_over VDD $ring VDD $offset
 }
 set at_substrate [agora::place $substrate x9 {*}[lrange $outer 0 1]]
 agora::port_over VSS $substrate VSS $at_substrate
-foreach variant [lrange $row 0 2] offset [lrange $at 0 2] suffix {1 2 3} {
+foreach variant [concat [lrange $row 0 2] $least] offset [concat [lrange $at 0 2] [lrange $at 4 4]] suffix {1 2 3 5} {
     foreach pin {DA DB GA GB S} {
         agora::port_over $pin$suffix $variant $pin $offset
     }
@@ -47,9 +48,10 @@ foreach {pin port} {S S4 G G4 GC C4 D1 D4B D2 D4C} {
 }
 
 # inner ties down to the bottom side of their rings
-foreach variant [lrange $row 1 3] offset [lrange $at 1 3] hole [lrange $holes 1 3] {
+foreach variant [lrange $row 1 4] offset [lrange $at 1 4] hole [lrange $holes 1 4] {
     agora::ties_down $variant $offset [expr {[lindex $hole 1] - 0.25}]
 }
 agora::end_cell edge_p_large build/cells [dict create x1 $input x2 $tied x3 $single x4 $mirror \
-    x5 [lindex $rings 0] x6 [lindex $rings 1] x7 [lindex $rings 2] x8 [lindex $rings 3] x9 $substrate]
+    x10 $least x5 [lindex $rings 0] x6 [lindex $rings 1] x7 [lindex $rings 2] x8 [lindex $rings 3] \
+    x11 [lindex $rings 4] x9 $substrate]
 quit -noprompt

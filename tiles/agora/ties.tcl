@@ -8,6 +8,7 @@ namespace eval agora::rule {
     variable tie_pad 500              ;# Metal2 under the stack, over M2.d
     variable ties_most 8              ;# most ties that auto tries
     variable tie_model_error 200      ;# plan against drawing, shapes such as poly ends past the model's box
+    variable psd_area 250000          ;# pSD.k, nm2
 }
 
 # TIE PLANS
@@ -184,8 +185,9 @@ proc agora::ties_plan {generator request units groups model} {
         if {$request > 0} {
             set boundaries [ties_choose $units $request $groups]
             if {![llength $boundaries]} {
+                set hint [expr {$request % 2 && $units % 2 ? "; an odd count needs an even number of units" : ""}]
                 fail $generator "parameter 'ties' = $request has no placement in a row of $units units that keeps\
-                    the centroids; an odd count needs an even number of units"
+                    the centroids$hint"
             }
         }
         return [dict create boundaries $boundaries distance [ties_planned $units $boundaries $model]]
@@ -265,7 +267,8 @@ proc agora::finger_pieces {type wf l pieces x0 y0 side {reach 0} {extra 0}} {
 # heights given. Returns the tie's Activ box.
 proc agora::tie_column {type x1 y1 x2 y2 stacks} {
     namespace upvar ::agora::rule contact contact diff_enclosure enclosure \
-        tie_contact_pitch pitch metal1_enclosure m1_enclosure tie_pad pad bus bus
+        tie_contact_pitch pitch metal1_enclosure m1_enclosure tie_pad pad bus bus \
+        psd_area psd_area psd_over_tap psd_over metal1_least_length m1_least
     if {$type eq "nmos"} {
         set diff hvpsd
         set tap hvpsc
@@ -273,6 +276,12 @@ proc agora::tie_column {type x1 y1 x2 y2 stacks} {
         set diff hvnsd
         set tap hvnsc
     }
+
+    # A tie one short row tall grows past the row, so that the pSD that
+    # Magic writes around the tap keeps the area of pSD.k.
+    set wide [expr {$x2 - $x1 + 2 * $psd_over}]
+    set least [expr {($psd_area + $wide - 1) / $wide - 2 * $psd_over}]
+    lassign [least_span $y1 $y2 $least] y1 y2
     rect $diff $x1 $y1 $x2 $y2
     set centre [expr {($x1 + $x2) / 2}]
     set room [expr {$y2 - $y1 - 2 * $enclosure - $contact}]
@@ -283,7 +292,9 @@ proc agora::tie_column {type x1 y1 x2 y2 stacks} {
         cut B $tap [expr {$centre - $contact / 2}] $y [expr {$centre + $contact / 2}] [expr {$y + $contact}]
     }
     set last [expr {$first + ($count - 1) * $pitch + $contact}]
-    column B $centre [expr {$first - $m1_enclosure}] [expr {$last + $m1_enclosure}]
+
+    # a lone contact gets the Metal1 of M1.d and the endcap of V1.c1
+    column B $centre {*}[least_span [expr {$first - $m1_enclosure}] [expr {$last + $m1_enclosure}] $m1_least]
     foreach y $stacks {
         via1 B $centre $y
         wire B metal2 [expr {$centre - $pad / 2}] [expr {$y - $bus / 2}] [expr {$centre + $pad / 2}] [expr {$y + $bus / 2}]
