@@ -45,7 +45,7 @@ A centroid pair has an even number of rows, and nf must be a multiple of 2 x row
 
 A pair or mirror large in both directions leaves the middle of its active area more than the 20 um of LU.a and LU.b from the ring around it. `ties` adds columns of taps inside the structure (p+ for NMOS, n+ in the n-well for PMOS) that split every finger row at unit boundaries. The boundaries come in pairs about the row centre, and the centre itself for an odd count, and a set is taken only if every device or mirror branch keeps its centroid. Every piece of a row has the structure's dummies at both ends, those beside a tie being the device DUMT. Each tie has contacts under Metal1 over its length and a B line on Metal3 across the variant, the pin B, which the cell runs to its ring with `agora::ties_down`.
 
-With `ties=auto` (the template's default) the generator takes the fewest ties for which every point of the active area lies within 19.8 um of a tie or of a ring 1 um outside the variant's box, where our cells draw their rings. A variant placed further from its ring must be given its ties or a closer ring. A given count is drawn as asked, or refused where no placement keeps the centroids (an odd count on a row of an odd number of units). Ties need fingers of at least 0.6 um. The manifest records the count, the boundaries, the tie boxes, the B lines and the model's distance from the plan and from the drawing (`ties`), and the variant's name ends in `_t` and the count. runs/ties.md gives the placement, the model and its check against rules/lu_b.py and the kit deck. The plan's input pairs need no ties. The edge cells edge_n_large and edge_p_large hold a four-row pair and a mirror that do.
+With `ties=auto` (the template's default) the generator takes the fewest ties for which every point of the active area lies within 19.8 um of a tie or of a ring 1 um outside the variant's box, where our cells draw their rings. A variant placed further from its ring must be given its ties or a closer ring. A given count is drawn as asked, or refused where no placement keeps the centroids (an odd count on a row of an odd number of units). Ties need fingers of at least 0.6 um. A tie as short as such a row grows past it to the pSD area of pSD.k, and its Metal1 to the area of M1.d. The manifest records the count, the boundaries, the tie boxes, the B lines and the model's distance from the plan and from the drawing (`ties`), and the variant's name ends in `_t` and the count. runs/ties.md gives the placement, the model and its check against rules/lu_b.py and the kit deck. The plan's input pairs need no ties. The edge cells edge_n_large and edge_p_large hold a four-row pair and a mirror that do.
 
 A mirror unit is two fingers of w/2 around its own drain. Its cascode, two fingers of wc/2, stands on its own island above it, and the mirror drain meets the cascode sources on a Metal1 jog, so each unit is a series stack of its own, which is also how expand.tcl writes it. The units go out from the row centre: mirrored pairs of positions go to one branch, the odd units take the centre and the innermost pairs, and the rest follow in turn, so an even branch sits on the row centre. Two branches of equal count (twins, such as OUT1 and OUT2 of a 1:4:4 mirror) then split their pairs, one position of each pair to each twin, with the sides chosen so that both keep their centroids where whole pairs would leave them. Each twin is then the mirror image of the other, so their drain buses have the same length and cross as many columns of each kind. Where no such split exists (2:2, 1:6:6) the twins keep whole pairs and their buses differ in length. Last, two odd branches of three units or more that are still off the centre trade their positions in two pairs on one side (1:3:5 and 1:5:5 need this). The manifest holds the order and each branch's centroid offset in finger pitches. The source bus lies next to the mirror row and one drain bus per branch between it and the cascode row, the buses of branches without a twin lowest and each pair of twins on neighbouring levels above them. The cascode row stands high enough that its gate poly ends above the top bus. G is strapped below and GC above. Dummies of the mirror row are tied to S and those of the cascode row to GC. With diode reference the reference drain is joined to G on Metal3, and the symbol's D bus must carry the G net first. The symbol agora_mirror has the pins S, G, GC, D (a bus label with one net per branch) and B.
 
@@ -71,14 +71,14 @@ The manifest holds the placement map, the centroids and the pitch. The symbol ag
 | edge_p | the same in PMOS at L = 0.4 um, in an n-well ring and a substrate ring, and n-well rings around the least holes (0.21 x 0.715 and 0.435 x 0.435 um); 2,679.3 um2 | D0 G0 S0 DA1 DB1 GA1 GB1 S1 DA2 DB2 GA2 GB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4A D4B D4C G5 C5 S5 D5B VDD VSS | no N+ | none |
 | edge_mim | edge variants of the MIM array for signoff's drc: the least unit (1.14 um x 1.145 um) in groups 2, 1, 1 with two rings of dummies, four 1.6 um units without dummies, a 5 um x 3 um unit in the odd groups 5, 3, 1 at a given pitch of 7 um x 6 um, a 1.14 um x 10 um unit in one row of seven, one unit of the widest size (20 um x 20 um), the tallest unit at the automatic pitch (1.14 um x 28.39 um) with two rings, and the widest column pitch (30.28 um) | T1 A1 B1 C1 T2 A2 T3 A3 B3 C3 T4 A4 B4 C4 D4 T5 A5 T6 A6 B6 C6 D6 T7 A7 B7 C7 VSS | no N+ | 0.240 (M5.e), 0.600 (M5.f) |
 | edge_mim_bare | MIM arrays without dummies for signoff's drc, whose outer columns have track holes within 0.2 um of the side of the shield: groups 13, 11, 9, 6, 6, 6, 3, 1 of 1.52 um x 1.435 um and of 1.6 um x 1.435 um units, groups 12, 6, 3, 3 of 1.2 um units, groups 9, 7, 5, 3 and groups 11, 6, 10, 3, 2, 11, 6 (full outer columns on both sides) of the least unit, and groups 2, 10, 7, 9, 10, 9, 9 of 1.635 um x 1.6 um units, where the hole came 5 nm from the side; 7,396.2 um2 | T1 A1 to H1, T2 A2 to H2, T3 A3 to D3, T4 A4 to D4, T5 A5 to G5, T6 A6 to G6, VSS | no N+ | 0.240 (M5.e) |
-| edge_n_large | variants at the driver's sizes for signoff's drc, each in a substrate ring of its own 1 um from its box: the NMOS input pair at the plan's size (38.9 um / 3.03 um, nf 4, two rows, no ties needed), a four-row centroid pair of 256 um / 2 um (nf 32) with one tie column, an interdigitated pair of 20 um / 1 um (nf 4) with one tie, and a 1:4:4 diode mirror of 40 um / 2 um units under 40 um / 1 um cascodes with two ties around the reference, all sensitive, one dummy at each piece end; 8,043.6 um2, wiring 750.92 fF | GA1 GB1 DA1 DB1 S1 GA2 GB2 DA2 DB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4B D4C VSS | 13.380 | none |
-| edge_p_large | the same in PMOS, with the PMOS input pair at the plan's size (53.6 um / 1.42 um, nf 8), each variant in an n-well ring of its own, the n-wells merged, and one substrate ring around them; 8,724.5 um2, wiring 749.12 fF | GA1 GB1 DA1 DB1 S1 GA2 GB2 DA2 DB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4B D4C VDD VSS | no N+ | none |
+| edge_n_large | variants at the driver's sizes for signoff's drc, each in a substrate ring of its own 1 um from its box: the NMOS input pair at the plan's size (38.9 um / 3.03 um, nf 4, two rows, no ties needed), a four-row centroid pair of 256 um / 2 um (nf 32) with one tie column, an interdigitated pair of 20 um / 1 um (nf 4) with one tie, a 1:4:4 diode mirror of 40 um / 2 um units under 40 um / 1 um cascodes with two ties around the reference, all with one dummy at each piece end, and an interdigitated pair of the least fingers that take ties (2.4 um / 0.45 um, nf 4, 0.6 um fingers, no dummies) with one tie, all sensitive; 8,665.9 um2, wiring 759.33 fF | GA1 GB1 DA1 DB1 S1 GA2 GB2 DA2 DB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4B D4C GA5 GB5 DA5 DB5 S5 VSS | 13.380 | none |
+| edge_p_large | the same in PMOS, with the PMOS input pair at the plan's size (53.6 um / 1.42 um, nf 8), each variant in an n-well ring of its own, the n-wells merged, and one substrate ring around them; 9,387.5 um2, wiring 757.60 fF | GA1 GB1 DA1 DB1 S1 GA2 GB2 DA2 DB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4B D4C GA5 GB5 DA5 DB5 S5 VDD VSS | no N+ | none |
 | sense_route | a 200 um Metal3 signal of 0.5 um between side shields over a Metal2 plane, shield on VSS, and an unshielded Metal3 wire AGG of the same size outside the upper shield at 0.24 um; SIG ends 3 um past the route on the gate of an NMOS of 1 um / 0.45 um tied as a gate capacitor to a substrate ring on VSS, so the cell holds a device for LVS; 1,030.9 um2; SIG to AGG 0 fF, SIG to VSS 87.00 fF | SIG AGG VSS | 0.915 | 0.240 (M3.e) |
 | open_route | SIG, AGG and the load of sense_route at the same places, without shields and plane; 1,030.9 um2; SIG to AGG 11.78 fF | SIG AGG VSS | 0.915 | 0.370 (M1.e) |
 | edge_route | edge variants of the route for signoff's drc: a Metal2 route over Metal1 at the least length, a Metal3 route joined by end straps only, Metal3 signals of 0.39 um and 0.395 um, a 12 um Metal4 signal, a Metal4 plane of 30 um, a Metal5 route between two planes and a vertical TopMetal1 route between Metal5 and TopMetal2 planes, with an NMOS in a substrate ring; 4,843.8 um2 | SIG1 to SIG8 D0 G0 S0 VSS | 0.915 | 0.240 (M3.e, M5.e), 0.600 (M4.f) |
 | cdac_side | one side of the CDAC, capacitors only: 512 units of cap_cmim, 1.6 um x 1.6 um at a pitch of 3.4 um x 3.74 um, in groups of 256 to 1 and 1 (B256 to B1X), 16 rows of 32 with one ring of 100 dummies on VSS; 126.8 um x 74.0 um, 9,383.6 um2 | TOP B256 B128 B64 B32 B16 B8 B4 B2 B1 B1X VSS | no N+ | 0.240 (M5.e) |
 
-Areas are signoff's figures on commit 9191630, those of the two bias mirrors on commit 7657d09, and those of the route cells and the route figures on commit 82b1127 (`make test`, every corner, as the extraction does not change with it). The areas, wiring and last two columns of edge_n_large and edge_p_large are the figures of `make test` on commit 22e06dc, which CI on 238f2f6 repeated. The area and the last two columns of edge_mim_bare come from the same steps as `make test` (with `-j2` and `signoff run -j 2`) on commit 4960f5e. The last two columns of the other cells are the figures of `make test` on commit 6ead692, the same for the two bias mirrors on commit 7657d09: the largest distance from N+ Activ outside NWell to a substrate tie (no N+ where the cell has none outside NWell), and the smallest space beside a wide line where a wide-metal rule applies, with the rule (none where no such space lies within twice the rule). The centroids from the manifests, in the variants' own coordinates, are:
+Areas are signoff's figures on commit 9191630, those of the two bias mirrors on commit 7657d09, and those of the route cells and the route figures on commit 82b1127 (`make test`, every corner, as the extraction does not change with it). The areas, wiring and last two columns of edge_n_large and edge_p_large are the figures of `make test` on commit 499abed. The area and the last two columns of edge_mim_bare come from the same steps as `make test` (with `-j2` and `signoff run -j 2`) on commit 4960f5e. The last two columns of the other cells are the figures of `make test` on commit 6ead692, the same for the two bias mirrors on commit 7657d09: the largest distance from N+ Activ outside NWell to a substrate tie (no N+ where the cell has none outside NWell), and the smallest space beside a wide line where a wide-metal rule applies, with the rule (none where no such space lies within twice the rule). The centroids from the manifests, in the variants' own coordinates, are:
 
 | cell | variant | centroids |
 |---|---|---|

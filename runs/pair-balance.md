@@ -41,8 +41,10 @@ The bench judges each pair of the edge cells on its own four nets (`benches/pair
 | edge_p_large | x1, 53.6 / 1.42 um | 0.0658 | 0.0470 | GB1 to S2, 0.015 fF |
 | edge_p_large | x2, 256 / 2 um, 4 rows, 1 tie | 0.0104 | 0.0006 | DA2 to DB1, 0.007 fF |
 | edge_p_large | x3, interdigitated 20 / 1 um, 1 tie | 0.0000 | 0.0179 | none |
+| edge_n_large | x9, interdigitated 2.4 / 0.45 um, 1 tie | 0.0402 | 0.3819 | none |
+| edge_p_large | x10, interdigitated 2.4 / 0.4 um, 1 tie | 0.0338 | 0.4302 | none |
 
-The interdigitated pair x3 read 7.8 % (edge_n) and 8.4 % (edge_p) on its gates before the repair. In edge_n and edge_p it now reads 1.5 % and 1.6 %, while the same row in a ring of its own reads 0.000 % (pair_n_in above) and 0.003 % (edge_n_large). The rest comes from the placement, as for the least pair below: edge_n puts every variant's bottom 1 um above the ring, so GB runs 1 um from the ring's bottom side and GA, at the top of a short variant, far from the top side. Its coupling to the neighbouring variants is under 0.013 fF a net. In the large cells every variant stands in a ring of its own at equal margins, and their pairs read 0.07 % or less.
+The interdigitated pair x3 read 7.8 % (edge_n) and 8.4 % (edge_p) on its gates before the repair. In edge_n and edge_p it now reads 1.5 % and 1.6 %, while the same row in a ring of its own reads 0.000 % (pair_n_in above) and 0.003 % (edge_n_large). The rest comes from the placement, as for the least pair below: edge_n puts every variant's bottom 1 um above the ring, so GB runs 1 um from the ring's bottom side and GA, at the top of a short variant, far from the top side. Its coupling to the neighbouring variants is under 0.013 fF a net. In the large cells every variant stands in a ring of its own at equal margins, and their pairs read 0.07 % or less, but for the pair of 0.6 um fingers with a tie (pair 5, commit 499abed). Its nets differ only in their capacitance to VSS, 1.4726 fF on GB5 and 1.4647 fF on GA5 in edge_n_large, every other capacitor being equal to the aF. The one VSS metal that the half turn does not map onto itself is the B line of the tie, which the cell runs down to the ring below, past the end of the GB strap.
 
 Wiring capacitance of the new variants, from the same run (sums of the capacitors on each net, fF):
 
@@ -54,6 +56,8 @@ Wiring capacitance of the new variants, from the same run (sums of the capacitor
 | edge_p_large | x1 | 11.5669 | 11.5592 | 29.3226 | 29.3364 |
 | edge_p_large | x2 | 69.3812 | 69.3884 | 157.3131 | 157.3141 |
 | edge_p_large | x3 | 3.4871 | 3.4871 | 6.3182 | 6.3193 |
+| edge_n_large | x9 (commit 499abed) | 1.5920 | 1.5927 | 2.0644 | 2.0723 |
+| edge_p_large | x10 (commit 499abed) | 1.5676 | 1.5682 | 1.9438 | 1.9522 |
 
 ## Least centroid pair of edge_n
 

@@ -12,7 +12,7 @@ The boundaries come in pairs about the row centre, with the centre itself for an
 | centroid pair | each pair of rows, through the buses between them | one in each row |
 | mirror | the mirror row, the buses and the cascode row, between the islands | one, in the mirror row |
 
-A tie is 0.3 um wide (a contact with Cnt.c on both sides) and keeps 0.3 um from the device Activ on both sides. That covers Act.b, pSD.d beside an NMOS and pSD.d1 beside a PMOS. Where the cascode islands of a mirror reach past the ends of its mirror row, the gap grows by the overhang. Ties need fingers of at least 0.6 um, which leaves room for the Metal2 pad of the stack inside a row.
+A tie is 0.3 um wide (a contact with Cnt.c on both sides) and keeps 0.3 um from the device Activ on both sides. That covers Act.b, pSD.d beside an NMOS and pSD.d1 beside a PMOS. Where the cascode islands of a mirror reach past the ends of its mirror row, the gap grows by the overhang. Ties need fingers of at least 0.6 um, which leaves room for the Metal2 pad of the stack inside a row. A tie of one such row grows past it to 0.635 um or more, so that the pSD that Magic writes 30 nm around its tap holds the 0.25 um2 of pSD.k. Its Metal1 grows to the 0.4 um of M1.d where it holds a single contact, which also gives the Via1 of the stack its endcap (V1.c1).
 
 ## The distance model of auto
 
@@ -37,3 +37,7 @@ Without the ties of the four-row pair and the mirror (a scratch copy of the same
 ## Views
 
 The dummies beside ties (DUMT) depend on the tie plan, which only the layout path makes, so expand.tcl does not write them. `tiles/compare_views.tcl` leaves a DUMT out of the comparison when its drain, gate and source are one net, LVS drops it as a shorted dummy, and the matching check holds every piece of a row to equal dummies at both ends. A DUMT on more than one net is compared like any other device.
+
+## Probe of tied variants
+
+64 variants of pairs (both patterns, rows 2 and 4, dummies 0 to 2, ties 1 to 4 and auto) and mirrors (ratios 1,4,4, 2,1,1, 3,5, 1,2,2,2 and, for odd tie counts, 2,2, 4,4, 2,4,2, 2,2,2,2, with lc above and below l, diode none and reference) were drawn in scratch probe cells, each in a ring of its own, from lists picked with seed 7321. Seven further candidates were refused as having no placement that keeps the centroids. On commit 6c31f66 lvs, the ring check, LU.b, wide-metal spacing and the matching check passed on every variant. signoff's drc failed four interdigitated pairs with ties, all at fingers under 0.64 um: M1.d and V1.c1 at the tie's single contact, and pSD.k around an NMOS tap. The tie then spanned the row alone, 0.6 um, with one contact under 0.26 um of Metal1. After the repair above (commit 499abed) all 64 variants and the cases at the least finger passed drc and lvs. The least failing case is kept as pair 5 (x9, x10) of edge_n_large and edge_p_large, and tests/test_ties.tcl draws it at 0.6 um and 0.605 um.
