@@ -40,4 +40,4 @@ The dummies beside ties (DUMT) depend on the tie plan, which only the layout pat
 
 ## Probe of tied variants
 
-64 variants of pairs (both patterns, rows 2 and 4, dummies 0 to 2, ties 1 to 4 and auto) and mirrors (ratios 1,4,4, 2,1,1, 3,5, 1,2,2,2 and, for odd tie counts, 2,2, 4,4, 2,4,2, 2,2,2,2, with lc above and below l, diode none and reference) were drawn in scratch probe cells, each in a ring of its own, from lists picked with seed 7321. Seven further candidates were refused as having no placement that keeps the centroids. On commit 6c31f66 lvs, the ring check, LU.b, wide-metal spacing and the matching check passed on every variant. signoff's drc failed four interdigitated pairs with ties, all at fingers under 0.64 um: M1.d and V1.c1 at the tie's single contact, and pSD.k around an NMOS tap. The tie then spanned the row alone, 0.6 um, with one contact under 0.26 um of Metal1. After the repair above (commit 499abed) all 64 variants and the cases at the least finger passed drc and lvs. The least failing case is kept as pair 5 (x9, x10) of edge_n_large and edge_p_large, and tests/test_ties.tcl draws it at 0.6 um and 0.605 um.
+64 variants of pairs (both patterns, rows 2 and 4, dummies 0 to 2, ties 1 to 4 and auto) and mirrors (ratios 1,4,4, 2,1,1, 3,5, 1,2,2,2 and, for odd tie counts, 2,2, 4,4, 2,4,2, 2,2,2,2, with lc above and below l, diode none and reference) were drawn in scratch probe cells, each in a ring of its own, from lists picked with seed 7321. Seven further candidates were refused as having no placement that keeps the centroids. On commit 6c31f66 lvs, the ring check, LU.b, wide-metal spacing and the matching check passed on every variant. signoff's drc failed four interdigitated pairs with ties, all at fingers under 0.64 um: M1.d and V1.c1 at the tie's single contact, and pSD.k around an NMOS tap. The tie then spanned the row alone, 0.6 um, with one contact under 0.26 um of Metal1. With the repair above (tiles/ as in commit 499abed, copied into the probe) all 64 variants and the cases at the least finger passed drc and lvs. The least failing case is kept as pair 5 (x9, x10) of edge_n_large and edge_p_large, and tests/test_ties.tcl draws it at 0.6 um and 0.605 um.
