@@ -1,9 +1,11 @@
 # CI time
 
-`.ci/run` was run on a clean clone of main at commit 238f2f6, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first under `taskset -c 0,1` and then on a second clean clone on all 8 cores. The run builds the fourteen cells, checks the MIM units of cdac_side, runs the unit tests (1484 passed), the ring check, LU.b, the wide-metal spacing and the matching check on every cell and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the fourteen cells, the four match_ rows missed as listed and the six faults caught. Earlier rows were run the same way on twelve cells.
+`.ci/run` was run on a clean clone of main at commit 96350b3, with PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3, an empty HOME and a copy of shared/ beside the clone, first under `taskset -c 0,1` and then on a second clean clone on all 8 cores. The run builds the fourteen cells, checks the MIM units of cdac_side, runs the unit tests (1489 passed), the ring check, LU.b, the wide-metal spacing and the matching check on every cell and the whole `signoff run signoff/refdrv.toml`. Both runs ended SIGNOFF OPEN, with lock, drc, lvs and pex passing for the fourteen cells, the four match_ rows missed as listed and the six faults caught. Earlier rows were run the same way on twelve cells.
 
 | commit | machine | command | time | signoff drc / lvs / pex / spec / faults |
 |---|---|---|---|---|
+| 96350b3 | 8 cores | `bash .ci/run` | 132 s | 15 s / 4 s / 4 s / 22 s / 16 s |
+| 96350b3 | 2 cores | `taskset -c 0,1 bash .ci/run` | 157 s | 19 s / 12 s / 12 s / 62 s / 18 s |
 | 238f2f6 | 8 cores | `bash .ci/run` | 116 s | 12 s / 3 s / 3 s / 19 s / 13 s |
 | 238f2f6 | 2 cores | `taskset -c 0,1 bash .ci/run` | 162 s | 17 s / 18 s / 18 s / 65 s / 17 s |
 | fde6e09 | 8 cores | `bash .ci/run` | 95 s | 9 s / 2 s / 2 s / 16 s / 9 s |
@@ -15,7 +17,7 @@
 | 6ead692 | 8 cores | `bash .ci/run` | 98 s | 14 s / 2 s / 2 s / 4 s / 10 s |
 | 6ead692 | 2 cores | `taskset -c 0,1 bash .ci/run` | 120 s | 22 s / 14 s / 14 s / 24 s / 16 s |
 
-From fde6e09 to 238f2f6 the two large edge cells, the twelve balance_edge_large rows and the new test file test_ties.tcl (229 cases, 2.7 s alone) add 21 s on 8 cores and 22 s on 2 cores. Most of the time added since 6ead692 goes to the spec check, which now runs the offset and mirror benches on 30 mismatch samples each at tt (120 sample runs in all), and to the new unit tests, among them the offset bench on kit stand-ins. The matching check takes 0.5 s for all twelve cells together (one run on the 8-core machine).
+From 238f2f6 to 96350b3 pair 5 of the large edge cells, with its four rows, adds little. The 8-core figures of the two runs differ by more than that (116 s and 132 s), because the machine was not otherwise idle during the second. From fde6e09 to 238f2f6 the two large edge cells, the twelve balance_edge_large rows and the new test file test_ties.tcl (229 cases, 2.7 s alone) add 21 s on 8 cores and 22 s on 2 cores. Most of the time added since 6ead692 goes to the spec check, which now runs the offset and mirror benches on 30 mismatch samples each at tt (120 sample runs in all), and to the new unit tests, among them the offset bench on kit stand-ins. The matching check takes 0.5 s for all twelve cells together (one run on the 8-core machine).
 
 Most of the 33 s added on 8 cores from 82b1127 to 6ead692 went to the two rule test files, which draw and read a GDS file in a new Python for each of their 66 cases (16 s together when run alone), and to the 22 runs of the two scripts (7.4 s by the table below), all in series.
 
