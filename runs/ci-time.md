@@ -17,7 +17,7 @@
 | 6ead692 | 8 cores | `bash .ci/run` | 98 s | 14 s / 2 s / 2 s / 4 s / 10 s |
 | 6ead692 | 2 cores | `taskset -c 0,1 bash .ci/run` | 120 s | 22 s / 14 s / 14 s / 24 s / 16 s |
 
-From 238f2f6 to 96350b3 pair 5 of the large edge cells, with its four rows, adds little. The 8-core figures of the two runs differ by more than that (116 s and 132 s), because the machine was not otherwise idle during the second. From fde6e09 to 238f2f6 the two large edge cells, the twelve balance_edge_large rows and the new test file test_ties.tcl (229 cases, 2.7 s alone) add 21 s on 8 cores and 22 s on 2 cores. Most of the time added since 6ead692 goes to the spec check, which now runs the offset and mirror benches on 30 mismatch samples each at tt (120 sample runs in all), and to the new unit tests, among them the offset bench on kit stand-ins. The matching check takes 0.5 s for all twelve cells together (one run on the 8-core machine).
+From 238f2f6 to 96350b3 pair 5 of the large edge cells and its four rows were added. On 8 cores the run took 16 s longer, 11 s of it in the five signoff checks, and 5 s less on 2 cores. The spread between the two 8-core runs was not looked into further. From fde6e09 to 238f2f6 the two large edge cells, the twelve balance_edge_large rows and the new test file test_ties.tcl (229 cases, 2.7 s alone) add 21 s on 8 cores and 22 s on 2 cores. Most of the time added since 6ead692 goes to the spec check, which now runs the offset and mirror benches on 30 mismatch samples each at tt (120 sample runs in all), and to the new unit tests, among them the offset bench on kit stand-ins. The matching check takes 0.5 s for all twelve cells together (one run on the 8-core machine).
 
 Most of the 33 s added on 8 cores from 82b1127 to 6ead692 went to the two rule test files, which draw and read a GDS file in a new Python for each of their 66 cases (16 s together when run alone), and to the 22 runs of the two scripts (7.4 s by the table below), all in series.
 
