@@ -131,8 +131,8 @@ proc agora::ties_split {units boundaries} {
 # wider than the least; rows: {y1 y2} of each finger row; box: the
 # variant's {x1 y1 x2 y2}.
 proc agora::ties_distance {pieces rows box {extra 0}} {
-    namespace upvar ::agora::rule tie_space tie_space ring_allowance allowance
-    set space [expr {$tie_space + $extra / 2}]
+    namespace upvar ::agora::rule ring_allowance allowance
+    lassign [tie_gap $extra] - space
     lassign $box box_x1 box_y1 box_x2 box_y2
     set across 0
     set last [expr {[llength $pieces] - 1}]
@@ -145,11 +145,11 @@ proc agora::ties_distance {pieces rows box {extra 0}} {
         set across [expr {max($across, min($x - $left, $right - $x))}]
         incr index
     }
+    set low [expr {$box_y1 - $allowance}]
+    set high [expr {$box_y2 + $allowance}]
     set worst 0
     foreach row $rows {
         lassign $row y1 y2
-        set low [expr {$box_y1 - $allowance}]
-        set high [expr {$box_y2 + $allowance}]
         set y [expr {min(max(($low + $high) / 2.0, $y1), $y2)}]
         set up [expr {min($y - $low, $high - $y)}]
         set worst [expr {max($worst, min($across, $up))}]
@@ -157,17 +157,24 @@ proc agora::ties_distance {pieces rows box {extra 0}} {
     return $worst
 }
 
+# Gap between two pieces of a row that a tie column takes, widened by
+# extra, and the space from a piece to the tie's Activ.
+proc agora::tie_gap {extra} {
+    namespace upvar ::agora::rule tie_space space tie_width width
+    return [list [expr {2 * $space + $width + $extra}] [expr {$space + $extra / 2}]]
+}
+
 # Pieces {x1 x2} of a row of units of equal pitch laid from x = 0, each
 # piece adding ends of its own, and a tie gap, widened by extra, between
 # pieces.
 proc agora::ties_model {counts pitch ends {extra 0}} {
-    namespace upvar ::agora::rule tie_space space tie_width width
+    set gap [lindex [tie_gap $extra] 0]
     set x 0
     set pieces {}
     foreach count $counts {
         set length [expr {$count * $pitch + $ends}]
         lappend pieces [list $x [expr {$x + $length}]]
-        set x [expr {$x + $length + 2 * $space + $width + $extra}]
+        set x [expr {$x + $length + $gap}]
     }
     return $pieces
 }
@@ -175,8 +182,8 @@ proc agora::ties_model {counts pitch ends {extra 0}} {
 # The boundaries of a tie request, a given count or with auto the fewest
 # ties that bring the model's distance within the rule, and that distance
 # (nm). The plan keeps tie_model_error inside the rule, which is as far as
-# the drawing may then differ from it. model: a command that takes the unit counts of the pieces and
-# returns {pieces rows box ?extra?}.
+# the drawing may then differ from it. model: a command that takes the unit
+# counts of the pieces and returns {pieces rows box ?extra?}.
 proc agora::ties_plan {generator request units groups model} {
     namespace upvar ::agora::rule tie_distance tie_distance ties_most most tie_model_error model_error
     set limit [expr {$tie_distance - $model_error}]
@@ -237,7 +244,8 @@ proc agora::tie_dummies {fingers index count} {
 # one, over all the pieces, with the x spans {x1 x2} of the tie columns
 # between them.
 proc agora::finger_pieces {type wf l pieces x0 y0 side {reach 0} {extra 0}} {
-    namespace upvar ::agora::rule tie_space space tie_width width
+    namespace upvar ::agora::rule tie_width width
+    lassign [tie_gap $extra] gap space
     set result [dict create strips {} nets {} gates {} ties {}]
     set x $x0
     set boxes {}
@@ -249,9 +257,9 @@ proc agora::finger_pieces {type wf l pieces x0 y0 side {reach 0} {extra 0}} {
         }
         set box [dict get $row box]
         lappend boxes $box
-        set x [expr {[lindex $box 2] + 2 * $space + $width + $extra}]
+        set x [expr {[lindex $box 2] + $gap}]
         if {[llength $boxes] < [llength $pieces]} {
-            set tie_x [expr {[lindex $box 2] + $space + $extra / 2}]
+            set tie_x [expr {[lindex $box 2] + $space}]
             dict lappend result ties [list $tie_x [expr {$tie_x + $width}]]
         }
     }
