@@ -45,7 +45,10 @@ they stand only until the loop, MSB and DC benches measure the drawn driver.
      - The load on each output is taken as 2Cd + Cg, with a time constant of
        about 1.7 (2Cd + Cg) / gm_out. Cd starts at 10 pF and is chosen by a
        sweep of the 40 ns error at fixed current. The CDAC unit is 1.6 um
-       square, which gives an MSB charge of 0.24 pC.
+       square, which gives 0.24 pC through the MSB group's coupling to TOP.
+       The bottom-plate parasitic of the drawn cdac_side adds to the charge
+       that the reference delivers; the MSB bench on the extracted CDAC, not
+       built yet, is to measure it.
      - Sweep table of the sizing script (``views:refdrv:sizing_script``) and
        the MSB bench (``bench:refdrv:msb``) at ss_hot, rows
        ``refdrv:spec:settle_vreft`` and ``refdrv:spec:settle_vrefb``.

@@ -73,7 +73,7 @@ The manifest holds the placement map, the centroids and the pitch. The symbol ag
 | edge_mim_bare | MIM arrays without dummies for signoff's drc, whose outer columns have track holes within 0.2 um of the side of the shield: groups 13, 11, 9, 6, 6, 6, 3, 1 of 1.52 um x 1.435 um and of 1.6 um x 1.435 um units, groups 12, 6, 3, 3 of 1.2 um units, groups 9, 7, 5, 3 and groups 11, 6, 10, 3, 2, 11, 6 (full outer columns on both sides) of the least unit, and groups 2, 10, 7, 9, 10, 9, 9 of 1.635 um x 1.6 um units, where the hole came 5 nm from the side; 7,396.2 um2 | T1 A1 to H1, T2 A2 to H2, T3 A3 to D3, T4 A4 to D4, T5 A5 to G5, T6 A6 to G6, VSS | no N+ | 0.240 (M5.e) |
 | edge_n_large | variants at the driver's sizes for signoff's drc, each in a substrate ring of its own 1 um from its box: the NMOS input pair at the plan's size (38.9 um / 3.03 um, nf 4, two rows, no ties needed), a four-row centroid pair of 256 um / 2 um (nf 32) with one tie column, an interdigitated pair of 20 um / 1 um (nf 4) with one tie, a 1:4:4 diode mirror of 40 um / 2 um units under 40 um / 1 um cascodes with two ties around the reference, all with one dummy at each piece end, and an interdigitated pair of the least fingers that take ties (2.4 um / 0.45 um, nf 4, 0.6 um fingers, no dummies) with one tie, all sensitive; 8,665.9 um2, wiring 759.33 fF | GA1 GB1 DA1 DB1 S1 GA2 GB2 DA2 DB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4B D4C GA5 GB5 DA5 DB5 S5 VSS | 13.380 | none |
 | edge_p_large | the same in PMOS, with the PMOS input pair at the plan's size (53.6 um / 1.42 um, nf 8), each variant in an n-well ring of its own, the n-wells merged, and one substrate ring around them; 9,387.5 um2, wiring 757.60 fF | GA1 GB1 DA1 DB1 S1 GA2 GB2 DA2 DB2 S2 GA3 GB3 DA3 DB3 S3 G4 C4 S4 D4B D4C GA5 GB5 DA5 DB5 S5 VDD VSS | no N+ | none |
-| sense_route | a 200 um Metal3 signal of 0.5 um between side shields over a Metal2 plane, shield on VSS, and an unshielded Metal3 wire AGG of the same size outside the upper shield at 0.24 um; SIG ends 3 um past the route on the gate of an NMOS of 1 um / 0.45 um tied as a gate capacitor to a substrate ring on VSS, so the cell holds a device for LVS; 1,030.9 um2; SIG to AGG 0 fF, SIG to VSS 87.00 fF | SIG AGG VSS | 0.915 | 0.240 (M3.e) |
+| sense_route | a 200 um Metal3 signal of 0.5 um between side shields over a Metal2 plane, shield on VSS, and an unshielded Metal3 wire AGG of the same size outside the upper shield at 0.24 um; SIG ends 3 um past the route on the gate of an NMOS of 1 um / 0.45 um tied as a gate capacitor to a substrate ring on VSS, so the cell holds a device for LVS; 1,030.9 um2; SIG to AGG 0 fF in Magic's extraction, which sees no coupling across a shield, SIG to VSS 87.00 fF | SIG AGG VSS | 0.915 | 0.240 (M3.e) |
 | open_route | SIG, AGG and the load of sense_route at the same places, without shields and plane; 1,030.9 um2; SIG to AGG 11.78 fF | SIG AGG VSS | 0.915 | 0.370 (M1.e) |
 | edge_route | edge variants of the route for signoff's drc: a Metal2 route over Metal1 at the least length, a Metal3 route joined by end straps only, Metal3 signals of 0.39 um and 0.395 um, a 12 um Metal4 signal, a Metal4 plane of 30 um, a Metal5 route between two planes and a vertical TopMetal1 route between Metal5 and TopMetal2 planes, with an NMOS in a substrate ring; 4,843.8 um2 | SIG1 to SIG8 D0 G0 S0 VSS | 0.915 | 0.240 (M3.e, M5.e), 0.600 (M4.f) |
 | cdac_side | one side of the CDAC, capacitors only: 512 units of cap_cmim, 1.6 um x 1.6 um at a pitch of 3.4 um x 3.74 um, in groups of 256 to 1 and 1 (B256 to B1X), 16 rows of 32 with one ring of 100 dummies on VSS; 126.8 um x 74.0 um, 9,383.6 um2 | TOP B256 B128 B64 B32 B16 B8 B4 B2 B1 B1X VSS | no N+ | 0.240 (M5.e) |
